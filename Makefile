@@ -1,0 +1,43 @@
+CELLS := gec_ring_stage_1
+VENV := .venv
+PY := $(VENV)/bin/python
+GEC := target/release/gec
+export CARGO_HOME ?= $(CURDIR)/build/cargo
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+
+.PHONY: all views test cargo-test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+$(GEC): Cargo.toml $(wildcard crates/*/Cargo.toml crates/*/src/*.rs)
+	cargo build --release --locked -q -p gec
+
+include tech/template.mk
+
+build/gds/%.gds build/lef/%.lef: cells/%/%.cdl cells/%/%.toml tech/template.toml $(GEC) $(VENV)/stamp $(wildcard solver/*.py solver/*.toml)
+	$(GEC) layout --cdl cells/$*/$*.cdl --toml cells/$*/$*.toml --out build --python $(PY)
+
+views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+
+signoff: views
+	signoff run signoff/gec.toml
+
+cargo-test:
+	cargo test --release --locked -q
+
+pytest: $(VENV)/stamp $(GEC)
+	$(PY) -m pytest -q tests
+
+test: cargo-test pytest
+
+clean:
+	rm -rf build target

@@ -1,0 +1,128 @@
+use anyhow::{bail, Context, Result};
+use std::path::PathBuf;
+use stick::cell::CellFile;
+use stick::place::Problem;
+use stick::search::{self, Tools};
+use stick::tech::Tech;
+use stick::template::Template;
+
+const USAGE: &str = "usage:
+  gec layout --cdl CELL.cdl --toml CELL.toml --out BUILD [--template tech/template.toml] [--python PY] [--solver z3] [--place-only]";
+
+struct Args {
+    cdl: PathBuf,
+    toml: PathBuf,
+    out: PathBuf,
+    template: PathBuf,
+    python: PathBuf,
+    solver: String,
+    place_only: bool,
+}
+
+fn parse(mut list: impl Iterator<Item = String>) -> Result<Args> {
+    let mut args = Args {
+        cdl: PathBuf::new(),
+        toml: PathBuf::new(),
+        out: PathBuf::from("build"),
+        template: PathBuf::from("tech/template.toml"),
+        python: PathBuf::from(".venv/bin/python"),
+        solver: "z3".into(),
+        place_only: false,
+    };
+    while let Some(flag) = list.next() {
+        let mut value = || list.next().with_context(|| format!("{flag} needs a value\n{USAGE}"));
+        match flag.as_str() {
+            "--cdl" => args.cdl = value()?.into(),
+            "--toml" => args.toml = value()?.into(),
+            "--out" => args.out = value()?.into(),
+            "--template" => args.template = value()?.into(),
+            "--python" => args.python = value()?.into(),
+            "--solver" => args.solver = value()?,
+            "--place-only" => args.place_only = true,
+            _ => bail!("unknown argument {flag}\n{USAGE}"),
+        }
+    }
+    if args.cdl.as_os_str().is_empty() || args.toml.as_os_str().is_empty() {
+        bail!("{USAGE}");
+    }
+    Ok(args)
+}
+
+fn layout(args: &Args) -> Result<()> {
+    let root = std::env::current_dir()?;
+    let cell = CellFile::read(&args.toml)?;
+    let netlist = stick::netlist::read_cdl(&args.cdl, &cell.cell.nets)?;
+    if netlist.name != cell.cell.name {
+        bail!("{}: cell {} does not match the schematic's {}", args.toml.display(), cell.cell.name, netlist.name);
+    }
+    let template = Template::read(&args.template)?;
+    let pdk_root = stick::rules::pdk_root()?;
+    let rules = stick::rules::Rules::load(&template.kit, &pdk_root)?;
+    let (pull_up, pull_down) = stick::graph::build(&netlist, &cell.fold())?;
+    let tech = Tech::new(&rules, &template, &pull_up, &pull_down)?;
+    let mirrors: Vec<[String; 2]> = cell.mirror.iter().map(|m| m.devices.clone()).collect();
+    let problem = Problem::new(&netlist, &pull_up, &pull_down, &mirrors, cell.cell.max_sites)?;
+    for pin in &cell.cell.pins {
+        if !netlist.ports.contains(pin) {
+            bail!("{}: pin {pin} is no port of the schematic", args.toml.display());
+        }
+    }
+    let name = &cell.cell.name;
+    let work = args.out.join("cells").join(name);
+    let tools = Tools { python: args.python.clone(), root: root.clone(), solver: args.solver.clone() };
+    let (power, ground) = ("VDD", "VSS");
+    if args.place_only {
+        std::fs::create_dir_all(&work)?;
+        let model = problem.model(&tech, &[], 1);
+        let file = work.join("place.smt2");
+        model.write(&file, &format!("placement of {name}"))?;
+        let out = work.join(format!("place.{}.txt", args.solver));
+        let stats = work.join(format!("place.{}.json", args.solver));
+        match tools.solve(&file, "minimize", &out, &stats)? {
+            search::Solved::Found(_) => {}
+            search::Solved::Infeasible => bail!("{name}: no placement within {} sites", cell.cell.max_sites),
+        }
+        tools.check_order(&args.cdl, &args.toml, &out, &work.join("order.json"))?;
+        println!("{name}: placed, {}", std::fs::read_to_string(&stats).unwrap_or_default().trim());
+        return Ok(());
+    }
+
+    let outcome = search::run(&problem, &tech, &tools, &work, &args.cdl, &args.toml, cell.cell.rounds, power, ground)?;
+    let drawn = stick::layout::draw(&problem, &netlist, &tech, &outcome.placed, &outcome.grid, &outcome.routed, &cell.cell.pins, power, ground)?;
+    let gds_dir = args.out.join("gds");
+    let lef_dir = args.out.join("lef");
+    std::fs::create_dir_all(&gds_dir)?;
+    std::fs::create_dir_all(&lef_dir)?;
+    stick::gds::write_gds(&drawn, &|layer: &str| rules.layer(layer), &gds_dir.join(format!("{name}.gds")))?;
+    stick::lef::write_lef(&drawn, &lef_dir.join(format!("{name}.lef")))?;
+
+    let area = drawn.width as f64 * drawn.height as f64 * 1e-6;
+    let mut report = format!(
+        "cell {name}\nsites {}\nwidth_um {:.3}\nheight_um {:.3}\narea_um2 {:.4}\nfirst_placement_sites {}\nrouting_cost {}\n",
+        outcome.placed.order.sites,
+        drawn.width as f64 / 1000.0,
+        drawn.height as f64 / 1000.0,
+        area,
+        outcome.first_sites,
+        outcome.routed.cost
+    );
+    for a in &outcome.attempts {
+        report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
+    }
+    std::fs::write(work.join("report.txt"), &report)?;
+    print!("{report}");
+    Ok(())
+}
+
+fn main() {
+    let mut list = std::env::args().skip(1);
+    let result = match list.next().as_deref() {
+        Some("layout") => parse(list).and_then(|a| layout(&a)),
+        _ => Err(anyhow::anyhow!("{USAGE}")),
+    };
+    if let Err(e) = result {
+        eprintln!("gec: {e:#}");
+        std::process::exit(1);
+    }
+}
+

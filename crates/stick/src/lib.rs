@@ -1,0 +1,14 @@
+pub mod cell;
+pub mod drawn;
+pub mod gds;
+pub mod graph;
+pub mod layout;
+pub mod lef;
+pub mod netlist;
+pub mod place;
+pub mod route;
+pub mod rules;
+pub mod search;
+pub mod smt;
+pub mod tech;
+pub mod template;

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The design of the gec library had two reviews before the parts concerned were drawn. The first found R1 to R10, and its fixes are part of the design of the first release. The second found S1 to S6, which all concern cells and block parts that are not built yet. Their rules are given with each part in ``doc/planned_cells.rst``, and each case stands on ``signoff/pending`` until its part is built and a run covers it.
+
+Where a finding is not covered yet, the table says so, and the pending key that tracks the part is given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Signal rows on the router's 0.42 um Metal1 tracks lie 0.12 um from the rails, and the default band between the device rows holds one row of gate contacts, so the switch stage cannot be routed under any placement.
+     - high
+     - Routing rows are derived from the Metal1 rules and the rails' space. Device rows are placed per cell so that the band can hold two contact rows. Pad-to-strap spacing is a placement constraint, and Metal2 can make a crossing at a high cost under an OBS.
+     - The solver cases of gec_arbiter_switch_1 and gec_arbiter_latch_1 (a case left unsolved is listed as a miss under ``gec:solver:CASE``), and ``signoff run`` drc on gec_ring_stage_1.
+   * - R2
+     - A cross-coupling cut made in the generator's input changes the schematic and the layout together, so LVS matches, and no fault had a build step to remake its cell.
+     - high
+     - Every fault has a build that remakes its one cell. The cut is planted in the layout writer with the schematic unchanged, and the challenge and data swap is caught by the logic check.
+     - Not covered yet. The faults come with the cells they guard, gec_arbiter_switch_1 and gec_puf_bit_1 (``gec:planned:fault/challenge_data_swap``, ``gec:planned:fault/cross_coupling_cut``). The Cnt.f fault of the ring stage is pending as ``gec:planned:fault/no_cnt_f``.
+   * - R3
+     - The template script compared device Activ rows across five kit cells, which differ (a22oi_1 has NMOS Activ from 0.48 to 1.22 um), so ``make`` stopped at its first step.
+     - high
+     - Only abutment quantities are compared across cells. The device rows of sg13g2_nand2_1 are recorded as a default only.
+     - ``tests/test_template.py``, in which a planted disagreement in an abutment quantity must fail.
+   * - R4
+     - With an offset sigma near 20 mV against 1.7 mV of noise, only about 7% of untrimmed metastable bits are decided by noise.
+     - high
+     - The metastable bit carries a trim on its latch nodes, and the block runs a loop that steps the trim toward equal ones and zeros. S2 sets the trim's range and step.
+     - Not covered yet. gec_metastable_bit_1 is not built (``gec:planned:gec_metastable_bit_1``).
+   * - R5
+     - Tables of 7 by 7 points need about 17,000 ngspice runs over two corners, between 45 minutes and 5.5 hours on 2 cores.
+     - high
+     - One ngspice process for each arc and corner loops over all its points. Delay tables are 5 by 5, constraint tables 3 by 3 with at most 8 bisection steps, and ``make bench-char`` records the time and the run count.
+     - Not covered yet. There is no characteriser yet (``gec:planned:char``).
+   * - R6
+     - Excluding one placement after a routing failure let the next round return the same order shifted by 5 nm, so all 8 rounds stayed at one width and a cell that routes one site wider failed the build.
+     - high
+     - A deterministic compaction fixes the x positions, exclusion is by order signature, and n sites are excluded once their rounds are used up. An infeasible routing is a cut.
+     - The widening test of the generator (``cargo test -p stick``), in which a cell whose narrowest placement cannot be routed must come out one site wider.
+   * - R7
+     - Raising T and B of the arbiter latch together from T = B = 0 leaves one output high as layout asymmetry decides, which Liberty and Verilog cannot predict.
+     - medium
+     - The arbiter's vectors raise T and B in separate steps, in both orders, and the simultaneous step is not judged.
+     - Not covered yet. The logic check of gec_arbiter_latch_1 comes with its Liberty (``gec:planned:gec_arbiter_latch_1``).
+   * - R8
+     - A falling-edge flop sampling the delayed clock stores 0 after a short high phase and 1 again after the next normal one, so GLITCH clears itself.
+     - medium
+     - The flop samples the delayed clock ANDed with its own output, and CLR_N presets it.
+     - Not covered yet. gec_glitch_detect_1 is not built (``gec:planned:gec_glitch_detect_1``).
+   * - R9
+     - Ideal sources at the pins hide the input capacitance difference of the crossing nets. At 7 to 9 ps/fF, 0.15 fF gives about 1 ps a stage and 16 ps over 16 stages, against a 1 ps limit.
+     - medium
+     - Benches drive and load each cell with neighbouring cells as the block does. The generator bounds the estimated capacitance difference of every mirrored pair, and the project's own check reports it from the extracted netlist.
+     - Not covered yet. The benches come with the switch stage and the arbiter latch (``gec:spec:switch_symmetric``, ``gec:spec:arbiter_offset``).
+   * - R10
+     - Tied optima of z3 and CP-SAT were counted as misses, and routing the largest cell (about 51,000 flow variables) to a proven optimum would overrun the count limit.
+     - medium
+     - The solvers are compared stage by stage on one shared input, and equal costs with different solutions are not a miss. Routing is solved as satisfiable under a tightening wire-length bound, with count limits from a timed run on 2 cores.
+     - Partly. The solver cases run z3 only. The comparison with CP-SAT comes with the second solver (``gec:planned:cpsat``).
+
+Second review
+-------------
+
+The six cases were found by reading the design document and the specification. Each was worked through with the design's own numbers, as given below, and all six held. None of the parts concerned is built, so none was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - Switch stages abutted in one row are shifted copies of a cell that is mirrored about its own centre line, so the T and B wires of every link differ in length and the systematic skew of up to 60 ps over 15 links outweighs mismatch.
+     - high
+     - The stages are stacked in one column on a common mirror axis, with fixed mirrored wires between them. The skew and offset benches include the extracted inter-stage wiring.
+     - Not simulated; part not built. Pending as ``gec:planned:review/S1``.
+   * - S2
+     - A trim of three bits and SIDE cannot both cover 60 mV of offset and leave less than the noise, so the bit stays 99.4% constant at the best setting while a loop running between two settings balances the counts.
+     - high
+     - Six trim bits and SIDE, with steps near 1 mV over at least 60 mV each way. The bias of each mismatch sample is judged at a fixed trim setting.
+     - Not simulated; part not built. Pending as ``gec:planned:review/S2``.
+   * - S3
+     - The butterfly bit races the falling edge of the preset stage against the rising edge of the clear stage, whose designed difference of 5 ps or more outweighs the 1 to 2 ps that mismatch moves.
+     - high
+     - Two identical, mirrored inverting halves that EXCITE forces to the same level and that race on the same edge. A bench row bounds the nominal offset well below the mismatch sigma.
+     - Not simulated; part not built. Pending as ``gec:planned:review/S3``.
+   * - S4
+     - A short high phase that follows a normal one after a short low phase is missed, because the delayed clock still shows the earlier high phase.
+     - medium
+     - Every delay element of the glitch detector is gated by CLK, so that a low phase empties the delay line quickly but the delayed clock still falls later than the flop's hold time. The bench includes the double-pulse case.
+     - Not simulated; part not built. Pending as ``gec:planned:review/S4``.
+   * - S5
+     - The PUF bit rows apply only +20 and -20 mV, so a built-in offset of +15 mV passes both rows and still gives 77% ones at every bit position.
+     - medium
+     - A bench figure finds the applied offset at which the extracted PUF bit flips, bounded within 2 mV of zero at both corners.
+     - Not simulated; part not built. Pending as ``gec:planned:review/S5``.
+   * - S6
+     - The metastable bit's outputs are equalised while CLK is low, so a rising-edge kit flop on the same CLK captures the reset level and never the decision.
+     - high
+     - Q and QN are held by an output set-reset latch that loads both latch nodes alike and keeps its state during equalisation.
+     - Not simulated; part not built. Pending as ``gec:planned:review/S6``.
+
+Working of the second review's cases
+------------------------------------
+
+S1
+   A stage of width W with TI at x = 1.2 um and TO at x = 3.2 um has BI at W - 1.2 and BO at W - 3.2. When the next stage is a shifted copy, the T wire spans W + (xTI - xTO) and the B wire W - (xTI - xTO), which for W = 9.6 um gives 7.6 and 11.6 um. At about 0.1 fF/um the 4 um difference is 0.4 fF, and at the design's figure of 1 ps for 0.1 fF it is about 4 ps a link. With every challenge bit straight, 15 links add about 60 ps to one path on every chip. The difference is 2 (xTO - xTI) for any pin positions, so only coinciding TI and TO x positions would remove it, and nothing in the generator places them so. The benches connect extracted cells by ideal nodes and would not see it.
+
+S2
+   TRIM[2:0] and SIDE give steps from -7 to +7. Covering 60 mV (3 sigma of 20 mV) takes 60 / 7 = 8.6 mV steps, which leave up to 4.3 mV, or 2.5 noise sigmas of 1.7 mV, so the bit is 99.4% constant. Steps of 2 mV reach only 14 mV, which covers about 52% of chips. With 63 steps of about 0.95 mV the residual offset is at most 0.5 mV, or 0.3 noise sigma, which gives at most about 62% ones at the best fixed setting.
+
+S3
+   EXCITE high forces stage A to 1 through its preset and stage B to 0 through its clear. On release A must fall while B rises, through two different gates whose fall and rise delays differ by design by 5 ps or more, and the balance between them moves from the typical to the slow corner. A 20 mV mismatch on a gate overdrive near 0.8 V moves a 40 ps delay by about 1 to 2 ps, so the designed difference decides the bit on most chips.
+
+S4
+   With a 1 ns delay, a normal 5 ns high phase ending at 0 ns, and CLK rising again at 0.3 ns and falling at 0.6 ns, the flop samples at 0.6 ns the CLK of -0.4 ns, which is still high, and keeps its 1. The short high phase is missed whenever it and the low phase before it together last less than the delay.
+
+S5
+   With a built-in offset of +15 mV, the applied +20 mV gives +35 mV and the applied -20 mV gives -5 mV, and the output follows the sign in both rows. Against a mismatch sigma of 20 mV the bit is 1 with a probability of about 0.77 on every chip position. A flip offset bounded within 2 mV of zero leaves at most about 54% ones.
+
+S6
+   The latch nodes are equalised while CLK is low and are released on the rising edge of CLK. A kit flop clocked on the same rising edge samples them inside its setup window, before the pair has started to decide, and the decision is lost when CLK falls again.

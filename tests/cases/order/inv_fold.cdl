@@ -1,0 +1,6 @@
+.SUBCKT inv_fold Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN0 Y A VSS VSS sg13_lv_nmos w=740.00n
++ l=130.00n
+.ENDS inv_fold

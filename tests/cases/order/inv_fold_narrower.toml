@@ -1,0 +1,3 @@
+[fold]
+nmos_max_width = 0.37
+pmos_max_width = 0.559

@@ -1,0 +1,2 @@
+[fold]
+nmos_max_width = 0.74

@@ -1,0 +1,4 @@
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const cost Bool)
+(assert (= cost (> x 1)))

@@ -1,0 +1,3 @@
+(set-logic QF_LIA)
+(declare-const x Int)
+(assert (> x 1))

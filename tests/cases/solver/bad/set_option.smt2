@@ -1,0 +1,7 @@
+(set-option :smt.random_seed 7)
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const y Int)
+(declare-const cost Int)
+(assert (= cost x))
+

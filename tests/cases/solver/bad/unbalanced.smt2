@@ -1,0 +1,6 @@
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const y Int)
+(declare-const cost Int)
+(assert (= cost x))
+(assert (> x 1)

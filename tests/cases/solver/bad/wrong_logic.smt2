@@ -1,0 +1,4 @@
+(set-logic QF_NIA)
+(declare-const x Int)
+(declare-const cost Int)
+(assert (= cost x))

@@ -1,0 +1,2 @@
+[z3
+seed = 1

@@ -1,0 +1,8 @@
+[z3]
+seed = 1
+rlimit_minimize = 20_000
+rlimit_tighten = -1
+
+[cpsat]
+seed = 1
+conflicts = 1000

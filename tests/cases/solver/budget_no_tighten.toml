@@ -1,0 +1,7 @@
+[z3]
+seed = 1
+rlimit_minimize = 20_000
+
+[cpsat]
+seed = 1
+conflicts = 1000

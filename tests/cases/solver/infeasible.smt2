@@ -1,0 +1,7 @@
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const cost Int)
+(assert (> x 2))
+(assert (< (* 2 x) 5))
+(assert (= cost x))
+(check-sat)

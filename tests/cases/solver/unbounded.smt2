@@ -1,0 +1,5 @@
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const cost Int)
+(assert (= cost (* 2 x)))
+(assert (<= x 4))

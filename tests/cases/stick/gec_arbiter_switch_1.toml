@@ -1,0 +1,40 @@
+[cell]
+name = "gec_arbiter_switch_1"
+pins = ["C", "TI", "BI", "TO", "BO", "VDD", "VSS"]
+nets = ["CN", "to_pullup", "to_crossed", "to_straight", "bo_pullup", "bo_crossed", "bo_straight"]
+max_sites = 28
+rounds = 8
+
+[fold]
+nmos_max_width = 0.74
+pmos_max_width = 1.12
+
+[expect]
+source = "library cell gec_arbiter_switch_1"
+# unbroken orders exist only with the two gates unmirrored
+no_break = false
+routing = true
+
+[[mirror]]
+devices = ["MP_TO_C", "MP_BO_C"]
+
+[[mirror]]
+devices = ["MP_TO_BI", "MP_BO_TI"]
+
+[[mirror]]
+devices = ["MP_TO_CN", "MP_BO_CN"]
+
+[[mirror]]
+devices = ["MP_TO_TI", "MP_BO_BI"]
+
+[[mirror]]
+devices = ["MN_TO_BI", "MN_BO_TI"]
+
+[[mirror]]
+devices = ["MN_TO_C", "MN_BO_C"]
+
+[[mirror]]
+devices = ["MN_TO_TI", "MN_BO_BI"]
+
+[[mirror]]
+devices = ["MN_TO_CN", "MN_BO_CN"]

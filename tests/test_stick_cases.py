@@ -1,0 +1,101 @@
+"""Solver cases: the worked examples of the reference documents and the library's routing cases.
+
+A case that the generator misses must be listed in signoff/pending as gec:solver:CASE; a listed
+case that passes is a stale row and fails.
+"""
+
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "stick"
+GEC = ROOT / "target" / "release" / "gec"
+sys.path.insert(0, str(ROOT / "solver"))
+import check_order  # noqa: E402
+
+ROW = {"nmos": "n", "pmos": "p"}
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def diffusion_nodes(devices, values, row):
+    placed = []
+    for device in devices:
+        if device.row != row:
+            continue
+        column = values[f"col_{device.smt}"]
+        flip = values[f"flip_{device.smt}"] == "true"
+        placed.append(check_order.Placed(device, column, flip))
+    placed.sort(key=lambda p: p.column)
+    nodes = []
+    for index, p in enumerate(placed):
+        previous = placed[index - 1] if index else None
+        if previous and previous.column + 1 == p.column and previous.right == p.left:
+            nodes[-1][1].append(p.device.gate)
+        else:
+            nodes.append((p.left, [p.device.gate]))
+        nodes.append((p.right, [p.device.gate]))
+    return nodes
+
+
+def judge(case, expect, work):
+    report = json.loads((work / "cells" / case / "order.json").read_text())
+    misses = []
+    if expect.get("no_break") and (report["breaks"]["n"] or report["breaks"]["p"]):
+        misses.append(f"breaks {report['breaks']}, expected none")
+    solution = work / "cells" / case / "place.z3.txt"
+    values = dict(line.split() for line in solution.read_text().splitlines() if line.strip())
+    toml_path = CASES / f"{case}.toml"
+    devices = check_order.read_devices(CASES / f"{case}.cdl", check_order.read_fold_widths(toml_path))
+    for between in expect.get("between", []):
+        row = ROW[between["row"]]
+        nodes = [gates for net, gates in diffusion_nodes(devices, values, row) if net == between["net"]]
+        if len(nodes) != 1 or sorted(nodes[0]) != sorted(between["gates"]):
+            misses.append(f"{between['net']} in the {between['row']} row lies beside {nodes}, expected one node between {between['gates']}")
+    for contacts in expect.get("contacts", []):
+        count = sum(1 for row in "np" for net, _ in diffusion_nodes(devices, values, row) if net == contacts["net"])
+        if count != contacts["count"]:
+            misses.append(f"{contacts['net']} has {count} diffusion nodes, expected {contacts['count']}")
+    return misses
+
+
+@pytest.mark.parametrize("case", sorted(p.stem for p in CASES.glob("*.toml")))
+def test_case(case, tmp_path):
+    spec = tomllib.loads((CASES / f"{case}.toml").read_text())
+    expect = spec.get("expect", {})
+    command = [str(GEC), "layout", "--cdl", str(CASES / f"{case}.cdl"), "--toml", str(CASES / f"{case}.toml"),
+               "--out", str(tmp_path), "--python", sys.executable]
+    if not expect.get("routing"):
+        command.append("--place-only")
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    misses = []
+    if run.returncode != 0:
+        misses.append(f"gec failed: {run.stderr.strip()[-600:]}")
+    else:
+        misses += judge(case, expect, tmp_path)
+    record = ROOT / "build" / "solver_cases"
+    record.mkdir(parents=True, exist_ok=True)
+    stats = sorted((tmp_path / "cells" / case).glob("*.json"))
+    lines = [f"{case}: {'miss' if misses else 'pass'}"] + misses
+    lines += [f"  {s.name} {s.read_text().strip()}" for s in stats if not s.name.startswith("order")]
+    (record / f"{case}.txt").write_text("\n".join(lines) + "\n")
+
+    key = f"gec:solver:{case}"
+    listed = key in pending_keys()
+    if misses:
+        assert listed, f"{case} missed and is not listed as {key} in signoff/pending: {misses}"
+    else:
+        assert not listed, f"{case} passes but {key} is still listed in signoff/pending"
