@@ -21,12 +21,12 @@ First review
      - Signal rows on the router's 0.42 um Metal1 tracks lie 0.12 um from the rails, and the default band between the device rows holds one row of gate contacts, so the switch stage cannot be routed under any placement.
      - high
      - Routing rows are derived from the Metal1 rules and the rails' space. Device rows are placed per cell so that the band can hold two contact rows. Pad-to-strap spacing is a placement constraint, and Metal2 can make a crossing at a high cost under an OBS.
-     - The solver cases of gec_arbiter_switch_1 and gec_arbiter_latch_1 (a case left unsolved is listed as a miss under ``gec:solver:CASE``), and ``signoff run`` drc on gec_ring_stage_1.
+     - The solver cases of gec_arbiter_switch_1 and gec_arbiter_latch_1 (a case left unsolved is listed as a miss under ``solver:CASE``), and ``signoff run`` drc on gec_ring_stage_1.
    * - R2
      - A cross-coupling cut made in the generator's input changes the schematic and the layout together, so LVS matches, and no fault had a build step to remake its cell.
      - high
      - Every fault has a build that remakes its one cell. The cut is planted in the layout writer with the schematic unchanged, and the challenge and data swap is caught by the logic check.
-     - Not covered yet. The faults come with the cells they guard, gec_arbiter_switch_1 and gec_puf_bit_1 (``gec:planned:fault/challenge_data_swap``, ``gec:planned:fault/cross_coupling_cut``). The Cnt.f fault of the ring stage is pending as ``gec:planned:fault/no_cnt_f``.
+     - Not covered yet. The faults come with the cells they guard, gec_arbiter_switch_1 and gec_puf_bit_1 (``plan:fault:challenge_data_swap``, ``plan:fault:cross_coupling_cut``). The Cnt.f fault of the ring stage is pending as ``plan:fault:no_cnt_f``.
    * - R3
      - The template script compared device Activ rows across five kit cells, which differ (a22oi_1 has NMOS Activ from 0.48 to 1.22 um), so ``make`` stopped at its first step.
      - high
@@ -36,12 +36,12 @@ First review
      - With an offset sigma near 20 mV against 1.7 mV of noise, only about 7% of untrimmed metastable bits are decided by noise.
      - high
      - The metastable bit carries a trim on its latch nodes, and the block runs a loop that steps the trim toward equal ones and zeros. S2 sets the trim's range and step.
-     - Not covered yet. gec_metastable_bit_1 is not built (``gec:planned:gec_metastable_bit_1``).
+     - Not covered yet. gec_metastable_bit_1 is not built (``plan:cell:gec_metastable_bit_1``).
    * - R5
      - Tables of 7 by 7 points need about 17,000 ngspice runs over two corners, between 45 minutes and 5.5 hours on 2 cores.
      - high
      - One ngspice process for each arc and corner loops over all its points. Delay tables are 5 by 5, constraint tables 3 by 3 with at most 8 bisection steps, and ``make bench-char`` records the time and the run count.
-     - Not covered yet. There is no characteriser yet (``gec:planned:char``).
+     - Not covered yet. There is no characteriser yet (``plan:char``).
    * - R6
      - Excluding one placement after a routing failure let the next round return the same order shifted by 5 nm, so all 8 rounds stayed at one width and a cell that routes one site wider failed the build.
      - high
@@ -51,12 +51,12 @@ First review
      - Raising T and B of the arbiter latch together from T = B = 0 leaves one output high as layout asymmetry decides, which Liberty and Verilog cannot predict.
      - medium
      - The arbiter's vectors raise T and B in separate steps, in both orders, and the simultaneous step is not judged.
-     - Not covered yet. The logic check of gec_arbiter_latch_1 comes with its Liberty (``gec:planned:gec_arbiter_latch_1``).
+     - Not covered yet. The logic check of gec_arbiter_latch_1 comes with its Liberty (``plan:cell:gec_arbiter_latch_1``).
    * - R8
      - A falling-edge flop sampling the delayed clock stores 0 after a short high phase and 1 again after the next normal one, so GLITCH clears itself.
      - medium
      - The flop samples the delayed clock ANDed with its own output, and CLR_N presets it.
-     - Not covered yet. gec_glitch_detect_1 is not built (``gec:planned:gec_glitch_detect_1``).
+     - Not covered yet. gec_glitch_detect_1 is not built (``plan:cell:gec_glitch_detect_1``).
    * - R9
      - Ideal sources at the pins hide the input capacitance difference of the crossing nets. At 7 to 9 ps/fF, 0.15 fF gives about 1 ps a stage and 16 ps over 16 stages, against a 1 ps limit.
      - medium
@@ -66,7 +66,7 @@ First review
      - Tied optima of z3 and CP-SAT were counted as misses, and routing the largest cell (about 51,000 flow variables) to a proven optimum would overrun the count limit.
      - medium
      - The solvers are compared stage by stage on one shared input, and equal costs with different solutions are not a miss. Routing is solved as satisfiable under a tightening wire-length bound, with count limits from a timed run on 2 cores.
-     - Partly. The solver cases run z3 only. The comparison with CP-SAT comes with the second solver (``gec:planned:cpsat``).
+     - Partly. The solver cases run z3 only. The comparison with CP-SAT comes with the second solver (``plan:cpsat``).
 
 Second review
 -------------
@@ -86,32 +86,32 @@ The six cases were found by reading the design document and the specification. E
      - Switch stages abutted in one row are shifted copies of a cell that is mirrored about its own centre line, so the T and B wires of every link differ in length and the systematic skew of up to 60 ps over 15 links outweighs mismatch.
      - high
      - The stages are stacked in one column on a common mirror axis, with fixed mirrored wires between them. The skew and offset benches include the extracted inter-stage wiring.
-     - Not simulated; part not built. Pending as ``gec:planned:review/S1``.
+     - Not simulated; part not built. Pending as ``plan:review:S1``.
    * - S2
      - A trim of three bits and SIDE cannot both cover 60 mV of offset and leave less than the noise, so the bit stays 99.4% constant at the best setting while a loop running between two settings balances the counts.
      - high
      - Six trim bits and SIDE, with steps near 1 mV over at least 60 mV each way. The bias of each mismatch sample is judged at a fixed trim setting.
-     - Not simulated; part not built. Pending as ``gec:planned:review/S2``.
+     - Not simulated; part not built. Pending as ``plan:review:S2``.
    * - S3
      - The butterfly bit races the falling edge of the preset stage against the rising edge of the clear stage, whose designed difference of 5 ps or more outweighs the 1 to 2 ps that mismatch moves.
      - high
      - Two identical, mirrored inverting halves that EXCITE forces to the same level and that race on the same edge. A bench row bounds the nominal offset well below the mismatch sigma.
-     - Not simulated; part not built. Pending as ``gec:planned:review/S3``.
+     - Not simulated; part not built. Pending as ``plan:review:S3``.
    * - S4
      - A short high phase that follows a normal one after a short low phase is missed, because the delayed clock still shows the earlier high phase.
      - medium
      - Every delay element of the glitch detector is gated by CLK, so that a low phase empties the delay line quickly but the delayed clock still falls later than the flop's hold time. The bench includes the double-pulse case.
-     - Not simulated; part not built. Pending as ``gec:planned:review/S4``.
+     - Not simulated; part not built. Pending as ``plan:review:S4``.
    * - S5
      - The PUF bit rows apply only +20 and -20 mV, so a built-in offset of +15 mV passes both rows and still gives 77% ones at every bit position.
      - medium
      - A bench figure finds the applied offset at which the extracted PUF bit flips, bounded within 2 mV of zero at both corners.
-     - Not simulated; part not built. Pending as ``gec:planned:review/S5``.
+     - Not simulated; part not built. Pending as ``plan:review:S5``.
    * - S6
      - The metastable bit's outputs are equalised while CLK is low, so a rising-edge kit flop on the same CLK captures the reset level and never the decision.
      - high
      - Q and QN are held by an output set-reset latch that loads both latch nodes alike and keeps its state during equalisation.
-     - Not simulated; part not built. Pending as ``gec:planned:review/S6``.
+     - Not simulated; part not built. Pending as ``plan:review:S6``.
 
 Working of the second review's cases
 ------------------------------------

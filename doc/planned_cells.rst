@@ -1,7 +1,7 @@
 Planned cells
 =============
 
-Eight cells of the first release and the block that uses them are not built yet. Each stands on ``signoff/pending`` under its ``gec:planned`` key until it is drawn and judged. The rules below are part of each design and must hold when the part is built.
+Eight cells of the first release and the block that uses them are not built yet. Each stands on ``signoff/pending`` under its ``plan:cell`` key until it is drawn and judged. The rules below are part of each design and must hold when the part is built.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +16,47 @@ Eight cells of the first release and the block that uses them are not built yet.
      - arbiter-PUF switch stage, inverting, TO = !(C ? BI : TI), BO = !(C ? TI : BI)
      - C, TI, BI
      - TO, BO
-     - ``gec:planned:gec_arbiter_switch_1``
+     - ``plan:cell:gec_arbiter_switch_1``
    * - gec_arbiter_latch_1
      - NAND arbiter, Q rises if T rose first, QN rises if B rose first
      - T, B
      - Q, QN
-     - ``gec:planned:gec_arbiter_latch_1``
+     - ``plan:cell:gec_arbiter_latch_1``
    * - gec_puf_bit_1
      - cross-coupled NOR latch PUF bit with reset
      - R
      - Q, QN
-     - ``gec:planned:gec_puf_bit_1``
+     - ``plan:cell:gec_puf_bit_1``
    * - gec_butterfly_bit_1
      - butterfly PUF bit of two identical inverting halves
      - EXCITE
      - Q
-     - ``gec:planned:gec_butterfly_bit_1``
+     - ``plan:cell:gec_butterfly_bit_1``
    * - gec_metastable_bit_1
      - trimmed metastable-latch random bit with held outputs
      - CLK, TRIM[5:0], SIDE
      - Q, QN
-     - ``gec:planned:gec_metastable_bit_1``
+     - ``plan:cell:gec_metastable_bit_1``
    * - gec_debias_1
      - von Neumann corrector, V = A ^ B, Y = A & !B
      - A, B
      - V, Y
-     - ``gec:planned:gec_debias_1``
+     - ``plan:cell:gec_debias_1``
    * - gec_shield_check_1
      - active-shield check, ALARM held from the first mismatch until CLR_N
      - S, R, CLK, CLR_N
      - ALARM
-     - ``gec:planned:gec_shield_check_1``
+     - ``plan:cell:gec_shield_check_1``
    * - gec_glitch_detect_1
      - clock-glitch detector, GLITCH held until CLR_N
      - CLK, CLR_N
      - GLITCH
-     - ``gec:planned:gec_glitch_detect_1``
+     - ``plan:cell:gec_glitch_detect_1``
    * - gec_demo
      - routed block with every row cell
      -
      -
-     - ``gec:planned:block``
+     - ``plan:block``
 
 gec_arbiter_switch_1 and the PUF column of the block
 ----------------------------------------------------

@@ -1,6 +1,6 @@
 """Solver cases: the worked examples of the reference documents and the library's routing cases.
 
-A case that the generator misses must be listed in signoff/pending as gec:solver:CASE; a listed
+A case that the generator misses must be listed in signoff/pending as solver:CASE; a listed
 case that passes is a stale row and fails.
 """
 
@@ -36,7 +36,7 @@ def diffusion_nodes(devices, values, row):
     for device in devices:
         if device.row != row:
             continue
-        column = values[f"col_{device.smt}"]
+        column = int(values[f"col_{device.smt}"])
         flip = values[f"flip_{device.smt}"] == "true"
         placed.append(check_order.Placed(device, column, flip))
     placed.sort(key=lambda p: p.column)
@@ -93,7 +93,7 @@ def test_case(case, tmp_path):
     lines += [f"  {s.name} {s.read_text().strip()}" for s in stats if not s.name.startswith("order")]
     (record / f"{case}.txt").write_text("\n".join(lines) + "\n")
 
-    key = f"gec:solver:{case}"
+    key = f"solver:{case}"
     listed = key in pending_keys()
     if misses:
         assert listed, f"{case} missed and is not listed as {key} in signoff/pending: {misses}"

@@ -165,12 +165,14 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
         let mut label = None;
         if usage == Use::Signal {
             let id = grid.nets.iter().position(|n| n == name).map(|i| i + 1);
-            let Some(&(_, c, r)) = routed.pins.iter().find(|p| Some(p.0) == id) else {
+            let Some(&(_, c, r, along)) = routed.pins.iter().find(|p| Some(p.0) == id) else {
                 bail!("pin {name} has no landing in the routing");
             };
-            let x = grid.xs[c];
-            let y = (grid.ys[r] + grid.ys[r + 1]) / 2;
-            let (w, h) = tech.via1_m1_yx;
+            let (x, y, (w, h)) = if along {
+                ((grid.xs[c] + grid.xs[c + 1]) / 2, grid.ys[r], tech.via1_m1_xx)
+            } else {
+                (grid.xs[c], (grid.ys[r] + grid.ys[r + 1]) / 2, tech.via1_m1_yx)
+            };
             shape(&mut shapes, METAL1, Rect::new(x - w / 2, y - h / 2, x + w / 2, y + h / 2), name);
             label = Some((x, y));
         }

@@ -50,6 +50,7 @@ enum Feature {
     Pad,
     Via,
     Pin,
+    PinAlong,
 }
 
 /// A diffusion strap: the contacts of one node and the Metal1 over them.
@@ -81,7 +82,8 @@ pub struct Grid {
 pub struct Routed {
     pub nid: BTreeMap<Node, usize>,
     pub used: Vec<bool>,
-    pub pins: Vec<(usize, usize, usize)>,
+    /// net, column, row, and whether the pin runs along the row (else up the column)
+    pub pins: Vec<(usize, usize, usize, bool)>,
     pub cost: i64,
 }
 
@@ -178,6 +180,8 @@ impl Grid {
                 if c + 1 < ncols {
                     let length = (xs[c + 1] - xs[c]) / g;
                     edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M1, c, r), b: (Layer::M1, c + 1, r), cost: length, fixed: false });
+                    // Metal2 runs along the rows only: a crossing of the vertical straps (the
+                    // walls of review R1), between two vias
                     edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M2, c, r), b: (Layer::M2, c + 1, r), cost: M2_COST + length, fixed: false });
                     if band.contains(&r) {
                         edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, r), b: (Layer::Poly, c + 1, r), cost: 3 * length, fixed: false });
@@ -190,7 +194,6 @@ impl Grid {
                     if !strap {
                         edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M1, c, r), b: (Layer::M1, c, r + 1), cost: length, fixed: false });
                     }
-                    edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M2, c, r), b: (Layer::M2, c, r + 1), cost: M2_COST + length, fixed: false });
                     let is_poly_col = matches!(placed.columns[c].kind, ColumnKind::Poly { .. });
                     if band.contains(&r) && band.contains(&(r + 1)) && !is_poly_col {
                         edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, r), b: (Layer::Poly, c, r + 1), cost: 3 * length, fixed: false });
@@ -225,12 +228,14 @@ impl Grid {
         Ok(Grid { xs, ys, band, nets, fixed, edges, straps, terminals, rail_net, pin_nets, width: placed.width })
     }
 
-    fn nodes(&self) -> Vec<Node> {
+    fn nodes(&self, metal2: bool) -> Vec<Node> {
         let mut v = vec![];
         for c in 0..self.xs.len() {
             for r in 0..self.ys.len() {
                 v.push((Layer::M1, c, r));
-                v.push((Layer::M2, c, r));
+                if metal2 {
+                    v.push((Layer::M2, c, r));
+                }
                 if self.band.contains(&r) {
                     v.push((Layer::Poly, c, r));
                 }
@@ -247,6 +252,11 @@ impl Grid {
             (Layer::Poly, _) => (tech.poly_width / 2, tech.poly_width / 2),
             (Layer::M1, Feature::Pad) => (tech.m1_pad_half(), tech.m1_width / 2),
             (Layer::M1, Feature::Via) => (tech.via1_m1_xx.0 / 2, tech.via1_m1_xx.1 / 2),
+            (Layer::M1, Feature::PinAlong) => {
+                let mid = (self.xs[c] + self.xs[c + 1]) / 2;
+                let (w, h) = tech.via1_m1_xx;
+                return Rect::new(mid - w / 2, y - h / 2, mid + w / 2, y + h / 2);
+            }
             (Layer::M1, Feature::Pin) => {
                 let mid = (self.ys[r] + self.ys[r + 1]) / 2;
                 let (w, h) = tech.via1_m1_yx;
@@ -267,12 +277,16 @@ impl Grid {
         }
     }
 
-    /// The routing model under this placement, with cost below `bound` when given.
-    pub fn model(&self, tech: &Tech) -> Model {
+    /// The routing model under this placement. Without `metal2` the model has no Metal2 nodes,
+    /// edges or vias: the first pass routes on poly and Metal1 alone, and Metal2 is the
+    /// costed fallback of a second pass.
+    pub fn model(&self, tech: &Tech, metal2: bool) -> Model {
         let mut m = Model::new();
         let nn = self.nets.len() as i64;
         let nid = |n: &Node| format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2);
-        let nodes = self.nodes();
+        let nodes = self.nodes(metal2);
+        let edges: Vec<(usize, &Edge)> =
+            self.edges.iter().enumerate().filter(|(_, e)| metal2 || (e.a.0 != Layer::M2 && e.b.0 != Layer::M2)).collect();
         for n in &nodes {
             let v = m.int(&nid(n), 0, nn);
             if let Some(&net) = self.fixed.get(n) {
@@ -282,7 +296,7 @@ impl Grid {
 
         // edges join nodes of one net
         let mut cost_terms = vec![];
-        for (i, e) in self.edges.iter().enumerate() {
+        for &(i, e) in &edges {
             let u = m.bool(&format!("u_{i}"));
             if e.fixed {
                 m.assert(u.clone());
@@ -293,28 +307,57 @@ impl Grid {
                 }
             }
         }
+        // a node carries a net only where an edge that is used touches it, so that the
+        // labels mark real shapes and the solver does not search over free labels
+        let mut incident: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        for &(i, e) in &edges {
+            incident.entry(e.a).or_default().push(format!("u_{i}"));
+            incident.entry(e.b).or_default().push(format!("u_{i}"));
+        }
+        for n in &nodes {
+            if self.fixed.contains_key(n) {
+                continue;
+            }
+            match incident.get(n) {
+                Some(us) => m.assert(format!("(=> (not (= {} 0)) {})", nid(n), or(us))),
+                None => m.assert(format!("(= {} 0)", nid(n))),
+            }
+        }
         let contact_at: BTreeMap<Node, usize> =
-            self.edges.iter().enumerate().filter(|(_, e)| e.kind == EdgeKind::GateContact).map(|(i, e)| (e.b, i)).collect();
+            edges.iter().filter(|(_, e)| e.kind == EdgeKind::GateContact).map(|&(i, e)| (e.b, i)).collect();
         let via_at: BTreeMap<Node, usize> =
-            self.edges.iter().enumerate().filter(|(_, e)| e.kind == EdgeKind::Via).map(|(i, e)| (e.a, i)).collect();
+            edges.iter().filter(|(_, e)| e.kind == EdgeKind::Via).map(|&(i, e)| (e.a, i)).collect();
 
-        // pins: a vertical Metal1 pair with room for a Via1 landing
-        let vertical: BTreeMap<(usize, usize), usize> = self
-            .edges
-            .iter()
-            .enumerate()
-            .filter(|(_, e)| e.kind == EdgeKind::Wire && e.a.0 == Layer::M1 && e.a.1 == e.b.1)
-            .map(|(i, e)| ((e.a.1, e.a.2), i))
-            .collect();
+        // pins: a Metal1 pair, up a column or along a row, with room for a Via1 landing
+        // (Via1_YX up a column, Via1_XX along a row) at its middle
         let mut pin_vars: BTreeMap<Node, String> = BTreeMap::new();
-        for (&(c, r), &i) in &vertical {
-            let p = m.bool(&format!("pin_{c}_{r}"));
+        let mut pin_along: BTreeMap<Node, String> = BTreeMap::new();
+        for &(i, e) in &edges {
+            if e.kind != EdgeKind::Wire || e.a.0 != Layer::M1 {
+                continue;
+            }
+            let (c, r) = (e.a.1.min(e.b.1), e.a.2.min(e.b.2));
+            let (name, map) = if e.a.1 == e.b.1 { (format!("pin_{c}_{r}"), &mut pin_vars) } else { (format!("pinh_{c}_{r}"), &mut pin_along) };
+            let p = m.bool(&name);
             m.assert(format!("(=> {p} u_{i})"));
-            pin_vars.insert((Layer::M1, c, r), p);
+            map.insert((Layer::M1, c, r), p);
+        }
+        let all_pins: Vec<(Node, String)> =
+            pin_vars.iter().chain(pin_along.iter()).map(|(n, p)| (*n, p.clone())).collect();
+        let mut pin_at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        for (n, p) in &all_pins {
+            pin_at.entry(*n).or_default().push(p.clone());
+        }
+        // a pin lies on a pin net, and each pin net has exactly one
+        for (n, p) in &all_pins {
+            let nets: Vec<String> = self.pin_nets.iter().map(|net| format!("(= {} {net})", nid(n))).collect();
+            m.assert(format!("(=> {p} {})", or(&nets)));
         }
         for &net in &self.pin_nets {
-            let choices: Vec<String> = pin_vars.iter().map(|(n, p)| format!("(and {p} (= {} {net}))", nid(n))).collect();
+            let choices: Vec<String> = all_pins.iter().map(|(n, p)| format!("(and {p} (= {} {net}))", nid(n))).collect();
             m.assert(or(&choices));
+            let ones: Vec<String> = all_pins.iter().map(|(n, p)| format!("(ite (and {p} (= {} {net})) 1 0)", nid(n))).collect();
+            m.assert(format!("(<= {} 1)", sum(&ones)));
         }
 
         // feature terms
@@ -325,10 +368,11 @@ impl Grid {
                 (Feature::Pad, Layer::M1) => contact_at.get(n).map(|i| format!("u_{i}")),
                 (Feature::Via, Layer::M1) | (Feature::Via, Layer::M2) => via_at.get(&(Layer::M1, n.1, n.2)).map(|i| format!("u_{i}")),
                 (Feature::Pin, Layer::M1) => pin_vars.get(n).cloned(),
+                (Feature::PinAlong, Layer::M1) => pin_along.get(n).cloned(),
                 _ => None,
             }
         };
-        let features = [Feature::Wire, Feature::Pad, Feature::Via, Feature::Pin];
+        let features = [Feature::Wire, Feature::Pad, Feature::Via, Feature::Pin, Feature::PinAlong];
 
         // spacing between features of different nets, and to the rails and cell edges
         let mut by_layer: BTreeMap<Layer, Vec<(Node, Feature, Rect, String)>> = BTreeMap::new();
@@ -384,15 +428,23 @@ impl Grid {
             }
         }
 
-        // one flow for each net with more than one terminal
-        for (&net, terms) in &self.terminals {
+        // one flow for each net with more than one terminal; the pin of a pin net is one
+        // of its terminals, so that the pin is joined to the devices
+        let mut terminals = self.terminals.clone();
+        let mut pin_terminal: BTreeMap<usize, usize> = BTreeMap::new();
+        for &net in &self.pin_nets {
+            let list = terminals.entry(net).or_default();
+            pin_terminal.insert(net, list.len());
+            list.push(pin_at.keys().cloned().collect());
+        }
+        for (&net, terms) in &terminals {
             if terms.len() < 2 {
                 continue;
             }
             let k = terms.len() as i64 - 1;
             let mut flow_in: BTreeMap<Node, Vec<String>> = BTreeMap::new();
             let mut flow_out: BTreeMap<Node, Vec<String>> = BTreeMap::new();
-            for (i, e) in self.edges.iter().enumerate() {
+            for &(i, e) in &edges {
                 for (dir, (from, to)) in [(e.a, e.b), (e.b, e.a)].into_iter().enumerate() {
                     let f = m.int(&format!("f_{net}_{i}_{dir}"), 0, k);
                     m.assert(format!("(=> (> {f} 0) (and u_{i} (= {} {net})))", nid(&from)));
@@ -405,6 +457,9 @@ impl Grid {
                 for n in members {
                     let g = m.int(&format!("g_{net}_{t}_{}_{}_{}", n.0.tag(), n.1, n.2), 0, k);
                     m.assert(format!("(=> (> {g} 0) (= {} {net}))", nid(n)));
+                    if pin_terminal.get(&net) == Some(&t) {
+                        m.assert(format!("(=> (> {g} 0) {})", or(&pin_at[n])));
+                    }
                     if t == 0 {
                         flow_in.entry(*n).or_default().push(g.clone());
                     } else {
@@ -432,23 +487,32 @@ impl Grid {
 
     pub fn read(&self, solution: &Solution) -> Result<Routed> {
         let mut nid = BTreeMap::new();
-        for n in self.nodes() {
-            let v = solution.get(&format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2))? as usize;
+        // a node or edge that the model left out (Metal2 in the first pass) is unused
+        for n in self.nodes(true) {
+            let name = format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2);
+            if n.0 == Layer::M2 && !solution.values.contains_key(&name) {
+                continue;
+            }
+            let v = solution.get(&name)? as usize;
             if v > 0 {
                 nid.insert(n, v);
             }
         }
         let mut used = vec![];
-        for i in 0..self.edges.len() {
-            used.push(solution.flag(&format!("u_{i}"))?);
+        for (i, e) in self.edges.iter().enumerate() {
+            let name = format!("u_{i}");
+            let absent = (e.a.0 == Layer::M2 || e.b.0 == Layer::M2) && !solution.values.contains_key(&name);
+            used.push(if absent { false } else { solution.flag(&name)? });
         }
         let mut pins = vec![];
         for c in 0..self.xs.len() {
             for r in 0..self.ys.len() {
-                let name = format!("pin_{c}_{r}");
-                if solution.values.contains_key(&name) && solution.flag(&name)? {
-                    let net = *nid.get(&(Layer::M1, c, r)).unwrap_or(&0);
-                    pins.push((net, c, r));
+                for (prefix, along) in [("pin", false), ("pinh", true)] {
+                    let name = format!("{prefix}_{c}_{r}");
+                    if solution.values.contains_key(&name) && solution.flag(&name)? {
+                        let net = *nid.get(&(Layer::M1, c, r)).unwrap_or(&0);
+                        pins.push((net, c, r, along));
+                    }
                 }
             }
         }

@@ -119,26 +119,35 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
             }
             Ok(placed) => {
                 let grid = Grid::new(problem, tech, &placed, power, ground)?;
-                let route_file = dir.join(format!("route.{round}.smt2"));
-                let route_out = dir.join(format!("route.{round}.{tag}.txt"));
-                let route_stats = dir.join(format!("route.{round}.{tag}.json"));
-                grid.model(tech).write(&route_file, &format!("routing of {}, round {round}", problem.name))?;
-                match tools.solve(&route_file, "tighten", &route_out, &route_stats)? {
-                    Solved::Found(s) => {
-                        attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
-                        let routed = grid.read(&s)?;
-                        for (name, from) in [("place", &place_file), ("route", &route_file)] {
-                            std::fs::copy(from, dir.join(format!("{name}.smt2")))?;
+                // first on poly and Metal1 alone; Metal2 only where that pass is infeasible
+                let mut found = None;
+                for (pass, metal2) in [("", false), (".m2", true)] {
+                    let stage = if metal2 { "route+m2" } else { "route" };
+                    let route_file = dir.join(format!("route.{round}{pass}.smt2"));
+                    let route_out = dir.join(format!("route.{round}{pass}.{tag}.txt"));
+                    let route_stats = dir.join(format!("route.{round}{pass}.{tag}.json"));
+                    grid.model(tech, metal2).write(&route_file, &format!("routing of {}, round {round}, Metal2 {}", problem.name, if metal2 { "allowed" } else { "left out" }))?;
+                    match tools.solve(&route_file, "tighten", &route_out, &route_stats)? {
+                        Solved::Found(s) => {
+                            attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "routed".into(), stats: stats_line(&route_stats) });
+                            found = Some((grid.read(&s)?, route_file, route_out));
+                            break;
                         }
+                        Solved::Infeasible => {
+                            attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
+                        }
+                    }
+                }
+                match found {
+                    Some((routed, route_file, route_out)) => {
+                        std::fs::copy(&place_file, dir.join("place.smt2"))?;
+                        std::fs::copy(&route_file, dir.join("route.smt2"))?;
                         std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
                         std::fs::copy(dir.join(format!("order.{round}.json")), dir.join("order.json"))?;
                         std::fs::copy(&route_out, dir.join(format!("route.{tag}.txt")))?;
                         Some((placed, grid, routed))
                     }
-                    Solved::Infeasible => {
-                        attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
-                        None
-                    }
+                    None => None,
                 }
             }
         };

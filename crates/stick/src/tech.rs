@@ -20,6 +20,9 @@ pub struct Tech {
     pub gate_cont_activ_space: i64,
     pub cont_gate_space: i64,
     pub activ_space: i64,
+    /// pSD.c and NW.c: enclosure of P+ Activ at a row's end, beside the template's overhang
+    pub psd_activ_enclosure: i64,
+    pub nwell_activ_enclosure: i64,
     pub m1_width: i64,
     pub m1_space: i64,
     pub m1_endcap: i64,
@@ -57,7 +60,10 @@ impl Tech {
         if lengths.len() > 1 {
             bail!("devices of more than one gate length ({lengths:?} nm) are not supported");
         }
-        let gate_length = lengths.into_iter().next().unwrap_or(rules.nm("Gat_a")?);
+        let gate_length = match lengths.into_iter().next() {
+            Some(l) => l,
+            None => rules.nm("Gat_a")?,
+        };
         let lef = &rules.lef;
         let via1_m1_xx = (lef.via1_m1.2 - lef.via1_m1.0, lef.via1_m1.3 - lef.via1_m1.1);
         let mut tech = Tech {
@@ -74,6 +80,8 @@ impl Tech {
             gate_cont_activ_space: rules.nm("Cnt_e")?,
             cont_gate_space: rules.nm("Cnt_f")?,
             activ_space: rules.nm("Act_b")?,
+            psd_activ_enclosure: rules.nm("pSD_c")?,
+            nwell_activ_enclosure: rules.nm("NW_c")?,
             m1_width: rules.nm("M1_a")?,
             m1_space: rules.nm("M1_b")?,
             m1_endcap: rules.nm("M1_c1")?,
@@ -167,7 +175,13 @@ impl Tech {
 
     /// contact column centre to the cell edge at a row's end
     pub fn end_margin(&self) -> i64 {
-        let activ = self.contact_to_activ_end() + self.activ_space / 2;
+        // Activ ends half an Activ space from the edge, and far enough in that the pSD and
+        // NWell of the template, which reach past the edge by their overhangs, enclose it
+        let t = &self.template;
+        let inset = (self.activ_space / 2)
+            .max(self.psd_activ_enclosure - t.psd_pmos.overhang)
+            .max(self.nwell_activ_enclosure - t.nwell.overhang);
+        let activ = self.contact_to_activ_end() + inset;
         let metal = self.via1_m1_yx.0 / 2 + self.m1_space / 2;
         let poly = self.poly_pad_half() + self.poly_space / 2;
         snap_up(activ.max(metal).max(poly), self.grid)
