@@ -23,7 +23,8 @@ $(GEC): Cargo.toml $(wildcard crates/*/Cargo.toml crates/*/src/*.rs)
 
 include tech/template.mk
 
-build/gds/%.gds build/lef/%.lef: cells/%/%.cdl cells/%/%.toml tech/template.toml $(GEC) $(VENV)/stamp $(wildcard solver/*.py solver/*.toml)
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.cdl cells/$$*/$$*.toml tech/template.toml $(GEC) $(VENV)/stamp $(wildcard solver/*.py solver/*.toml)
 	$(GEC) layout --cdl cells/$*/$*.cdl --toml cells/$*/$*.toml --out build --python $(PY)
 
 views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)

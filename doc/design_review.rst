@@ -46,7 +46,7 @@ First review
      - Excluding one placement after a routing failure let the next round return the same order shifted by 5 nm, so all 8 rounds stayed at one width and a cell that routes one site wider failed the build.
      - high
      - A deterministic compaction fixes the x positions, exclusion is by order signature, and n sites are excluded once their rounds are used up. An infeasible routing is a cut.
-     - The widening test of the generator (``cargo test -p stick``), in which a cell whose narrowest placement cannot be routed must come out one site wider.
+     - Not covered by a test yet (``plan:test:r6_widening``). The build of gec_ring_stage_1 widens from 5 to 6 sites after both routing passes at 5 sites are infeasible.
    * - R7
      - Raising T and B of the arbiter latch together from T = B = 0 leaves one output high as layout asymmetry decides, which Liberty and Verilog cannot predict.
      - medium
