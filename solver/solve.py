@@ -257,31 +257,60 @@ def solve_z3(model, mode, config):
         values = z3_values(model, optimizer.model(), z3, context)
         return Outcome("optimal", values, values["cost"], True, count)
 
-    # the budget covers the whole loop, so each call gets what is left
+    # the budget covers the whole loop; after the first solution each probe asks for a cost at
+    # most a bound below the best, with a step that doubles until a probe fails and is bisected
+    # after that, and a probe that runs out of its share of the budget moves the next probe up
+    # without ruling anything out
     budget = settings["rlimit_tighten"]
     solver = z3.Solver(ctx=context)
     solver.add(assertions)
     best = None
+    floor = None
+    proven_floor = True
+    step = 1
     count = 0
+    reason = ""
     while True:
         left = budget - count
         if left <= 0:
             reason = "count budget spent"
             break
-        solver.set("rlimit", min(left, RLIMIT_MAX))
+        if best is None:
+            bound = None
+            share = left
+        else:
+            if floor is not None and floor >= best["cost"]:
+                if proven_floor:
+                    return Outcome("optimal", best, best["cost"], True, count)
+                reason = "probes below the best cost ran out of their share of the budget"
+                break
+            bound = best["cost"] - step if floor is None else floor + (best["cost"] - 1 - floor) // 2
+            share = max(left // 2, 1)
+        solver.push()
+        if bound is not None:
+            solver.add(cost <= bound)
+        solver.set("rlimit", min(share, RLIMIT_MAX))
         result = solver.check()
         count = z3_statistic(solver, "rlimit count")
-        if result == z3.unsat:
-            if best is None:
+        found = z3_values(model, solver.model(), z3, context) if result == z3.sat else None
+        solver.pop()
+        if result == z3.sat:
+            best = found
+            solver.add(cost < best["cost"])
+            step *= 2
+        elif result == z3.unsat:
+            if bound is None:
                 return Outcome("infeasible", count=count)
-            return Outcome("optimal", best, best["cost"], True, count)
-        if result != z3.sat:
+            floor = bound + 1
+            solver.add(cost > bound)
+        elif bound is None:
             reason = solver.reason_unknown()
             if count >= budget:
                 reason = f"count budget spent, z3 says {reason}"
             break
-        best = z3_values(model, solver.model(), z3, context)
-        solver.add(cost < best["cost"])
+        else:
+            floor = bound + 1
+            proven_floor = False
     if best is None:
         return Outcome("unknown", count=count, reason=reason)
     return Outcome("feasible", best, best["cost"], False, count, reason)

@@ -7,7 +7,7 @@ use stick::tech::Tech;
 use stick::template::Template;
 
 const USAGE: &str = "usage:
-  gec layout --cdl CELL.cdl --toml CELL.toml --out BUILD [--template tech/template.toml] [--python PY] [--solver z3] [--place-only]";
+  gec layout --cdl CELL.cdl --toml CELL.toml --out BUILD [--template tech/template.toml] [--python PY] [--solver z3] [--route-solver cpsat] [--place-only]";
 
 struct Args {
     cdl: PathBuf,
@@ -16,6 +16,7 @@ struct Args {
     template: PathBuf,
     python: PathBuf,
     solver: String,
+    route_solver: String,
     place_only: bool,
 }
 
@@ -27,6 +28,7 @@ fn parse(mut list: impl Iterator<Item = String>) -> Result<Args> {
         template: PathBuf::from("tech/template.toml"),
         python: PathBuf::from(".venv/bin/python"),
         solver: "z3".into(),
+        route_solver: "cpsat".into(),
         place_only: false,
     };
     while let Some(flag) = list.next() {
@@ -38,6 +40,7 @@ fn parse(mut list: impl Iterator<Item = String>) -> Result<Args> {
             "--template" => args.template = value()?.into(),
             "--python" => args.python = value()?.into(),
             "--solver" => args.solver = value()?,
+            "--route-solver" => args.route_solver = value()?,
             "--place-only" => args.place_only = true,
             _ => bail!("unknown argument {flag}\n{USAGE}"),
         }
@@ -69,7 +72,7 @@ fn layout(args: &Args) -> Result<()> {
     }
     let name = &cell.cell.name;
     let work = args.out.join("cells").join(name);
-    let tools = Tools { python: args.python.clone(), root: root.clone(), solver: args.solver.clone() };
+    let tools = Tools { python: args.python.clone(), root: root.clone(), solver: args.solver.clone(), route_solver: args.route_solver.clone() };
     let (power, ground) = ("VDD", "VSS");
     if args.place_only {
         std::fs::create_dir_all(&work)?;
@@ -87,7 +90,7 @@ fn layout(args: &Args) -> Result<()> {
         return Ok(());
     }
 
-    let outcome = search::run(&problem, &tech, &tools, &work, &args.cdl, &args.toml, cell.cell.rounds, power, ground)?;
+    let outcome = search::run(&problem, &tech, &tools, &work, &args.cdl, &args.toml, cell.cell.rounds, cell.cell.window, power, ground)?;
     let drawn = stick::layout::draw(&problem, &netlist, &tech, &outcome.placed, &outcome.grid, &outcome.routed, &cell.cell.pins, power, ground)?;
     let gds_dir = args.out.join("gds");
     let lef_dir = args.out.join("lef");

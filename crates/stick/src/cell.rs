@@ -25,6 +25,13 @@ pub struct CellSection {
     pub max_sites: u32,
     #[serde(default = "default_rounds")]
     pub rounds: u32,
+    /// columns either side of a net's terminals that its wiring may use
+    #[serde(default = "default_window")]
+    pub window: usize,
+}
+
+fn default_window() -> usize {
+    3
 }
 
 fn default_rounds() -> u32 {

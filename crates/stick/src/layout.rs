@@ -3,7 +3,7 @@
 use crate::drawn::{Direction, Drawn, Pin, Rect, Shape, Use};
 use crate::netlist::{Netlist, PinDir};
 use crate::place::{ColumnKind, Placed, Problem, Row};
-use crate::route::{EdgeKind, Grid, Layer, Routed};
+use crate::route::{EdgeKind, Grid, Layer, Routed, Space};
 use crate::tech::Tech;
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
@@ -48,8 +48,7 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
     }
     shape(&mut shapes, &t.boundary_layer, Rect::new(0, 0, width, height), "");
 
-    // devices: Activ and the poly lines
-    let mut poly_span: BTreeMap<usize, (i64, i64)> = BTreeMap::new();
+    // devices: Activ, and the poly lines over their full extent
     for (i, d) in problem.devices.iter().enumerate() {
         let at = &placed.devices[i];
         let (y0, y1) = match d.row {
@@ -57,38 +56,21 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
             Row::P => (tech.pmos_row.1 - d.w, tech.pmos_row.1),
         };
         shape(&mut shapes, ACTIV, Rect::new(at.x0, y0, at.x1, y1), "");
-        let span = poly_span.entry(at.poly).or_insert((i64::MAX, i64::MIN));
-        span.0 = span.0.min(y0 - tech.poly_endcap);
-        span.1 = span.1.max(y1 + tech.poly_endcap);
     }
-    let band_lo = grid.ys[*grid.band.first().unwrap()] - tech.poly_width / 2;
-    let band_hi = grid.ys[*grid.band.last().unwrap()] + tech.poly_width / 2;
-    for (&col, &(y0, y1)) in &poly_span {
-        let x = placed.columns[col].x;
-        let ColumnKind::Poly { n, p } = &placed.columns[col].kind else { bail!("internal: device on a contact column") };
-        let gate = n.clone().or(p.clone()).unwrap();
-        shape(&mut shapes, POLY, Rect::new(x - tech.gate_length / 2, y0.min(band_lo), x + tech.gate_length / 2, y1.max(band_hi)), &gate);
+    for &(col, net, rect) in &grid.lines {
+        if !matches!(placed.columns[col].kind, ColumnKind::Poly { .. }) {
+            bail!("internal: poly line on a contact column");
+        }
+        shape(&mut shapes, POLY, rect, &net_name(net));
     }
 
-    // straps over contacted diffusion
-    for s in &grid.straps {
-        let x = grid.xs[s.column];
-        let net = &s.terminal.net;
-        for &y in &s.contacts {
-            shape(&mut shapes, CONT, square(x, y, tech.cont / 2), net);
+    // contacts of each strap's run; its Metal1 is drawn with the wires
+    for (s, strap) in grid.straps.iter().enumerate() {
+        let x = grid.xs[strap.column];
+        let run = &strap.runs[routed.runs[s]];
+        for &y in &run.contacts {
+            shape(&mut shapes, CONT, square(x, y, tech.cont / 2), &strap.terminal.net);
         }
-        let mut y0 = grid.ys[s.rows.0] - tech.m1_width / 2;
-        let mut y1 = grid.ys[s.rows.1] + tech.m1_width / 2;
-        y0 = y0.min(s.contacts[0] - tech.cont / 2 - tech.m1_endcap);
-        y1 = y1.max(s.contacts.last().unwrap() + tech.cont / 2 + tech.m1_endcap);
-        if s.to_rail {
-            if s.terminal.row == Row::N {
-                y0 = 0;
-            } else {
-                y1 = height;
-            }
-        }
-        shape(&mut shapes, METAL1, Rect::new(x - tech.m1_width / 2, y0, x + tech.m1_width / 2, y1), net);
     }
 
     // routed wires, gate contacts and vias
@@ -96,6 +78,9 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
     for (i, e) in grid.edges.iter().enumerate() {
         if !routed.used[i] || e.fixed {
             continue;
+        }
+        if !routed.nid.contains_key(&e.a) {
+            bail!("internal: used edge {i} has no net");
         }
         let net = net_name(*routed.nid.get(&e.a).unwrap_or(&0).max(&1));
         let (xa, ya) = point(e.a);
@@ -124,23 +109,57 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
         }
     }
 
-    // rail nets that reach the first or last row join their rail
+    // gaps between two joined shapes of one net, filled so that no notch is left
+    let features = grid.features(tech);
+    for p in grid.pairs(tech, &features) {
+        let (a, b) = (&features[p.a], &features[p.b]);
+        let Some(edge) = p.joint else { continue };
+        if p.touch || !routed.used[edge] || !grid.is_present(a, routed) || !grid.is_present(b, routed) {
+            continue;
+        }
+        let layer = match a.space {
+            Space::Poly => POLY,
+            Space::M1 => METAL1,
+            Space::M2 => METAL2,
+            _ => continue,
+        };
+        let net = net_name(routed.nid[&a.node]);
+        let (ra, rb) = (a.rect, b.rect);
+        let fill = if ra.x1 < rb.x0 || rb.x1 < ra.x0 {
+            Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
+        } else {
+            Rect::new(ra.x0.max(rb.x0), ra.y1.min(rb.y1), ra.x1.min(rb.x1), ra.y0.max(rb.y0))
+        };
+        if fill.width() > 0 && fill.height() > 0 {
+            shape(&mut shapes, layer, fill, &net);
+        }
+    }
+
+    // rail nets on the first or last row join their rail; a run of joined nodes joins as one
+    // block, so that no slot is left between two drops
     let last = grid.ys.len() - 1;
-    for (&node, &id) in &routed.nid {
-        let (layer, c, r) = node;
-        if layer != Layer::M1 || grid.fixed.contains_key(&node) {
-            continue;
-        }
-        let touched = grid.edges.iter().enumerate().any(|(i, e)| routed.used[i] && (e.a == node || e.b == node));
-        if !touched {
-            continue;
-        }
-        let x = grid.xs[c];
-        if r == 0 && Some(id) == grid.rail_net[0] {
-            shape(&mut shapes, METAL1, Rect::new(x - tech.m1_width / 2, 0, x + tech.m1_width / 2, grid.ys[0]), &net_name(id));
-        }
-        if r == last && Some(id) == grid.rail_net[1] {
-            shape(&mut shapes, METAL1, Rect::new(x - tech.m1_width / 2, grid.ys[last], x + tech.m1_width / 2, height), &net_name(id));
+    for (side, row) in [(0, 0), (1, last)] {
+        let Some(rail) = grid.rail_net[side] else { continue };
+        let on = |c: usize| {
+            let node = (Layer::M1, c, row);
+            routed.nid.get(&node) == Some(&rail) && grid.edges.iter().enumerate().any(|(i, e)| routed.used[i] && (e.a == node || e.b == node))
+        };
+        let joined = |c: usize| {
+            grid.edges.iter().enumerate().any(|(i, e)| routed.used[i] && e.kind == EdgeKind::Wire && e.a == (Layer::M1, c, row) && e.b == (Layer::M1, c + 1, row))
+        };
+        let mut c = 0;
+        while c < grid.xs.len() {
+            if !on(c) {
+                c += 1;
+                continue;
+            }
+            let first = c;
+            while c + 1 < grid.xs.len() && on(c + 1) && joined(c) {
+                c += 1;
+            }
+            let (y0, y1) = if side == 0 { (0, grid.ys[row]) } else { (grid.ys[row], height) };
+            shape(&mut shapes, METAL1, Rect::new(grid.xs[first] - tech.m1_width / 2, y0, grid.xs[c] + tech.m1_width / 2, y1), &net_name(rail));
+            c += 1;
         }
     }
 
@@ -169,7 +188,7 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
                 bail!("pin {name} has no landing in the routing");
             };
             let (x, y, (w, h)) = if along {
-                ((grid.xs[c] + grid.xs[c + 1]) / 2, grid.ys[r], tech.via1_m1_xx)
+                (grid.along_x(c), grid.ys[r], tech.via1_m1_xx)
             } else {
                 (grid.xs[c], (grid.ys[r] + grid.ys[r + 1]) / 2, tech.via1_m1_yx)
             };
@@ -190,7 +209,8 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
             antenna_diff_um2: (direction == Direction::Output && diff_area > 0.0).then_some(diff_area),
         });
     }
-    check_metal_area(&shapes, tech)?;
+    check_metal_area(&shapes, METAL1, tech.m1_min_area)?;
+    check_metal_area(&shapes, METAL2, tech.m2_min_area)?;
     Ok(Drawn { name: problem.name.clone(), width, height, site: t.site_name.clone(), shapes, pins: pin_list })
 }
 
@@ -211,9 +231,9 @@ fn diffusion_area(problem: &Problem, placed: &Placed, net: &str) -> f64 {
     (area * 1e4).round() / 1e4
 }
 
-/// Every connected piece of Metal1 must meet the kit's least area.
-fn check_metal_area(shapes: &[Shape], tech: &Tech) -> Result<()> {
-    let metal: Vec<&Shape> = shapes.iter().filter(|s| s.layer == METAL1).collect();
+/// Every connected piece of one metal must meet the kit's least area.
+fn check_metal_area(shapes: &[Shape], layer: &str, least: i64) -> Result<()> {
+    let metal: Vec<&Shape> = shapes.iter().filter(|s| s.layer == layer).collect();
     let mut group: Vec<usize> = (0..metal.len()).collect();
     fn root(g: &mut [usize], i: usize) -> usize {
         let mut i = i;
@@ -238,33 +258,10 @@ fn check_metal_area(shapes: &[Shape], tech: &Tech) -> Result<()> {
         pieces.entry(r).or_default().push(metal[i].rect);
     }
     for rects in pieces.values() {
-        let area = union_area(rects);
-        if area < tech.m1_min_area {
-            bail!("a Metal1 piece at {:?} has {} nm2, below the least area {} nm2", rects[0], area, tech.m1_min_area);
+        let area = crate::route::metal_area(rects);
+        if area < least {
+            bail!("a {layer} piece at {:?} has {} nm2, below the least area {} nm2", rects[0], area, least);
         }
     }
     Ok(())
-}
-
-fn union_area(rects: &[Rect]) -> i64 {
-    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
-    xs.sort();
-    xs.dedup();
-    let mut area = 0;
-    for w in xs.windows(2) {
-        let (a, b) = (w[0], w[1]);
-        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= a && r.x1 >= b).map(|r| (r.y0, r.y1)).collect();
-        spans.sort();
-        let mut covered = 0;
-        let mut top = i64::MIN;
-        for (y0, y1) in spans {
-            let start = y0.max(top);
-            if y1 > start {
-                covered += y1 - start;
-            }
-            top = top.max(y1);
-        }
-        area += covered * (b - a);
-    }
-    area
 }

@@ -3,7 +3,7 @@
 
 use crate::drawn::Rect;
 use crate::place::{ColumnKind, Placed, Problem, Row, Terminal};
-use crate::smt::{and, b2i, or, sum, Model, Solution};
+use crate::smt::{b2i, or, sum, Model, Solution};
 use crate::tech::Tech;
 use anyhow::{bail, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -40,28 +40,81 @@ pub struct Edge {
     pub a: Node,
     pub b: Node,
     pub cost: i64,
-    /// part of a strap or a poly line, always present
+    /// part of a poly line, always present
     pub fixed: bool,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-enum Feature {
-    Wire,
-    Pad,
-    Via,
-    Pin,
-    PinAlong,
+/// One way to strap a contact column: Metal1 over rows r0 to r1 and the contacts under it.
+#[derive(Clone, Debug)]
+pub struct Run {
+    pub r0: usize,
+    pub r1: usize,
+    pub contacts: Vec<i64>,
 }
 
-/// A diffusion strap: the contacts of one node and the Metal1 over them.
+/// A diffusion node at a contact column and the runs its strap may take.
 #[derive(Clone, Debug)]
 pub struct Strap {
     pub column: usize,
     pub terminal: Terminal,
-    pub contacts: Vec<i64>,
-    pub rows: (usize, usize),
-    /// the strap runs on to the rail of its own row
-    pub to_rail: bool,
+    pub net: usize,
+    pub runs: Vec<Run>,
+    pub most: usize,
+}
+
+impl Strap {
+    fn rows(&self) -> BTreeSet<usize> {
+        self.runs.iter().flat_map(|r| r.r0..=r.r1).collect()
+    }
+}
+
+/// Layers on which spacing is judged; the cut layers keep their space whatever the nets.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Space {
+    Poly,
+    M1,
+    M2,
+    Cont,
+    Via1,
+}
+
+impl Space {
+    fn cut(self) -> bool {
+        matches!(self, Space::Cont | Space::Via1)
+    }
+}
+
+/// What makes a feature present.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum What {
+    Node,
+    Pad(usize),
+    Via(usize),
+    Pin,
+    PinAlong,
+    Segment(usize),
+    Line,
+}
+
+#[derive(Clone, Debug)]
+pub struct Feature {
+    pub space: Space,
+    pub what: What,
+    pub node: Node,
+    /// the far end of a segment, else the node again
+    pub other: Node,
+    pub rect: Rect,
+}
+
+/// Two features closer than their layer's space.
+#[derive(Clone, Debug)]
+pub struct Pair {
+    pub a: usize,
+    pub b: usize,
+    /// shapes touch or overlap
+    pub touch: bool,
+    /// a wire edge whose use joins the two and lets the gap be filled
+    pub joint: Option<usize>,
 }
 
 pub struct Grid {
@@ -69,13 +122,18 @@ pub struct Grid {
     pub ys: Vec<i64>,
     pub band: Vec<usize>,
     pub nets: Vec<String>,
+    pub poly_columns: BTreeSet<usize>,
     pub fixed: BTreeMap<Node, usize>,
     pub edges: Vec<Edge>,
     pub straps: Vec<Strap>,
-    pub terminals: BTreeMap<usize, Vec<Vec<Node>>>,
+    /// poly lines: column, net and the line's full rectangle
+    pub lines: Vec<(usize, usize, Rect)>,
     pub rail_net: [Option<usize>; 2],
     pub pin_nets: Vec<usize>,
     pub width: i64,
+    pub snap: i64,
+    /// columns each net may use
+    pub window: BTreeMap<usize, (usize, usize)>,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -84,77 +142,108 @@ pub struct Routed {
     pub used: Vec<bool>,
     /// net, column, row, and whether the pin runs along the row (else up the column)
     pub pins: Vec<(usize, usize, usize, bool)>,
+    /// the run each strap takes
+    pub runs: Vec<usize>,
     pub cost: i64,
 }
 
 const M2_COST: i64 = 100_000;
+const CONTACT_COST: i64 = 100_000_000;
+const POLY_FACTOR: i64 = 3;
+const GATE_CONTACT_COST: i64 = 20;
+
+fn nid(n: &Node) -> String {
+    format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2)
+}
+
+fn run_var(s: usize, k: usize) -> String {
+    format!("run_{s}_{k}")
+}
+
+fn strap_var(s: usize, r: usize) -> String {
+    format!("strap_{s}_{r}")
+}
+
+fn pin_var(c: usize, r: usize, along: bool) -> String {
+    if along {
+        format!("pinh_{c}_{r}")
+    } else {
+        format!("pin_{c}_{r}")
+    }
+}
+
+/// Gap between two rectangles along x and along y; negative where they overlap.
+fn gaps(a: &Rect, b: &Rect) -> (i64, i64) {
+    ((b.x0 - a.x1).max(a.x0 - b.x1), (b.y0 - a.y1).max(a.y0 - b.y1))
+}
+
+/// Whether two rectangles lie closer than `space`, judged as the deck does (Euclidean at corners).
+fn closer(a: &Rect, b: &Rect, space: i64) -> bool {
+    let (dx, dy) = gaps(a, b);
+    if dx > 0 && dy > 0 {
+        dx * dx + dy * dy < space * space
+    } else {
+        dx.max(dy) < space
+    }
+}
+
+fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for w in xs.windows(2) {
+        let (a, b) = (w[0], w[1]);
+        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= a && r.x1 >= b).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut covered = 0;
+        let mut top = i64::MIN;
+        for (y0, y1) in spans {
+            let start = y0.max(top);
+            if y1 > start {
+                covered += y1 - start;
+            }
+            top = top.max(y1);
+        }
+        area += covered * (b - a);
+    }
+    area
+}
+
+pub fn metal_area(rects: &[Rect]) -> i64 {
+    union_area(rects)
+}
 
 impl Grid {
-    pub fn new(problem: &Problem, tech: &Tech, placed: &Placed, power: &str, ground: &str) -> Result<Grid> {
+    pub fn new(problem: &Problem, tech: &Tech, placed: &Placed, power: &str, ground: &str, margin: usize) -> Result<Grid> {
         let xs: Vec<i64> = placed.columns.iter().map(|c| c.x).collect();
         let ys = tech.rows.clone();
         let nets = problem.nets.clone();
         let id = |net: &str| nets.iter().position(|n| n == net).map(|i| i + 1).unwrap();
         let rail_net = [nets.iter().position(|n| n == ground).map(|i| i + 1), nets.iter().position(|n| n == power).map(|i| i + 1)];
-        let last_row = ys.len() - 1;
+        let band = tech.band.clone();
+        let ncols = xs.len();
         let mut fixed: BTreeMap<Node, usize> = BTreeMap::new();
         let mut edges = vec![];
-        let mut straps = vec![];
-        let mut terminals: BTreeMap<usize, Vec<Vec<Node>>> = BTreeMap::new();
+        let poly_columns: BTreeSet<usize> =
+            placed.columns.iter().enumerate().filter(|(_, c)| matches!(c.kind, ColumnKind::Poly { .. })).map(|(i, _)| i).collect();
 
-        let claim = |fixed: &mut BTreeMap<Node, usize>, node: Node, net: usize| -> Result<()> {
-            if let Some(&other) = fixed.get(&node) {
-                if other != net {
-                    bail!("node {node:?} is claimed by {} and {}", nets[other - 1], nets[net - 1]);
-                }
-            }
-            fixed.insert(node, net);
-            Ok(())
-        };
+        let straps = Self::strap_runs(placed, tech, &ys, &id)?;
 
-        // straps over contacted diffusion
-        for (c, col) in placed.columns.iter().enumerate() {
-            let ColumnKind::Contact { n, p } = &col.kind else { continue };
-            for t in [n, p].into_iter().flatten() {
-                let (a0, a1) = match t.row {
-                    Row::N => (tech.nmos_row.0, tech.nmos_row.0 + t.w),
-                    Row::P => (tech.pmos_row.1 - t.w, tech.pmos_row.1),
-                };
-                let lo = a0 + tech.cont_activ_enclosure;
-                let hi = a1 - tech.cont_activ_enclosure;
-                let pitch = tech.cont + tech.cont_space;
-                if hi - lo < tech.cont {
-                    bail!("Activ of {} nm is too narrow for a contact", t.w);
-                }
-                let count = (hi - lo - tech.cont) / pitch + 1;
-                let span = (count - 1) * pitch + tech.cont;
-                let start = lo + ((hi - lo - span) / 2 / tech.grid) * tech.grid;
-                let contacts: Vec<i64> = (0..count).map(|i| start + i * pitch + tech.cont / 2).collect();
-                let s0 = start - tech.m1_endcap;
-                let s1 = start + span + tech.m1_endcap;
-                let half = tech.m1_width / 2;
-                let rows: Vec<usize> = (0..ys.len()).filter(|&r| ys[r] + half > s0 - tech.m1_space && ys[r] - half < s1 + tech.m1_space).collect();
-                let net = id(&t.net);
-                let to_rail = (t.row == Row::N && Some(net) == rail_net[0]) || (t.row == Row::P && Some(net) == rail_net[1]);
-                let (mut r0, mut r1) = (*rows.first().unwrap(), *rows.last().unwrap());
-                if to_rail {
-                    if t.row == Row::N { r0 = 0 } else { r1 = last_row }
-                }
-                for r in r0..=r1 {
-                    claim(&mut fixed, (Layer::M1, c, r), net)?;
-                    if r > r0 {
-                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M1, c, r - 1), b: (Layer::M1, c, r), cost: 0, fixed: true });
-                    }
-                }
-                if !to_rail {
-                    terminals.entry(net).or_default().push((r0..=r1).map(|r| (Layer::M1, c, r)).collect());
-                }
-                straps.push(Strap { column: c, terminal: t.clone(), contacts, rows: (r0, r1), to_rail });
-            }
+        // poly lines through the band, and their full extent over the devices
+        let band_lo = ys[*band.first().unwrap()] - tech.poly_width / 2;
+        let band_hi = ys[*band.last().unwrap()] + tech.poly_width / 2;
+        let mut span: BTreeMap<usize, (i64, i64)> = BTreeMap::new();
+        for (i, d) in problem.devices.iter().enumerate() {
+            let (y0, y1) = match d.row {
+                Row::N => (tech.nmos_row.0, tech.nmos_row.0 + d.w),
+                Row::P => (tech.pmos_row.1 - d.w, tech.pmos_row.1),
+            };
+            let entry = span.entry(placed.devices[i].poly).or_insert((band_lo, band_hi));
+            entry.0 = entry.0.min(y0 - tech.poly_endcap);
+            entry.1 = entry.1.max(y1 + tech.poly_endcap);
         }
-
-        // poly lines through the band
-        let band = tech.band.clone();
+        let mut lines = vec![];
         for (c, col) in placed.columns.iter().enumerate() {
             let ColumnKind::Poly { n, p } = &col.kind else { continue };
             let gate = match (n, p) {
@@ -164,58 +253,43 @@ impl Grid {
             };
             let net = id(&gate);
             for (i, &r) in band.iter().enumerate() {
-                claim(&mut fixed, (Layer::Poly, c, r), net)?;
+                fixed.insert((Layer::Poly, c, r), net);
                 if i > 0 {
                     edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, band[i - 1]), b: (Layer::Poly, c, r), cost: 0, fixed: true });
                 }
             }
-            terminals.entry(net).or_default().push(band.iter().map(|&r| (Layer::Poly, c, r)).collect());
+            let (y0, y1) = span.get(&c).copied().unwrap_or((band_lo, band_hi));
+            lines.push((c, net, Rect::new(xs[c] - tech.gate_length / 2, y0, xs[c] + tech.gate_length / 2, y1)));
         }
 
         // free edges
         let g = tech.grid;
-        let ncols = xs.len();
         for r in 0..ys.len() {
             for c in 0..ncols {
+                let poly_col = poly_columns.contains(&c);
                 if c + 1 < ncols {
                     let length = (xs[c + 1] - xs[c]) / g;
                     edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M1, c, r), b: (Layer::M1, c + 1, r), cost: length, fixed: false });
-                    // Metal2 runs along the rows only: a crossing of the vertical straps (the
-                    // walls of review R1), between two vias
                     edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M2, c, r), b: (Layer::M2, c + 1, r), cost: M2_COST + length, fixed: false });
                     if band.contains(&r) {
-                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, r), b: (Layer::Poly, c + 1, r), cost: 3 * length, fixed: false });
+                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, r), b: (Layer::Poly, c + 1, r), cost: POLY_FACTOR * length, fixed: false });
                     }
                 }
                 if r + 1 < ys.len() {
                     let length = (ys[r + 1] - ys[r]) / g;
-                    let strap = fixed.get(&(Layer::M1, c, r)).is_some() && fixed.get(&(Layer::M1, c, r)) == fixed.get(&(Layer::M1, c, r + 1))
-                        && edges.iter().any(|e| e.fixed && e.a == (Layer::M1, c, r) && e.b == (Layer::M1, c, r + 1));
-                    if !strap {
-                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M1, c, r), b: (Layer::M1, c, r + 1), cost: length, fixed: false });
+                    edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M1, c, r), b: (Layer::M1, c, r + 1), cost: length, fixed: false });
+                    // Metal2 runs up contact columns only, where no gate pad sits
+                    if !poly_col {
+                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::M2, c, r), b: (Layer::M2, c, r + 1), cost: M2_COST + length, fixed: false });
                     }
-                    let is_poly_col = matches!(placed.columns[c].kind, ColumnKind::Poly { .. });
-                    if band.contains(&r) && band.contains(&(r + 1)) && !is_poly_col {
-                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, r), b: (Layer::Poly, c, r + 1), cost: 3 * length, fixed: false });
+                    if band.contains(&r) && band.contains(&(r + 1)) && !poly_col {
+                        edges.push(Edge { kind: EdgeKind::Wire, a: (Layer::Poly, c, r), b: (Layer::Poly, c, r + 1), cost: POLY_FACTOR * length, fixed: false });
                     }
                 }
                 if band.contains(&r) {
-                    edges.push(Edge { kind: EdgeKind::GateContact, a: (Layer::Poly, c, r), b: (Layer::M1, c, r), cost: 20, fixed: false });
+                    edges.push(Edge { kind: EdgeKind::GateContact, a: (Layer::Poly, c, r), b: (Layer::M1, c, r), cost: GATE_CONTACT_COST, fixed: false });
                 }
-                if r > 0 && r < ys.len() - 1 {
-                    edges.push(Edge { kind: EdgeKind::Via, a: (Layer::M1, c, r), b: (Layer::M2, c, r), cost: M2_COST, fixed: false });
-                }
-            }
-        }
-
-        // rail nets: the rail itself is one terminal
-        for (side, net) in rail_net.iter().enumerate() {
-            let Some(net) = *net else { continue };
-            let row = if side == 0 { 0 } else { last_row };
-            let others = terminals.get(&net).map(|t| t.len()).unwrap_or(0);
-            if others > 0 {
-                let rail: Vec<Node> = (0..ncols).map(|c| (Layer::M1, c, row)).collect();
-                terminals.get_mut(&net).unwrap().insert(0, rail);
+                edges.push(Edge { kind: EdgeKind::Via, a: (Layer::M1, c, r), b: (Layer::M2, c, r), cost: M2_COST, fixed: false });
             }
         }
 
@@ -225,17 +299,90 @@ impl Grid {
             .filter(|p| p.as_str() != power && p.as_str() != ground)
             .map(|p| id(p))
             .collect();
-        Ok(Grid { xs, ys, band, nets, fixed, edges, straps, terminals, rail_net, pin_nets, width: placed.width })
+
+        // windows: the columns of each net's terminals and a margin either side
+        let mut window: BTreeMap<usize, (usize, usize)> = BTreeMap::new();
+        let mut widen = |net: usize, c: usize| {
+            let w = window.entry(net).or_insert((c, c));
+            w.0 = w.0.min(c);
+            w.1 = w.1.max(c);
+        };
+        for s in &straps {
+            widen(s.net, s.column);
+        }
+        for (c, net, _) in &lines {
+            widen(*net, *c);
+        }
+        for w in window.values_mut() {
+            w.0 = w.0.saturating_sub(margin);
+            w.1 = (w.1 + margin).min(ncols - 1);
+        }
+        for &net in &pin_nets {
+            window.entry(net).or_insert((0, ncols - 1));
+        }
+
+        Ok(Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width: placed.width, snap: tech.grid, window })
     }
 
-    fn nodes(&self, metal2: bool) -> Vec<Node> {
+    /// The runs of routing rows that a strap may cover at each contact column. A run holds
+    /// every contact that fits under its Metal1 with the end-cap enclosure, and at least one.
+    fn strap_runs(placed: &Placed, tech: &Tech, ys: &[i64], id: &dyn Fn(&str) -> usize) -> Result<Vec<Strap>> {
+        let mut straps = vec![];
+        let half = tech.m1_width / 2;
+        let pitch = tech.cont + tech.cont_space;
+        for (c, col) in placed.columns.iter().enumerate() {
+            let ColumnKind::Contact { n, p } = &col.kind else { continue };
+            for t in [n, p].into_iter().flatten() {
+                let (a0, a1) = match t.row {
+                    Row::N => (tech.nmos_row.0, tech.nmos_row.0 + t.w),
+                    Row::P => (tech.pmos_row.1 - t.w, tech.pmos_row.1),
+                };
+                let lo = a0 + tech.cont_activ_enclosure + tech.cont / 2;
+                let hi = a1 - tech.cont_activ_enclosure - tech.cont / 2;
+                if hi < lo {
+                    bail!("Activ of {} nm is too narrow for a contact", t.w);
+                }
+                let inset = tech.m1_endcap + tech.cont / 2 - half;
+                let mut runs = vec![];
+                for r0 in 0..ys.len() {
+                    for r1 in r0 + 1..ys.len() {
+                        let c0 = lo.max(ys[r0] + inset);
+                        let c1 = hi.min(ys[r1] - inset);
+                        if c1 < c0 {
+                            continue;
+                        }
+                        // a run that reaches past the contacts by a whole row is only longer wire
+                        if ys[r0] + inset + pitch <= lo || ys[r1] - inset - pitch >= hi {
+                            continue;
+                        }
+                        let count = (c1 - c0) / pitch + 1;
+                        let spread = (count - 1) * pitch;
+                        let start = c0 + ((c1 - c0 - spread) / 2 / tech.grid) * tech.grid;
+                        let contacts = (0..count).map(|i| start + i * pitch).collect();
+                        runs.push(Run { r0, r1, contacts });
+                    }
+                }
+                if runs.is_empty() {
+                    bail!("no run of routing rows can strap the {} node {} at column {c}", t.row.tag(), t.net);
+                }
+                let most = runs.iter().map(|r| r.contacts.len()).max().unwrap();
+                straps.push(Strap { column: c, terminal: t.clone(), net: id(&t.net), runs, most });
+            }
+        }
+        Ok(straps)
+    }
+
+    /// x of a pin that runs along a row between columns c and c + 1, on the drawing grid
+    pub fn along_x(&self, c: usize) -> i64 {
+        (self.xs[c] + self.xs[c + 1]) / 2 / self.snap * self.snap
+    }
+
+    pub fn nodes(&self) -> Vec<Node> {
         let mut v = vec![];
         for c in 0..self.xs.len() {
             for r in 0..self.ys.len() {
                 v.push((Layer::M1, c, r));
-                if metal2 {
-                    v.push((Layer::M2, c, r));
-                }
+                v.push((Layer::M2, c, r));
                 if self.band.contains(&r) {
                     v.push((Layer::Poly, c, r));
                 }
@@ -244,221 +391,446 @@ impl Grid {
         v
     }
 
-    fn shape(&self, tech: &Tech, feature: Feature, node: Node) -> Rect {
-        let (layer, c, r) = node;
-        let (x, y) = (self.xs[c], self.ys[r]);
-        let (hw, hh) = match (layer, feature) {
-            (Layer::Poly, Feature::Pad) => (tech.poly_pad_half(), tech.poly_pad_half()),
-            (Layer::Poly, _) => (tech.poly_width / 2, tech.poly_width / 2),
-            (Layer::M1, Feature::Pad) => (tech.m1_pad_half(), tech.m1_width / 2),
-            (Layer::M1, Feature::Via) => (tech.via1_m1_xx.0 / 2, tech.via1_m1_xx.1 / 2),
-            (Layer::M1, Feature::PinAlong) => {
-                let mid = (self.xs[c] + self.xs[c + 1]) / 2;
-                let (w, h) = tech.via1_m1_xx;
-                return Rect::new(mid - w / 2, y - h / 2, mid + w / 2, y + h / 2);
-            }
-            (Layer::M1, Feature::Pin) => {
-                let mid = (self.ys[r] + self.ys[r + 1]) / 2;
-                let (w, h) = tech.via1_m1_yx;
-                return Rect::new(x - w / 2, mid - h / 2, x + w / 2, mid + h / 2);
-            }
-            (Layer::M1, Feature::Wire) => (tech.m1_width / 2, tech.m1_width / 2),
-            (Layer::M2, Feature::Via) => (tech.via1_m2.0 / 2, tech.via1_m2.1 / 2),
-            (Layer::M2, _) => (tech.m2_width / 2, tech.m2_width / 2),
+    fn in_window(&self, net: usize, c: usize) -> bool {
+        match self.window.get(&net) {
+            Some(&(lo, hi)) => c >= lo && c <= hi,
+            None => false,
+        }
+    }
+
+    fn nets_at(&self, c: usize) -> Vec<usize> {
+        (1..=self.nets.len()).filter(|&n| self.in_window(n, c)).collect()
+    }
+
+    /// Every shape that spacing is judged on, with its rectangle.
+    pub fn features(&self, tech: &Tech) -> Vec<Feature> {
+        let mut out = vec![];
+        let at = |n: Node| (self.xs[n.1], self.ys[n.2]);
+        let square = |n: Node, hw: i64, hh: i64| {
+            let (x, y) = at(n);
+            Rect::new(x - hw, y - hh, x + hw, y + hh)
         };
-        Rect::new(x - hw, y - hh, x + hw, y + hh)
-    }
-
-    fn space(&self, tech: &Tech, layer: Layer) -> i64 {
-        match layer {
-            Layer::Poly => tech.poly_space,
-            Layer::M1 => tech.m1_space,
-            Layer::M2 => tech.m2_space,
+        for n in self.nodes() {
+            let (space, half) = match n.0 {
+                Layer::Poly => (Space::Poly, tech.poly_width / 2),
+                Layer::M1 => (Space::M1, tech.m1_width / 2),
+                Layer::M2 => (Space::M2, tech.m2_width / 2),
+            };
+            out.push(Feature { space, what: What::Node, node: n, other: n, rect: square(n, half, half) });
         }
-    }
-
-    /// The routing model under this placement. Without `metal2` the model has no Metal2 nodes,
-    /// edges or vias: the first pass routes on poly and Metal1 alone, and Metal2 is the
-    /// costed fallback of a second pass.
-    pub fn model(&self, tech: &Tech, metal2: bool) -> Model {
-        let mut m = Model::new();
-        let nn = self.nets.len() as i64;
-        let nid = |n: &Node| format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2);
-        let nodes = self.nodes(metal2);
-        let edges: Vec<(usize, &Edge)> =
-            self.edges.iter().enumerate().filter(|(_, e)| metal2 || (e.a.0 != Layer::M2 && e.b.0 != Layer::M2)).collect();
-        for n in &nodes {
-            let v = m.int(&nid(n), 0, nn);
-            if let Some(&net) = self.fixed.get(n) {
-                m.assert(format!("(= {v} {net})"));
+        for (i, e) in self.edges.iter().enumerate() {
+            match e.kind {
+                EdgeKind::Wire => {
+                    let (space, half) = match e.a.0 {
+                        Layer::Poly => (Space::Poly, tech.poly_width / 2),
+                        Layer::M1 => (Space::M1, tech.m1_width / 2),
+                        Layer::M2 => (Space::M2, tech.m2_width / 2),
+                    };
+                    let (a, b) = (square(e.a, half, half), square(e.b, half, half));
+                    let rect = Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1));
+                    out.push(Feature { space, what: What::Segment(i), node: e.a, other: e.b, rect });
+                }
+                EdgeKind::GateContact => {
+                    let m1 = e.b;
+                    out.push(Feature { space: Space::Poly, what: What::Pad(i), node: e.a, other: e.a, rect: square(e.a, tech.poly_pad_half(), tech.poly_pad_half()) });
+                    out.push(Feature { space: Space::M1, what: What::Pad(i), node: m1, other: m1, rect: square(m1, tech.m1_pad_half(), tech.m1_width / 2) });
+                    out.push(Feature { space: Space::Cont, what: What::Pad(i), node: m1, other: m1, rect: square(m1, tech.cont / 2, tech.cont / 2) });
+                }
+                EdgeKind::Via => {
+                    let (w1, h1) = tech.via1_m1_xx;
+                    let (w2, h2) = tech.via1_m2;
+                    out.push(Feature { space: Space::M1, what: What::Via(i), node: e.a, other: e.a, rect: square(e.a, w1 / 2, h1 / 2) });
+                    out.push(Feature { space: Space::M2, what: What::Via(i), node: e.b, other: e.b, rect: square(e.b, w2 / 2, h2 / 2) });
+                    out.push(Feature { space: Space::Via1, what: What::Via(i), node: e.a, other: e.a, rect: square(e.a, tech.via1_cut / 2, tech.via1_cut / 2) });
+                }
             }
         }
+        // pins: a Via1 landing up a column between two rows, or along a row between two columns
+        for c in 0..self.xs.len() {
+            for r in 0..self.ys.len() {
+                if r + 1 < self.ys.len() {
+                    let mid = (self.ys[r] + self.ys[r + 1]) / 2;
+                    let (w, h) = tech.via1_m1_yx;
+                    let rect = Rect::new(self.xs[c] - w / 2, mid - h / 2, self.xs[c] + w / 2, mid + h / 2);
+                    out.push(Feature { space: Space::M1, what: What::Pin, node: (Layer::M1, c, r), other: (Layer::M1, c, r + 1), rect });
+                }
+                if c + 1 < self.xs.len() {
+                    let mid = self.along_x(c);
+                    let (w, h) = tech.via1_m1_xx;
+                    let rect = Rect::new(mid - w / 2, self.ys[r] - h / 2, mid + w / 2, self.ys[r] + h / 2);
+                    out.push(Feature { space: Space::M1, what: What::PinAlong, node: (Layer::M1, c, r), other: (Layer::M1, c + 1, r), rect });
+                }
+            }
+        }
+        for &(c, _, rect) in &self.lines {
+            let node = (Layer::Poly, c, self.band[0]);
+            let other = (Layer::Poly, c, *self.band.last().unwrap());
+            out.push(Feature { space: Space::Poly, what: What::Line, node, other, rect });
+        }
+        out
+    }
 
-        // edges join nodes of one net
-        let mut cost_terms = vec![];
-        for &(i, e) in &edges {
+    pub fn space(tech: &Tech, space: Space) -> i64 {
+        match space {
+            Space::Poly => tech.poly_space,
+            Space::M1 => tech.m1_space,
+            Space::M2 => tech.m2_space,
+            Space::Cont => tech.cont_space,
+            Space::Via1 => tech.via1_space,
+        }
+    }
+
+    /// The nodes a feature stands on: both ends of a segment, pin or line.
+    fn ends(&self, f: &Feature) -> Vec<Node> {
+        match f.what {
+            What::Line => self.band.iter().map(|&r| (Layer::Poly, f.node.1, r)).collect(),
+            _ if f.node == f.other => vec![f.node],
+            _ => vec![f.node, f.other],
+        }
+    }
+
+    /// Pairs of features that lie closer than their layer's space.
+    pub fn pairs(&self, tech: &Tech, features: &[Feature]) -> Vec<Pair> {
+        let mut wire: BTreeMap<(Node, Node), usize> = BTreeMap::new();
+        for (i, e) in self.edges.iter().enumerate() {
+            if e.kind == EdgeKind::Wire {
+                wire.insert((e.a, e.b), i);
+                wire.insert((e.b, e.a), i);
+            }
+        }
+        let mut order: Vec<usize> = (0..features.len()).collect();
+        order.sort_by_key(|&i| (features[i].space, features[i].rect.x0));
+        let mut out = vec![];
+        for (k, &i) in order.iter().enumerate() {
+            let a = &features[i];
+            let space = Self::space(tech, a.space);
+            let ends_a = self.ends(a);
+            for &j in &order[k + 1..] {
+                let b = &features[j];
+                if b.space != a.space || b.rect.x0 >= a.rect.x1 + space {
+                    break;
+                }
+                if !closer(&a.rect, &b.rect, space) {
+                    continue;
+                }
+                let ends_b = self.ends(b);
+                let shared = ends_a.iter().any(|n| ends_b.contains(n));
+                if a.space.cut() {
+                    if a.node != b.node {
+                        out.push(Pair { a: i, b: j, touch: false, joint: None });
+                    }
+                    continue;
+                }
+                // shapes on a common node are one net and one piece
+                if shared {
+                    continue;
+                }
+                if a.what == What::Line && b.what == What::Line {
+                    continue;
+                }
+                let (dx, dy) = gaps(&a.rect, &b.rect);
+                let touch = dx.max(dy) <= 0;
+                let joint = if touch {
+                    None
+                } else {
+                    ends_a.iter().find_map(|na| ends_b.iter().find_map(|nb| wire.get(&(*na, *nb)).copied()))
+                };
+                out.push(Pair { a: i, b: j, touch, joint });
+            }
+        }
+        out
+    }
+
+    /// The routing model under this placement.
+    pub fn model(&self, tech: &Tech) -> Model {
+        let mut m = Model::new();
+        let mut cost = vec![];
+        self.declare_nodes(&mut m);
+        self.declare_edges(&mut m, &mut cost);
+        self.strap_terms(&mut m, &mut cost);
+        let pins = self.pin_terms(&mut m);
+        let features = self.features(tech);
+        self.spacing_terms(&mut m, tech, &features);
+        self.area_terms(&mut m, tech);
+        self.flow_terms(&mut m, &pins);
+        let total = m.int("cost", 0, 1_000_000_000_000);
+        m.assert(format!("(= {total} {})", sum(&cost)));
+        m
+    }
+
+    /// Net labels: fixed on poly lines, and otherwise one of the nets whose window holds the column.
+    fn declare_nodes(&self, m: &mut Model) {
+        let nn = self.nets.len() as i64;
+        for n in self.nodes() {
+            let v = m.int(&nid(&n), 0, nn);
+            if let Some(&net) = self.fixed.get(&n) {
+                m.assert(format!("(= {v} {net})"));
+                continue;
+            }
+            let mut allowed: Vec<String> = vec![format!("(= {v} 0)")];
+            allowed.extend(self.nets_at(n.1).iter().map(|net| format!("(= {v} {net})")));
+            m.assert(or(&allowed));
+        }
+    }
+
+    /// Edges join nodes of one net; a labelled node needs a used edge or a strap.
+    fn declare_edges(&self, m: &mut Model, cost: &mut Vec<String>) {
+        let mut incident: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        for (i, e) in self.edges.iter().enumerate() {
             let u = m.bool(&format!("u_{i}"));
             if e.fixed {
                 m.assert(u.clone());
             } else {
                 m.assert(format!("(=> {u} (and (= {} {}) (not (= {} 0))))", nid(&e.a), nid(&e.b), nid(&e.a)));
                 if e.cost > 0 {
-                    cost_terms.push(format!("(* {} {})", e.cost, b2i(&u)));
+                    cost.push(format!("(* {} {})", e.cost, b2i(&u)));
                 }
             }
+            incident.entry(e.a).or_default().push(u.clone());
+            incident.entry(e.b).or_default().push(u);
         }
-        // a node carries a net only where an edge that is used touches it, so that the
-        // labels mark real shapes and the solver does not search over free labels
-        let mut incident: BTreeMap<Node, Vec<String>> = BTreeMap::new();
-        for &(i, e) in &edges {
-            incident.entry(e.a).or_default().push(format!("u_{i}"));
-            incident.entry(e.b).or_default().push(format!("u_{i}"));
+        let mut strap_at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        for (s, strap) in self.straps.iter().enumerate() {
+            for r in strap.rows() {
+                strap_at.entry((Layer::M1, strap.column, r)).or_default().push(strap_var(s, r));
+            }
         }
-        for n in &nodes {
-            if self.fixed.contains_key(n) {
+        for n in self.nodes() {
+            if self.fixed.contains_key(&n) {
                 continue;
             }
-            match incident.get(n) {
-                Some(us) => m.assert(format!("(=> (not (= {} 0)) {})", nid(n), or(us))),
-                None => m.assert(format!("(= {} 0)", nid(n))),
+            let mut reasons = incident.get(&n).cloned().unwrap_or_default();
+            reasons.extend(strap_at.get(&n).cloned().unwrap_or_default());
+            m.assert(format!("(=> (not (= {} 0)) {})", nid(&n), or(&reasons)));
+        }
+    }
+
+    /// Each strap takes exactly one run; its rows carry the net and the Metal1 between them.
+    fn strap_terms(&self, m: &mut Model, cost: &mut Vec<String>) {
+        let mut vertical: BTreeMap<(usize, usize), usize> = BTreeMap::new();
+        for (i, e) in self.edges.iter().enumerate() {
+            if e.kind == EdgeKind::Wire && e.a.0 == Layer::M1 && e.a.1 == e.b.1 {
+                vertical.insert((e.a.1, e.a.2.min(e.b.2)), i);
             }
         }
-        let contact_at: BTreeMap<Node, usize> =
-            edges.iter().filter(|(_, e)| e.kind == EdgeKind::GateContact).map(|&(i, e)| (e.b, i)).collect();
-        let via_at: BTreeMap<Node, usize> =
-            edges.iter().filter(|(_, e)| e.kind == EdgeKind::Via).map(|&(i, e)| (e.a, i)).collect();
+        for (s, strap) in self.straps.iter().enumerate() {
+            let runs: Vec<String> = (0..strap.runs.len()).map(|k| m.bool(&run_var(s, k))).collect();
+            m.assert(or(&runs));
+            m.assert(format!("(<= {} 1)", sum(&runs.iter().map(|r| b2i(r)).collect::<Vec<_>>())));
+            for (k, run) in strap.runs.iter().enumerate() {
+                let missing = (strap.most - run.contacts.len()) as i64;
+                if missing > 0 {
+                    cost.push(format!("(* {} {})", CONTACT_COST * missing, b2i(&runs[k])));
+                }
+                for r in run.r0..run.r1 {
+                    m.assert(format!("(=> {} u_{})", runs[k], vertical[&(strap.column, r)]));
+                }
+            }
+            for r in strap.rows() {
+                let covering: Vec<String> =
+                    strap.runs.iter().enumerate().filter(|(_, run)| run.r0 <= r && r <= run.r1).map(|(k, _)| runs[k].clone()).collect();
+                let v = m.bool(&strap_var(s, r));
+                m.assert(format!("(= {v} {})", or(&covering)));
+                m.assert(format!("(=> {v} (= {} {}))", nid(&(Layer::M1, strap.column, r)), strap.net));
+            }
+        }
+    }
 
-        // pins: a Metal1 pair, up a column or along a row, with room for a Via1 landing
-        // (Via1_YX up a column, Via1_XX along a row) at its middle
-        let mut pin_vars: BTreeMap<Node, String> = BTreeMap::new();
-        let mut pin_along: BTreeMap<Node, String> = BTreeMap::new();
-        for &(i, e) in &edges {
+    /// Pins: a Metal1 pair up a column or along a row with room for a Via1 landing; each pin
+    /// net has exactly one. Returns the pin variables by node.
+    fn pin_terms(&self, m: &mut Model) -> BTreeMap<Node, Vec<String>> {
+        let mut at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        let mut choices: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+        for (i, e) in self.edges.iter().enumerate() {
             if e.kind != EdgeKind::Wire || e.a.0 != Layer::M1 {
                 continue;
             }
             let (c, r) = (e.a.1.min(e.b.1), e.a.2.min(e.b.2));
-            let (name, map) = if e.a.1 == e.b.1 { (format!("pin_{c}_{r}"), &mut pin_vars) } else { (format!("pinh_{c}_{r}"), &mut pin_along) };
-            let p = m.bool(&name);
+            let along = e.a.1 != e.b.1;
+            let nets: Vec<usize> = self.pin_nets.iter().copied().filter(|&net| self.in_window(net, e.a.1) && self.in_window(net, e.b.1)).collect();
+            let p = m.bool(&pin_var(c, r, along));
+            if nets.is_empty() {
+                m.assert(format!("(not {p})"));
+                continue;
+            }
             m.assert(format!("(=> {p} u_{i})"));
-            map.insert((Layer::M1, c, r), p);
-        }
-        let all_pins: Vec<(Node, String)> =
-            pin_vars.iter().chain(pin_along.iter()).map(|(n, p)| (*n, p.clone())).collect();
-        let mut pin_at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
-        for (n, p) in &all_pins {
-            pin_at.entry(*n).or_default().push(p.clone());
-        }
-        // a pin lies on a pin net, and each pin net has exactly one
-        for (n, p) in &all_pins {
-            let nets: Vec<String> = self.pin_nets.iter().map(|net| format!("(= {} {net})", nid(n))).collect();
-            m.assert(format!("(=> {p} {})", or(&nets)));
+            let labels: Vec<String> = nets.iter().map(|net| format!("(= {} {net})", nid(&e.a))).collect();
+            m.assert(format!("(=> {p} {})", or(&labels)));
+            for net in nets {
+                choices.entry(net).or_default().push(format!("(and {p} (= {} {net}))", nid(&e.a)));
+            }
+            at.entry((Layer::M1, c, r)).or_default().push(p);
         }
         for &net in &self.pin_nets {
-            let choices: Vec<String> = all_pins.iter().map(|(n, p)| format!("(and {p} (= {} {net}))", nid(n))).collect();
-            m.assert(or(&choices));
-            let ones: Vec<String> = all_pins.iter().map(|(n, p)| format!("(ite (and {p} (= {} {net})) 1 0)", nid(n))).collect();
+            let list = choices.get(&net).cloned().unwrap_or_default();
+            m.assert(or(&list));
+            let ones: Vec<String> = list.iter().map(|t| b2i(t)).collect();
             m.assert(format!("(<= {} 1)", sum(&ones)));
         }
+        at
+    }
 
-        // feature terms
-        let feature = |f: Feature, n: &Node| -> Option<String> {
-            match (f, n.0) {
-                (Feature::Wire, _) => Some(format!("(not (= {} 0))", nid(n))),
-                (Feature::Pad, Layer::Poly) => contact_at.get(&(Layer::M1, n.1, n.2)).map(|i| format!("u_{i}")),
-                (Feature::Pad, Layer::M1) => contact_at.get(n).map(|i| format!("u_{i}")),
-                (Feature::Via, Layer::M1) | (Feature::Via, Layer::M2) => via_at.get(&(Layer::M1, n.1, n.2)).map(|i| format!("u_{i}")),
-                (Feature::Pin, Layer::M1) => pin_vars.get(n).cloned(),
-                (Feature::PinAlong, Layer::M1) => pin_along.get(n).cloned(),
-                _ => None,
-            }
-        };
-        let features = [Feature::Wire, Feature::Pad, Feature::Via, Feature::Pin, Feature::PinAlong];
-
-        // spacing between features of different nets, and to the rails and cell edges
-        let mut by_layer: BTreeMap<Layer, Vec<(Node, Feature, Rect, String)>> = BTreeMap::new();
-        for n in &nodes {
-            for f in features {
-                if let Some(term) = feature(f, n) {
-                    by_layer.entry(n.0).or_default().push((*n, f, self.shape(tech, f, *n), term));
-                }
-            }
+    fn present(&self, f: &Feature) -> String {
+        match f.what {
+            What::Node => format!("(not (= {} 0))", nid(&f.node)),
+            What::Pad(i) | What::Via(i) | What::Segment(i) => format!("u_{i}"),
+            What::Pin => pin_var(f.node.1, f.node.2, false),
+            What::PinAlong => pin_var(f.node.1, f.node.2, true),
+            What::Line => "true".into(),
         }
-        let rails = [(-tech.template.rail_width / 2, tech.template.rail_width / 2), (tech.template.height - tech.template.rail_width / 2, tech.template.height + tech.template.rail_width / 2)];
-        let mut seen: BTreeSet<(Node, Feature, Node, Feature)> = BTreeSet::new();
-        for (layer, items) in &by_layer {
-            let space = self.space(tech, *layer);
-            for (i, (na, fa, ra, ta)) in items.iter().enumerate() {
-                let edge_gap = ra.x0.min(self.width - ra.x1);
-                if edge_gap < space / 2 {
-                    m.assert(format!("(not {ta})"));
-                    continue;
-                }
-                if *layer == Layer::M1 {
-                    for (side, (y0, y1)) in rails.iter().enumerate() {
-                        let gap = if ra.y0 >= *y1 { ra.y0 - y1 } else if ra.y1 <= *y0 { y0 - ra.y1 } else { -1 };
-                        if gap < tech.m1_wide_space {
-                            match self.rail_net[side] {
-                                Some(net) => m.assert(format!("(=> {ta} (= {} {net}))", nid(na))),
-                                None => m.assert(format!("(not {ta})")),
-                            }
+    }
+
+    /// Spacing: features closer than the space must be one net and touch, or one net joined
+    /// by a used wire that lets the gap be filled; cut layers keep their space across nets
+    /// too. Every feature keeps half its space from the cell edges, and Metal1 near a rail
+    /// carries the rail's net.
+    fn spacing_terms(&self, m: &mut Model, tech: &Tech, features: &[Feature]) {
+        let rails = [
+            (-tech.template.rail_width / 2, tech.template.rail_width / 2),
+            (tech.template.height - tech.template.rail_width / 2, tech.template.height + tech.template.rail_width / 2),
+        ];
+        for f in features {
+            if f.what == What::Line {
+                continue;
+            }
+            let term = self.present(f);
+            let space = Self::space(tech, f.space);
+            if f.rect.x0.min(self.width - f.rect.x1) < space / 2 {
+                m.assert(format!("(not {term})"));
+                continue;
+            }
+            if f.space == Space::M1 {
+                for (side, (y0, y1)) in rails.iter().enumerate() {
+                    let gap = if f.rect.y0 >= *y1 { f.rect.y0 - y1 } else if f.rect.y1 <= *y0 { y0 - f.rect.y1 } else { -1 };
+                    if gap < tech.m1_wide_space {
+                        match self.rail_net[side] {
+                            Some(net) => m.assert(format!("(=> {term} (= {} {net}))", nid(&f.node))),
+                            None => m.assert(format!("(not {term})")),
                         }
                     }
                 }
-                for (nb, fb, rb, tb) in items.iter().skip(i + 1) {
-                    if na == nb {
-                        continue;
-                    }
-                    let dx = (rb.x0 - ra.x1).max(ra.x0 - rb.x1);
-                    let dy = (rb.y0 - ra.y1).max(ra.y0 - rb.y1);
-                    if dx >= space || dy >= space {
-                        continue;
-                    }
-                    let key = if (na, fa) < (nb, fb) { (*na, *fa, *nb, *fb) } else { (*nb, *fb, *na, *fa) };
-                    if !seen.insert(key) {
-                        continue;
-                    }
-                    let (fixed_a, fixed_b) = (self.fixed.get(na), self.fixed.get(nb));
-                    if let (Some(a), Some(b)) = (fixed_a, fixed_b) {
-                        if a == b {
-                            continue;
-                        }
-                    }
-                    m.assert(format!("(or (not {ta}) (not {tb}) (= {} {}))", nid(na), nid(nb)));
-                }
             }
         }
-
-        // one flow for each net with more than one terminal; the pin of a pin net is one
-        // of its terminals, so that the pin is joined to the devices
-        let mut terminals = self.terminals.clone();
-        let mut pin_terminal: BTreeMap<usize, usize> = BTreeMap::new();
-        for &net in &self.pin_nets {
-            let list = terminals.entry(net).or_default();
-            pin_terminal.insert(net, list.len());
-            list.push(pin_at.keys().cloned().collect());
+        let mut seen = BTreeSet::new();
+        for p in self.pairs(tech, features) {
+            let (a, b) = (&features[p.a], &features[p.b]);
+            let (ta, tb) = (self.present(a), self.present(b));
+            let clause = if a.space.cut() {
+                format!("(or (not {ta}) (not {tb}))")
+            } else {
+                let same = format!("(= {} {})", nid(&a.node), nid(&b.node));
+                match (p.touch, p.joint) {
+                    (true, _) => format!("(or (not {ta}) (not {tb}) {same})"),
+                    (false, Some(e)) => format!("(or (not {ta}) (not {tb}) (and {same} u_{e}))"),
+                    (false, None) => format!("(or (not {ta}) (not {tb}))"),
+                }
+            };
+            if seen.insert(clause.clone()) {
+                m.assert(clause);
+            }
         }
-        for (&net, terms) in &terminals {
+    }
+
+    /// Least area: a gate pad or a Via1 landing sits in a piece of Metal1 or Metal2 that is
+    /// at least the layer's least area. Where one wire out of the node is too short for that,
+    /// the wire must go on beyond its far node.
+    fn area_terms(&self, m: &mut Model, tech: &Tech) {
+        let mut wires: BTreeMap<Node, Vec<(usize, Node)>> = BTreeMap::new();
+        let mut triggers: BTreeMap<Node, Vec<(String, Rect)>> = BTreeMap::new();
+        let at = |n: Node, hw: i64, hh: i64| Rect::new(self.xs[n.1] - hw, self.ys[n.2] - hh, self.xs[n.1] + hw, self.ys[n.2] + hh);
+        for (i, e) in self.edges.iter().enumerate() {
+            match e.kind {
+                EdgeKind::Wire if e.a.0 != Layer::Poly => {
+                    wires.entry(e.a).or_default().push((i, e.b));
+                    wires.entry(e.b).or_default().push((i, e.a));
+                }
+                EdgeKind::GateContact => {
+                    triggers.entry(e.b).or_default().push((format!("u_{i}"), at(e.b, tech.m1_pad_half(), tech.m1_width / 2)));
+                }
+                EdgeKind::Via => {
+                    let (w1, h1) = tech.via1_m1_xx;
+                    let (w2, h2) = tech.via1_m2;
+                    triggers.entry(e.a).or_default().push((format!("u_{i}"), at(e.a, w1 / 2, h1 / 2)));
+                    triggers.entry(e.b).or_default().push((format!("u_{i}"), at(e.b, w2 / 2, h2 / 2)));
+                }
+                _ => {}
+            }
+        }
+        let mut strap_at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        for (s, strap) in self.straps.iter().enumerate() {
+            for r in strap.rows() {
+                strap_at.entry((Layer::M1, strap.column, r)).or_default().push(strap_var(s, r));
+            }
+        }
+        for (node, list) in &triggers {
+            let (least, half) = match node.0 {
+                Layer::M1 => (tech.m1_min_area, tech.m1_width / 2),
+                _ => (tech.m2_min_area, tech.m2_width / 2),
+            };
+            let out = wires.get(node).cloned().unwrap_or_default();
+            let mut enough = strap_at.get(node).cloned().unwrap_or_default();
+            if out.len() >= 2 {
+                let ones: Vec<String> = out.iter().map(|(i, _)| b2i(&format!("u_{i}"))).collect();
+                enough.push(format!("(>= {} 2)", sum(&ones)));
+            }
+            for &(i, far) in &out {
+                let smallest = list.iter().map(|(_, r)| *r).min_by_key(|r| r.width() * r.height()).unwrap();
+                let wire = {
+                    let (a, b) = (at(*node, half, half), at(far, half, half));
+                    Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1))
+                };
+                if union_area(&[smallest, wire]) >= least {
+                    enough.push(format!("u_{i}"));
+                } else {
+                    let beyond: Vec<String> =
+                        wires.get(&far).map(|v| v.iter().filter(|(j, _)| *j != i).map(|(j, _)| format!("u_{j}")).collect()).unwrap_or_default();
+                    let mut far_reasons = beyond;
+                    far_reasons.extend(strap_at.get(&far).cloned().unwrap_or_default());
+                    enough.push(format!("(and u_{i} {})", or(&far_reasons)));
+                }
+            }
+            let any: Vec<String> = list.iter().map(|(t, _)| t.clone()).collect();
+            m.assert(format!("(=> {} {})", or(&any), or(&enough)));
+        }
+    }
+
+    /// One flow for each net with more than one terminal, inside the net's window. Every used
+    /// edge that is not part of a poly line or a strap carries flow of its net.
+    fn flow_terms(&self, m: &mut Model, pins: &BTreeMap<Node, Vec<String>>) {
+        let mut carried: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+        for (net, terms) in self.terminals(pins) {
             if terms.len() < 2 {
                 continue;
             }
             let k = terms.len() as i64 - 1;
             let mut flow_in: BTreeMap<Node, Vec<String>> = BTreeMap::new();
             let mut flow_out: BTreeMap<Node, Vec<String>> = BTreeMap::new();
-            for &(i, e) in &edges {
+            for (i, e) in self.edges.iter().enumerate() {
+                if !self.in_window(net, e.a.1) || !self.in_window(net, e.b.1) {
+                    continue;
+                }
+                if e.fixed && self.fixed.get(&e.a) != Some(&net) {
+                    continue;
+                }
+                let mut pair = vec![];
                 for (dir, (from, to)) in [(e.a, e.b), (e.b, e.a)].into_iter().enumerate() {
                     let f = m.int(&format!("f_{net}_{i}_{dir}"), 0, k);
                     m.assert(format!("(=> (> {f} 0) (and u_{i} (= {} {net})))", nid(&from)));
+                    carried.entry(i).or_default().push(format!("(> {f} 0)"));
                     flow_out.entry(from).or_default().push(f.clone());
-                    flow_in.entry(to).or_default().push(f);
+                    flow_in.entry(to).or_default().push(f.clone());
+                    pair.push(f);
                 }
+                // flow both ways on one edge would keep a wire that joins nothing
+                m.assert(format!("(or (= {} 0) (= {} 0))", pair[0], pair[1]));
             }
             for (t, members) in terms.iter().enumerate() {
                 let mut total = vec![];
-                for n in members {
+                for (n, enable) in members {
                     let g = m.int(&format!("g_{net}_{t}_{}_{}_{}", n.0.tag(), n.1, n.2), 0, k);
                     m.assert(format!("(=> (> {g} 0) (= {} {net}))", nid(n)));
-                    if pin_terminal.get(&net) == Some(&t) {
-                        m.assert(format!("(=> (> {g} 0) {})", or(&pin_at[n])));
+                    if let Some(e) = enable {
+                        m.assert(format!("(=> (> {g} 0) {e})"));
                     }
                     if t == 0 {
                         flow_in.entry(*n).or_default().push(g.clone());
@@ -469,53 +841,119 @@ impl Grid {
                 }
                 m.assert(format!("(= {} {})", sum(&total), if t == 0 { k } else { 1 }));
             }
-            for n in &nodes {
-                let i = flow_in.get(n).cloned().unwrap_or_default();
-                let o = flow_out.get(n).cloned().unwrap_or_default();
-                if i.is_empty() && o.is_empty() {
-                    continue;
-                }
+            let touched: BTreeSet<Node> = flow_in.keys().chain(flow_out.keys()).copied().collect();
+            for n in touched {
+                let i = flow_in.get(&n).cloned().unwrap_or_default();
+                let o = flow_out.get(&n).cloned().unwrap_or_default();
                 m.assert(format!("(= {} {})", sum(&i), sum(&o)));
             }
         }
 
-        let cost = m.int("cost", 0, 1_000_000_000);
-        m.assert(format!("(= {cost} {})", sum(&cost_terms)));
-        let _ = and;
-        m
+        // used edges carry flow, except the strap's own Metal1
+        let mut strap_edge: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+        for (i, e) in self.edges.iter().enumerate() {
+            if e.kind != EdgeKind::Wire || e.a.0 != Layer::M1 || e.a.1 != e.b.1 {
+                continue;
+            }
+            for (s, strap) in self.straps.iter().enumerate() {
+                let rows = strap.rows();
+                if strap.column == e.a.1 && rows.contains(&e.a.2) && rows.contains(&e.b.2) {
+                    strap_edge.entry(i).or_default().push(format!("(and {} {})", strap_var(s, e.a.2), strap_var(s, e.b.2)));
+                }
+            }
+        }
+        for (i, e) in self.edges.iter().enumerate() {
+            if e.fixed {
+                continue;
+            }
+            let mut reasons = carried.get(&i).cloned().unwrap_or_default();
+            reasons.extend(strap_edge.get(&i).cloned().unwrap_or_default());
+            m.assert(format!("(=> u_{i} {})", or(&reasons)));
+        }
+    }
+
+    /// Terminals of every net: its straps, its poly lines, its rail and its pin. Each member
+    /// node may carry a literal that must hold for the flow to enter or leave there.
+    #[allow(clippy::type_complexity)]
+    fn terminals(&self, pins: &BTreeMap<Node, Vec<String>>) -> BTreeMap<usize, Vec<Vec<(Node, Option<String>)>>> {
+        let mut out: BTreeMap<usize, Vec<Vec<(Node, Option<String>)>>> = BTreeMap::new();
+        for (side, net) in self.rail_net.iter().enumerate() {
+            let Some(net) = *net else { continue };
+            let row = if side == 0 { 0 } else { self.ys.len() - 1 };
+            let rail: Vec<(Node, Option<String>)> =
+                (0..self.xs.len()).filter(|&c| self.in_window(net, c)).map(|c| ((Layer::M1, c, row), None)).collect();
+            out.entry(net).or_default().push(rail);
+        }
+        for (s, strap) in self.straps.iter().enumerate() {
+            let members = strap.rows().into_iter().map(|r| ((Layer::M1, strap.column, r), Some(strap_var(s, r)))).collect();
+            out.entry(strap.net).or_default().push(members);
+        }
+        for &(c, net, _) in &self.lines {
+            out.entry(net).or_default().push(self.band.iter().map(|&r| ((Layer::Poly, c, r), None)).collect());
+        }
+        for &net in &self.pin_nets {
+            let mut members = vec![];
+            for (n, vars) in pins {
+                if self.in_window(net, n.1) {
+                    members.push((*n, Some(or(vars))));
+                }
+            }
+            out.entry(net).or_default().push(members);
+        }
+        // a rail alone is no net to route
+        for (side, net) in self.rail_net.iter().enumerate() {
+            let Some(net) = *net else { continue };
+            if out.get(&net).map(|t| t.len()) == Some(1) {
+                out.remove(&net);
+            }
+            let _ = side;
+        }
+        out
     }
 
     pub fn read(&self, solution: &Solution) -> Result<Routed> {
-        let mut nid = BTreeMap::new();
-        // a node or edge that the model left out (Metal2 in the first pass) is unused
-        for n in self.nodes(true) {
-            let name = format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2);
-            if n.0 == Layer::M2 && !solution.values.contains_key(&name) {
-                continue;
-            }
-            let v = solution.get(&name)? as usize;
+        let mut nid_map = BTreeMap::new();
+        for n in self.nodes() {
+            let v = solution.get(&nid(&n))? as usize;
             if v > 0 {
-                nid.insert(n, v);
+                nid_map.insert(n, v);
             }
         }
         let mut used = vec![];
-        for (i, e) in self.edges.iter().enumerate() {
-            let name = format!("u_{i}");
-            let absent = (e.a.0 == Layer::M2 || e.b.0 == Layer::M2) && !solution.values.contains_key(&name);
-            used.push(if absent { false } else { solution.flag(&name)? });
+        for i in 0..self.edges.len() {
+            used.push(solution.flag(&format!("u_{i}"))?);
         }
         let mut pins = vec![];
         for c in 0..self.xs.len() {
             for r in 0..self.ys.len() {
-                for (prefix, along) in [("pin", false), ("pinh", true)] {
-                    let name = format!("{prefix}_{c}_{r}");
+                for along in [false, true] {
+                    let name = pin_var(c, r, along);
                     if solution.values.contains_key(&name) && solution.flag(&name)? {
-                        let net = *nid.get(&(Layer::M1, c, r)).unwrap_or(&0);
+                        let net = *nid_map.get(&(Layer::M1, c, r)).unwrap_or(&0);
                         pins.push((net, c, r, along));
                     }
                 }
             }
         }
-        Ok(Routed { nid, used, pins, cost: solution.get("cost")? })
+        let mut runs = vec![];
+        for (s, strap) in self.straps.iter().enumerate() {
+            let chosen: Vec<usize> = (0..strap.runs.len()).filter(|&k| solution.flag(&run_var(s, k)).unwrap_or(false)).collect();
+            if chosen.len() != 1 {
+                bail!("strap {s} at column {} takes {} runs", strap.column, chosen.len());
+            }
+            runs.push(chosen[0]);
+        }
+        Ok(Routed { nid: nid_map, used, pins, runs, cost: solution.get("cost")? })
+    }
+
+    /// Whether a feature is present in a routed result.
+    pub fn is_present(&self, f: &Feature, routed: &Routed) -> bool {
+        match f.what {
+            What::Node => routed.nid.contains_key(&f.node),
+            What::Pad(i) | What::Via(i) | What::Segment(i) => routed.used[i],
+            What::Pin => routed.pins.iter().any(|p| (p.1, p.2, p.3) == (f.node.1, f.node.2, false)),
+            What::PinAlong => routed.pins.iter().any(|p| (p.1, p.2, p.3) == (f.node.1, f.node.2, true)),
+            What::Line => true,
+        }
     }
 }

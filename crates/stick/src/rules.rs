@@ -33,6 +33,7 @@ pub struct TechLef {
     pub m1_min_area_nm2: i64,
     pub m2_pitch: i64,
     pub m2_width: i64,
+    pub m2_min_area_nm2: i64,
     pub via1_m1: (i64, i64, i64, i64),
     pub via1_cut: (i64, i64, i64, i64),
     pub via1_m2: (i64, i64, i64, i64),
@@ -442,12 +443,17 @@ fn tech_lef_values(tech: &Lef, cells: &Lef, grid: i64) -> Result<TechLef> {
     let area_um2 = tech.number(area.tokens.get(1), area.line)?;
     let m1_min_area_nm2 =
         um2_to_nm2(area_um2).map_err(|reason| anyhow!("{}:{}: {reason}", tech.path.display(), area.line))?;
-    let (m2_pitch, m2_width, _) = tech.routing_layer("Metal2", grid)?;
+    let (m2_pitch, m2_width, metal2) = tech.routing_layer("Metal2", grid)?;
 
     let rects = tech.via_rects(VIA1, grid)?;
     let rect = |layer: &str| {
         rects.get(layer).copied().ok_or_else(|| anyhow!("{}: VIA {VIA1} has no RECT on {layer}", tech.path.display()))
     };
+    let (via1_m1, via1_cut, via1_m2) = (rect("Metal1")?, rect("Via1")?, rect("Metal2")?);
+    let area = tech.single(metal2, "AREA", 1)?;
+    let area_um2 = tech.number(area.tokens.get(1), area.line)?;
+    let m2_min_area_nm2 =
+        um2_to_nm2(area_um2).map_err(|reason| anyhow!("{}:{}: {reason}", tech.path.display(), area.line))?;
 
     Ok(TechLef {
         site_name: SITE.to_string(),
@@ -458,9 +464,10 @@ fn tech_lef_values(tech: &Lef, cells: &Lef, grid: i64) -> Result<TechLef> {
         m1_min_area_nm2,
         m2_pitch,
         m2_width,
-        via1_m1: rect("Metal1")?,
-        via1_cut: rect("Via1")?,
-        via1_m2: rect("Metal2")?,
+        m2_min_area_nm2,
+        via1_m1,
+        via1_cut,
+        via1_m2,
     })
 }
 

@@ -12,7 +12,10 @@ use std::process::Command;
 pub struct Tools {
     pub python: PathBuf,
     pub root: PathBuf,
+    /// solver of the placement models
     pub solver: String,
+    /// solver of the routing models
+    pub route_solver: String,
 }
 
 #[derive(Debug)]
@@ -39,9 +42,13 @@ pub enum Solved {
 
 impl Tools {
     pub fn solve(&self, model: &Path, mode: &str, out: &Path, stats: &Path) -> Result<Solved> {
+        self.solve_with(&self.solver, model, mode, out, stats)
+    }
+
+    pub fn solve_with(&self, solver: &str, model: &Path, mode: &str, out: &Path, stats: &Path) -> Result<Solved> {
         let status = Command::new(&self.python)
             .arg(self.root.join("solver/solve.py"))
-            .args(["--solver", &self.solver, "--mode", mode, "--out"])
+            .args(["--solver", solver, "--mode", mode, "--out"])
             .arg(out)
             .arg("--stats")
             .arg(stats)
@@ -53,7 +60,7 @@ impl Tools {
         match status.code() {
             Some(0) => Ok(Solved::Found(Solution::read(out)?)),
             Some(3) => Ok(Solved::Infeasible),
-            Some(code) => bail!("solver {} on {} ended with code {code} (4 is unknown or the count limit)", self.solver, model.display()),
+            Some(code) => bail!("solver {solver} on {} ended with code {code} (4 is unknown or the count limit)", model.display()),
             None => bail!("solver on {} was killed", model.display()),
         }
     }
@@ -88,7 +95,7 @@ fn stats_line(path: &Path) -> String {
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path, cell_toml: &Path, rounds: u32, power: &str, ground: &str) -> Result<Outcome> {
+pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path, cell_toml: &Path, rounds: u32, margin: usize, power: &str, ground: &str) -> Result<Outcome> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     let tag = &tools.solver;
     let mut excluded: Vec<Order> = vec![];
@@ -118,36 +125,28 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
                 None
             }
             Ok(placed) => {
-                let grid = Grid::new(problem, tech, &placed, power, ground)?;
-                // first on poly and Metal1 alone; Metal2 only where that pass is infeasible
-                let mut found = None;
-                for (pass, metal2) in [("", false), (".m2", true)] {
-                    let stage = if metal2 { "route+m2" } else { "route" };
-                    let route_file = dir.join(format!("route.{round}{pass}.smt2"));
-                    let route_out = dir.join(format!("route.{round}{pass}.{tag}.txt"));
-                    let route_stats = dir.join(format!("route.{round}{pass}.{tag}.json"));
-                    grid.model(tech, metal2).write(&route_file, &format!("routing of {}, round {round}, Metal2 {}", problem.name, if metal2 { "allowed" } else { "left out" }))?;
-                    match tools.solve(&route_file, "tighten", &route_out, &route_stats)? {
-                        Solved::Found(s) => {
-                            attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "routed".into(), stats: stats_line(&route_stats) });
-                            found = Some((grid.read(&s)?, route_file, route_out));
-                            break;
-                        }
-                        Solved::Infeasible => {
-                            attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
-                        }
-                    }
-                }
-                match found {
-                    Some((routed, route_file, route_out)) => {
+                let grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
+                let route_file = dir.join(format!("route.{round}.smt2"));
+                let route_tag = &tools.route_solver;
+                let route_out = dir.join(format!("route.{round}.{route_tag}.txt"));
+                let route_stats = dir.join(format!("route.{round}.{route_tag}.json"));
+                grid.model(tech).write(&route_file, &format!("routing of {}, round {round}", problem.name))?;
+                match tools.solve_with(route_tag, &route_file, "tighten", &route_out, &route_stats)? {
+                    Solved::Found(s) => {
+                        attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
+                        let routed = grid.read(&s)?;
                         std::fs::copy(&place_file, dir.join("place.smt2"))?;
                         std::fs::copy(&route_file, dir.join("route.smt2"))?;
                         std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
                         std::fs::copy(dir.join(format!("order.{round}.json")), dir.join("order.json"))?;
-                        std::fs::copy(&route_out, dir.join(format!("route.{tag}.txt")))?;
+                        std::fs::copy(&route_out, dir.join(format!("route.{route_tag}.txt")))?;
+                        std::fs::copy(&route_stats, dir.join(format!("route.{route_tag}.json")))?;
                         Some((placed, grid, routed))
                     }
-                    None => None,
+                    Solved::Infeasible => {
+                        attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
+                        None
+                    }
                 }
             }
         };
