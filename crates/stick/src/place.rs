@@ -3,8 +3,8 @@
 
 use crate::graph::{smt_name, Multigraph};
 use crate::netlist::Netlist;
-use crate::smt::{and, b2i, lit, or, sum, Model, Solution};
-use crate::tech::Tech;
+use crate::smt::{and, b2i, or, sum, Model, Solution};
+use crate::tech::{GapAt, RowGap, Tech};
 use anyhow::{bail, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -125,8 +125,8 @@ impl Problem {
         !(shared && self.internal[&row].contains(net))
     }
 
-    /// The placement model, with the orders and widths excluded so far.
-    pub fn model(&self, tech: &Tech, excluded: &[Order], min_sites: u32) -> Model {
+    /// The placement model at a fixed site count, without the orders excluded so far.
+    pub fn model(&self, tech: &Tech, excluded: &[Order], sites: u32) -> Model {
         let mut m = Model::new();
         let k = self.columns();
         let g = |nm: i64| tech.to_grid(nm);
@@ -195,61 +195,119 @@ impl Problem {
             let any: Vec<String> = (0..k).map(|c| format!("occ_{t}_{c}")).collect();
             m.int(&format!("breaks_{t}"), 0, k as i64);
             m.assert(format!("(= breaks_{t} (- {} {}))", sum(&starts), b2i(&or(&any))));
+            let devices: Vec<&Dev> = self.devices.iter().filter(|d| d.row == row).collect();
+            if !devices.is_empty() {
+                m.assert(format!("(>= breaks_{t} {})", self.trails(&devices) - 1));
+            }
         }
 
-        // x of every poly line, in grid units
+        // row state and crossing flags of every gap, g = 0 the left cell edge and g = k the right
         let internal_term = |row: Row, var: &str| -> String {
             let ids: Vec<String> = self.internal[&row].iter().map(|n| format!("(= {var} {})", self.net_id(n))).collect();
             or(&ids)
         };
-        let reach = g(tech.template.site_width) * self.max_sites as i64 + 1;
-        for c in 0..k {
-            m.int(&format!("x_{c}"), 0, reach);
-        }
-        let end = g(tech.end_margin());
-        let edge_first = end + g(tech.half_contacted());
-        let edge_cross = end + g(tech.half_crossing());
-        m.assert(format!("(>= x_0 {edge_first})"));
-        m.assert(format!("(=> (and occ_n_0 occ_p_0 (= lnet_n_0 lnet_p_0)) (>= x_0 {edge_cross}))"));
-        for c in 0..k.saturating_sub(1) {
-            let n = c + 1;
+        let gap_at = |g: usize| if g == 0 { GapAt::Start } else if g == k { GapAt::End } else { GapAt::Inner };
+        for g in 0..=k {
+            let at = gap_at(g);
             for row in [Row::N, Row::P] {
                 let t = row.tag();
-                let need = format!(
-                    "(ite share_{t}_{c} (ite {} {} {}) (ite (and occ_{t}_{c} occ_{t}_{n}) {} (ite (or occ_{t}_{c} occ_{t}_{n}) {} 0)))",
-                    internal_term(row, &format!("rnet_{t}_{c}")),
-                    g(tech.pitch_uncontacted()),
-                    g(2 * tech.half_contacted()),
-                    g(tech.pitch_break()),
-                    g(tech.pitch_half_break()),
-                );
-                m.assert(format!("(=> used_{n} (>= (- x_{n} x_{c}) {need}))"));
+                let left = if g > 0 { format!("occ_{t}_{}", g - 1) } else { "false".into() };
+                let right = if g < k { format!("occ_{t}_{g}") } else { "false".into() };
+                let (share, internal) = if at == GapAt::Inner {
+                    (format!("share_{t}_{}", g - 1), internal_term(row, &format!("rnet_{t}_{}", g - 1)))
+                } else {
+                    ("false".into(), "false".into())
+                };
+                for s in RowGap::ALL {
+                    let term = match s {
+                        RowGap::Empty => format!("(and (not {left}) (not {right}))"),
+                        RowGap::Contacted => format!("(and {share} (not {internal}))"),
+                        RowGap::Uncontacted => format!("(and {share} {internal})"),
+                        RowGap::Split => format!("(and {left} {right} (not {share}))"),
+                        RowGap::LeftOnly => format!("(and {left} (not {right}))"),
+                        RowGap::RightOnly => format!("(and (not {left}) {right})"),
+                    };
+                    if !s.fits(at) {
+                        continue;
+                    }
+                    let name = m.bool(&format!("gap_{t}_{g}_{}", s.tag()));
+                    m.assert(format!("(= {name} {term})"));
+                }
             }
-            let cross = format!(
-                "(and share_n_{c} share_p_{c} (= rnet_n_{c} rnet_p_{c}) (not {}) (not {}))",
-                internal_term(Row::N, &format!("rnet_n_{c}")),
-                internal_term(Row::P, &format!("rnet_p_{c}"))
-            );
-            m.assert(format!("(=> (and used_{n} {cross}) (>= (- x_{n} x_{c}) {}))", g(2 * tech.half_crossing())));
+            let has_left = |t: &str| if at == GapAt::Inner { format!("(and occ_{t}_{} (not gap_{t}_{g}_u))", g - 1) } else { format!("occ_{t}_{}", g - 1) };
+            let has_right = |t: &str| if at == GapAt::Inner { format!("(and occ_{t}_{g} (not share_{t}_{}))", g - 1) } else { format!("occ_{t}_{g}") };
+            if g > 0 {
+                let cross = m.bool(&format!("cross_left_{g}"));
+                m.assert(format!("(= {cross} (and {} {} (= rnet_n_{p} rnet_p_{p})))", has_left("n"), has_left("p"), p = g - 1));
+            }
+            if g < k {
+                let cross = m.bool(&format!("cross_right_{g}"));
+                m.assert(format!("(= {cross} (and {} {} (= lnet_n_{g} lnet_p_{g})))", has_right("n"), has_right("p")));
+            }
         }
-        let width = m.int("width", 0, reach);
+
+        // x of every poly line, in grid units, at the pitches the compaction lays
+        let width_limit = g(tech.template.site_width) * sites as i64;
         for c in 0..k {
-            let last = if c + 1 < k { format!("(and used_{c} (not used_{}))", c + 1) } else { format!("used_{c}") };
-            let cross = format!("(and occ_n_{c} occ_p_{c} (= rnet_n_{c} rnet_p_{c}))");
-            m.assert(format!("(=> {last} (>= {width} (+ x_{c} {})))", edge_first));
-            m.assert(format!("(=> (and {last} {cross}) (>= {width} (+ x_{c} {})))", edge_cross));
+            m.int(&format!("x_{c}"), 0, width_limit);
         }
-        let sites = m.int("sites", min_sites.max(1) as i64, self.max_sites as i64);
+        let width = m.int("width", 0, width_limit);
+        for gap in 0..=k {
+            // an inner gap closes the cell when no column follows it
+            let mut roles = vec![gap_at(gap)];
+            if roles[0] == GapAt::Inner {
+                roles.push(GapAt::End);
+            }
+            for at in roles {
+                for sn in RowGap::ALL {
+                    for sp in RowGap::ALL {
+                        for cross_left in [false, true] {
+                            for cross_right in [false, true] {
+                                if !RowGap::possible([sn, sp], cross_left, cross_right, at) {
+                                    continue;
+                                }
+                                let total: i64 = tech.gap_pitches([sn, sp], cross_left, cross_right, at).iter().map(|p| p.nm).sum();
+                                let mut terms = match at {
+                                    GapAt::Start => vec![],
+                                    GapAt::Inner => vec![format!("used_{gap}")],
+                                    GapAt::End if gap < k => vec![format!("used_{}", gap - 1), format!("(not used_{gap})")],
+                                    GapAt::End => vec![format!("used_{}", gap - 1)],
+                                };
+                                terms.push(format!("gap_n_{gap}_{}", sn.tag()));
+                                terms.push(format!("gap_p_{gap}_{}", sp.tag()));
+                                if sn.has_left() && sp.has_left() {
+                                    terms.push(if cross_left { format!("cross_left_{gap}") } else { format!("(not cross_left_{gap})") });
+                                }
+                                if sn.has_right() && sp.has_right() {
+                                    terms.push(if cross_right { format!("cross_right_{gap}") } else { format!("(not cross_right_{gap})") });
+                                }
+                                let span = match at {
+                                    GapAt::Start => "x_0".to_string(),
+                                    GapAt::Inner => format!("(- x_{gap} x_{})", gap - 1),
+                                    GapAt::End => format!("(- {width} x_{})", gap - 1),
+                                };
+                                m.assert(format!("(=> {} (>= {span} {}))", and(&terms), g(total)));
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        let sites_value = sites as i64;
+        let sites = m.int("sites", sites_value, sites_value);
         m.assert(format!("(>= (* {} {sites}) {width})", g(tech.template.site_width)));
 
-        // mirror pairs
-        for &(a, b) in &self.mirrors {
+        // mirror pairs; the first is ordered, which leaves out the mirror image of every order
+        for (index, &(a, b)) in self.mirrors.iter().enumerate() {
             let (da, db) = (&self.devices[a].name, &self.devices[b].name);
             m.assert(format!("(= (+ col_{da} col_{db}) (- ncol 1))"));
             m.assert(format!("(distinct flip_{da} flip_{db})"));
+            if index == 0 {
+                m.assert(format!("(< col_{da} col_{db})"));
+            }
         }
 
-        // orders that did not route, at the width where they failed
+        // orders that did not route, at any width
         for order in excluded {
             let mut alternatives = vec![];
             for mirrored in [false, true] {
@@ -261,13 +319,73 @@ impl Problem {
                 }
                 alternatives.push(and(&terms));
             }
-            m.assert(format!("(not (and (= sites {}) {}))", order.sites, or(&alternatives)));
+            m.assert(format!("(not {})", or(&alternatives)));
         }
 
-        let cost = m.int("cost", 0, 1_000_000_000);
-        m.assert(format!("(= {cost} (+ (* {} sites) breaks_n breaks_p))", 4 * k as i64 + 1));
-        let _ = lit;
+        let weight = 4 * k as i64 + 1;
+        let base = weight * sites_value;
+        let cost = m.int("cost", base, base + 2 * k as i64);
+        m.assert(format!("(= {cost} (+ (* {weight} sites) breaks_n breaks_p))"));
         m
+    }
+
+    /// A site count below which no order fits: per row, the edge gaps, then between
+    /// neighbouring devices the least pitches of the breaks that the row's trails need,
+    /// of the shared nodes without contacts that its internal nets allow, and of contacted
+    /// nodes for the rest.
+    pub fn least_sites(&self, tech: &Tech) -> u32 {
+        let edges = tech.least_gap(RowGap::RightOnly, GapAt::Start) + tech.least_gap(RowGap::LeftOnly, GapAt::End);
+        let split = tech.least_gap(RowGap::Split, GapAt::Inner);
+        let hole = tech.least_gap(RowGap::LeftOnly, GapAt::Inner) + tech.least_gap(RowGap::RightOnly, GapAt::Inner);
+        let brk = split.min(hole);
+        let contacted = tech.least_gap(RowGap::Contacted, GapAt::Inner);
+        let uncontacted = tech.least_gap(RowGap::Uncontacted, GapAt::Inner);
+        let mut widest = 0;
+        for row in [Row::N, Row::P] {
+            let devices: Vec<&Dev> = self.devices.iter().filter(|d| d.row == row).collect();
+            if devices.is_empty() {
+                continue;
+            }
+            let pairs = devices.len() - 1;
+            let breaks = (self.trails(&devices) - 1).min(pairs);
+            let mut shared = vec![contacted; pairs - breaks];
+            shared.extend(std::iter::repeat(uncontacted).take(self.internal[&row].len().min(pairs - breaks)));
+            shared.sort();
+            let width = edges + breaks as i64 * brk + shared.iter().take(pairs - breaks).sum::<i64>();
+            widest = widest.max(width);
+        }
+        let site = tech.template.site_width;
+        ((widest + site - 1) / site).max(1) as u32
+    }
+
+    /// the least number of trails that cover a row's diffusion graph
+    fn trails(&self, devices: &[&Dev]) -> usize {
+        let mut nets: Vec<&str> = devices.iter().flat_map(|d| [d.drain.as_str(), d.source.as_str()]).collect();
+        nets.sort();
+        nets.dedup();
+        let index = |net: &str| nets.binary_search(&net).unwrap();
+        let mut part: Vec<usize> = (0..nets.len()).collect();
+        fn root(part: &mut [usize], mut i: usize) -> usize {
+            while part[i] != i {
+                part[i] = part[part[i]];
+                i = part[i];
+            }
+            i
+        }
+        let mut degree = vec![0usize; nets.len()];
+        for d in devices {
+            let (a, b) = (index(&d.drain), index(&d.source));
+            degree[a] += 1;
+            degree[b] += 1;
+            let (ra, rb) = (root(&mut part, a), root(&mut part, b));
+            part[ra] = rb;
+        }
+        let mut odd: BTreeMap<usize, usize> = BTreeMap::new();
+        for i in 0..nets.len() {
+            let r = root(&mut part, i);
+            *odd.entry(r).or_default() += degree[i] % 2;
+        }
+        odd.values().map(|&n| (n / 2).max(1)).sum()
     }
 
     pub fn read_order(&self, solution: &Solution) -> Result<Order> {
@@ -329,6 +447,19 @@ enum Side {
     Split(Option<Terminal>, Option<Terminal>),
 }
 
+impl Side {
+    fn state(&self) -> RowGap {
+        match self {
+            Side::Empty => RowGap::Empty,
+            Side::Shared(t) if t.contacted => RowGap::Contacted,
+            Side::Shared(_) => RowGap::Uncontacted,
+            Side::Split(Some(_), Some(_)) => RowGap::Split,
+            Side::Split(Some(_), None) => RowGap::LeftOnly,
+            Side::Split(None, _) => RowGap::RightOnly,
+        }
+    }
+}
+
 impl Problem {
     /// Fixes x positions from left to right at the least pitches, then spreads the slack of the
     /// chosen site count over the gaps between gate pads and contact columns.
@@ -344,11 +475,7 @@ impl Problem {
             let d = &self.devices[i];
             if order.flip[i] { (d.source.clone(), d.drain.clone()) } else { (d.drain.clone(), d.source.clone()) }
         };
-        let hc = tech.half_contacted();
-        let hx = tech.half_crossing();
         let cae = tech.contact_to_activ_end();
-        let clear = cae + tech.poly_activ_space + tech.gate_length / 2;
-        let strap_pitch = (tech.m1_width + tech.m1_space).max(tech.cont + tech.cont_space);
 
         let mut cols: Vec<Column> = vec![];
         let mut pitch: Vec<i64> = vec![];
@@ -358,11 +485,6 @@ impl Problem {
         let mut right_of: Vec<Option<usize>> = vec![None; self.devices.len()];
         let mut poly_of: Vec<usize> = vec![0; self.devices.len()];
 
-        let push = |cols: &mut Vec<Column>, pitch: &mut Vec<i64>, p: i64, kind: ColumnKind| {
-            pitch.push(p);
-            cols.push(Column { x: 0, kind });
-            cols.len() - 1
-        };
         let crossing = |n: &Option<Terminal>, p: &Option<Terminal>| match (n, p) {
             (Some(a), Some(b)) => a.net == b.net,
             _ => false,
@@ -395,87 +517,58 @@ impl Problem {
             let rights: Vec<Option<Terminal>> = sides.iter().map(|s| if let Side::Split(_, r) = s { r.clone() } else { None }).collect();
             let left_dev = |row: Row| if c > 0 { at.get(&(row, c - 1)).copied() } else { None };
             let right_dev = |row: Row| if c < ncol { at.get(&(row, c)).copied() } else { None };
+            let states = [sides[0].state(), sides[1].state()];
+            let gap_at = if c == 0 { GapAt::Start } else if c == ncol { GapAt::End } else { GapAt::Inner };
+            let gap = tech.gap_pitches(states, crossing(&lefts[0], &lefts[1]), crossing(&rights[0], &rights[1]), gap_at);
+            let has_left = lefts.iter().any(|t| t.is_some());
+            let has_right = broken && rights.iter().any(|t| t.is_some());
+            let contact_columns = has_left as usize + has_right as usize;
+            if gap.len() != contact_columns + 1 && !(gap.is_empty() && contact_columns == 0) {
+                bail!("internal: gap {c} has {} pitches for {contact_columns} contact columns", gap.len());
+            }
 
-            if !broken {
-                if lefts.iter().any(|t| t.is_some()) {
-                    let cross = crossing(&lefts[0], &lefts[1]);
-                    let half = if cross { hx } else { hc };
-                    let col = push(&mut cols, &mut pitch, half, ColumnKind::Contact { n: lefts[0].clone(), p: lefts[1].clone() });
-                    if !cross {
-                        widenable.push(pitch.len() - 1);
-                    }
-                    pitch.push(half);
-                    if !cross {
-                        widenable.push(pitch.len() - 1);
-                    }
-                    for row in [Row::N, Row::P] {
-                        if let Some(a) = left_dev(row) { right_of[a] = Some(col) }
-                        if let Some(b) = right_dev(row) { left_of[b] = Some(col) }
-                    }
-                } else if c > 0 {
-                    pitch.push(tech.pitch_uncontacted());
+            // pitches of the gap, with a contact column after each but the last
+            for p in &gap {
+                if p.widenable {
+                    widenable.push(pitch.len());
                 }
-            } else {
-                let has_left = lefts.iter().any(|t| t.is_some());
-                let has_right = rights.iter().any(|t| t.is_some());
-                let one_sided = |row: usize| match &sides[row] {
-                    Side::Split(Some(_), None) | Side::Split(None, Some(_)) => true,
-                    _ => false,
-                };
-                let mut left_col = None;
-                if has_left {
-                    let cross = crossing(&lefts[0], &lefts[1]);
-                    let p = if c == 0 { tech.end_margin() } else if cross { hx } else { hc };
-                    left_col = Some(push(&mut cols, &mut pitch, p, ColumnKind::Contact { n: lefts[0].clone(), p: lefts[1].clone() }));
-                    if c > 0 && !cross {
-                        widenable.push(pitch.len() - 1);
+                pitch.push(p.nm);
+            }
+            let mut left_col = None;
+            let mut right_col = None;
+            if has_left {
+                cols.push(Column { x: 0, kind: ColumnKind::Contact { n: lefts[0].clone(), p: lefts[1].clone() } });
+                left_col = Some(cols.len() - 1);
+            }
+            if has_right {
+                cols.push(Column { x: 0, kind: ColumnKind::Contact { n: rights[0].clone(), p: rights[1].clone() } });
+                right_col = Some(cols.len() - 1);
+            }
+            for (r, row) in [Row::N, Row::P].into_iter().enumerate() {
+                if !broken {
+                    if let Some(a) = left_dev(row) {
+                        right_of[a] = left_col;
                     }
+                    if let Some(b) = right_dev(row) {
+                        left_of[b] = left_col;
+                    }
+                    continue;
                 }
-                let mut right_col = None;
-                if has_right {
-                    let cross = crossing(&rights[0], &rights[1]);
-                    let p = if !has_left {
-                        if c == 0 { tech.end_margin() } else { hc.max(if (0..2).any(one_sided) { clear } else { 0 }) }
-                    } else {
-                        let both = (0..2).any(|r| matches!(&sides[r], Side::Split(Some(_), Some(_))));
-                        let mut p = strap_pitch;
-                        if both {
-                            p = p.max(2 * cae + tech.activ_space);
+                match &sides[r] {
+                    Side::Shared(_) => {
+                        let col = if lefts[r].is_some() { left_col } else { None };
+                        right_of[left_dev(row).unwrap()] = col;
+                        left_of[right_dev(row).unwrap()] = col;
+                    }
+                    Side::Split(l, rt) => {
+                        if l.is_some() {
+                            right_of[left_dev(row).unwrap()] = left_col;
                         }
-                        p
-                    };
-                    right_col = Some(push(&mut cols, &mut pitch, p, ColumnKind::Contact { n: rights[0].clone(), p: rights[1].clone() }));
-                    if c < ncol {
-                        pitch.push(if cross { hx } else { hc });
-                        if !cross {
-                            widenable.push(pitch.len() - 1);
+                        if rt.is_some() {
+                            left_of[right_dev(row).unwrap()] = right_col;
                         }
                     }
-                } else if c < ncol {
-                    pitch.push(hc.max(if (0..2).any(one_sided) { clear } else { 0 }));
-                }
-                if c == ncol {
-                    pitch.push(tech.end_margin());
-                }
-                for (r, row) in [Row::N, Row::P].into_iter().enumerate() {
-                    match &sides[r] {
-                        Side::Shared(_) => {
-                            let a = left_dev(row).unwrap();
-                            let b = right_dev(row).unwrap();
-                            let col = if lefts[r].is_some() { left_col } else { None };
-                            right_of[a] = col;
-                            left_of[b] = col;
-                        }
-                        Side::Split(l, rt) => {
-                            if l.is_some() {
-                                right_of[left_dev(row).unwrap()] = left_col;
-                            }
-                            if rt.is_some() {
-                                left_of[right_dev(row).unwrap()] = right_col;
-                            }
-                        }
-                        Side::Empty => {}
-                    }
+                    Side::Empty => {}
                 }
             }
             if c < ncol {
@@ -499,7 +592,7 @@ impl Problem {
         if least > width {
             bail!("order needs {least} nm, more than {} sites", order.sites);
         }
-        let step = hx - hc;
+        let step = tech.half_crossing() - tech.half_contacted();
         if !widenable.is_empty() && step > 0 {
             let each = ((width - least) / widenable.len() as i64).min(step) / tech.grid * tech.grid;
             for &i in &widenable {

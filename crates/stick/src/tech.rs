@@ -187,13 +187,257 @@ impl Tech {
         snap_up(activ.max(metal).max(poly), self.grid)
     }
 
-    /// poly centre to the poly centre of the next column where a row has a break
-    pub fn pitch_break(&self) -> i64 {
-        2 * (self.half_contacted() + self.contact_to_activ_end()) + self.activ_space
+    /// Metal1 strap centre to strap centre, and contact to contact, of a split contact column
+    pub fn strap_pitch(&self) -> i64 {
+        (self.m1_width + self.m1_space).max(self.cont + self.cont_space)
     }
 
-    /// the same, where the row is empty on one side
-    pub fn pitch_half_break(&self) -> i64 {
-        self.half_contacted() + self.contact_to_activ_end() + self.poly_activ_space + self.gate_length / 2
+    /// The pitches that the compaction lays across one gap, from the poly line (or cell edge)
+    /// on its left over each contact column to the poly line (or cell edge) on its right. The
+    /// model charges their sum, so both always agree.
+    pub fn gap_pitches(&self, rows: [RowGap; 2], cross_left: bool, cross_right: bool, at: GapAt) -> Vec<Pitch> {
+        let hc = self.half_contacted();
+        let half = |cross: bool| if cross { Pitch::fixed(self.half_crossing()) } else { Pitch::widenable(hc) };
+        let has_left = rows.iter().any(|r| r.has_left());
+        let has_right = rows.iter().any(|r| r.has_right());
+        let broken = rows.iter().any(|r| r.broken());
+        let cae = self.contact_to_activ_end();
+        // a poly line beside a row that ends keeps Gat.d from the Activ end of the contact column
+        let clear = if rows.iter().any(|r| r.one_sided()) { hc.max(cae + self.poly_activ_space + self.gate_length / 2) } else { hc };
+
+        if !broken {
+            if has_left {
+                return vec![half(cross_left), half(cross_left)];
+            }
+            if at == GapAt::Inner && rows.contains(&RowGap::Uncontacted) {
+                return vec![Pitch::fixed(self.pitch_uncontacted())];
+            }
+            return vec![];
+        }
+        let mut pitches = vec![];
+        if has_left {
+            pitches.push(half(cross_left));
+        }
+        if has_right {
+            let p = if !has_left {
+                if at == GapAt::Start { self.end_margin() } else { clear }
+            } else if rows.contains(&RowGap::Split) {
+                self.strap_pitch().max(2 * cae + self.activ_space)
+            } else {
+                self.strap_pitch()
+            };
+            pitches.push(Pitch::fixed(p));
+            if at != GapAt::End {
+                pitches.push(half(cross_right));
+            }
+        } else if at != GapAt::End {
+            pitches.push(Pitch::fixed(clear));
+        }
+        if at == GapAt::End {
+            pitches.push(Pitch::fixed(self.end_margin()));
+        }
+        pitches
+    }
+
+    /// the least sum of [`Tech::gap_pitches`] over every gap where one row is in `state`
+    pub fn least_gap(&self, state: RowGap, at: GapAt) -> i64 {
+        let mut least = i64::MAX;
+        for other in RowGap::ALL {
+            for cross_left in [false, true] {
+                for cross_right in [false, true] {
+                    for rows in [[state, other], [other, state]] {
+                        if !RowGap::possible(rows, cross_left, cross_right, at) {
+                            continue;
+                        }
+                        let total = self.gap_pitches(rows, cross_left, cross_right, at).iter().map(|p| p.nm).sum();
+                        least = least.min(total);
+                    }
+                }
+            }
+        }
+        least
+    }
+}
+
+/// What one device row holds at a gap between two poly lines: nothing, a shared diffusion node
+/// with or without contacts, or a break with a contacted node on both sides or on one side.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum RowGap {
+    Empty,
+    Contacted,
+    Uncontacted,
+    Split,
+    LeftOnly,
+    RightOnly,
+}
+
+impl RowGap {
+    pub const ALL: [RowGap; 6] = [RowGap::Empty, RowGap::Contacted, RowGap::Uncontacted, RowGap::Split, RowGap::LeftOnly, RowGap::RightOnly];
+
+    /// a terminal in the left contact column (a shared node's contacts count as left)
+    pub fn has_left(self) -> bool {
+        matches!(self, RowGap::Contacted | RowGap::Split | RowGap::LeftOnly)
+    }
+
+    pub fn has_right(self) -> bool {
+        matches!(self, RowGap::Split | RowGap::RightOnly)
+    }
+
+    pub fn broken(self) -> bool {
+        matches!(self, RowGap::Split | RowGap::LeftOnly | RowGap::RightOnly)
+    }
+
+    pub fn one_sided(self) -> bool {
+        matches!(self, RowGap::LeftOnly | RowGap::RightOnly)
+    }
+
+    pub fn tag(self) -> &'static str {
+        match self {
+            RowGap::Empty => "e",
+            RowGap::Contacted => "c",
+            RowGap::Uncontacted => "u",
+            RowGap::Split => "s",
+            RowGap::LeftOnly => "l",
+            RowGap::RightOnly => "r",
+        }
+    }
+
+    /// whether a row can be in this state at a gap there
+    pub fn fits(self, at: GapAt) -> bool {
+        match at {
+            GapAt::Start => matches!(self, RowGap::Empty | RowGap::RightOnly),
+            GapAt::End => matches!(self, RowGap::Empty | RowGap::LeftOnly),
+            GapAt::Inner => true,
+        }
+    }
+
+    /// whether the two rows and the crossing flags can occur together at a gap
+    pub fn possible(rows: [RowGap; 2], cross_left: bool, cross_right: bool, at: GapAt) -> bool {
+        rows.iter().all(|r| r.fits(at))
+            && rows != [RowGap::Empty, RowGap::Empty]
+            && (!cross_left || rows.iter().all(|r| r.has_left()))
+            && (!cross_right || rows.iter().all(|r| r.has_right()))
+    }
+}
+
+/// Where a gap lies: before the first poly line, between two, or after the last.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum GapAt {
+    Start,
+    Inner,
+    End,
+}
+
+/// One pitch of a gap; the compaction spreads slack only over widenable pitches.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Pitch {
+    pub nm: i64,
+    pub widenable: bool,
+}
+
+impl Pitch {
+    pub fn fixed(nm: i64) -> Pitch {
+        Pitch { nm, widenable: false }
+    }
+
+    pub fn widenable(nm: i64) -> Pitch {
+        Pitch { nm, widenable: true }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // rule values of ihp-sg13g2 in nm, typed here for the hand-worked gaps only
+    fn kit() -> Tech {
+        let template = Template::read(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/template.toml")).unwrap();
+        Tech {
+            grid: 5,
+            gate_length: 130,
+            poly_width: 130,
+            poly_space: 180,
+            poly_endcap: 180,
+            poly_activ_space: 70,
+            cont: 160,
+            cont_space: 180,
+            cont_activ_enclosure: 70,
+            cont_poly_enclosure: 70,
+            gate_cont_activ_space: 140,
+            cont_gate_space: 110,
+            activ_space: 210,
+            psd_activ_enclosure: 180,
+            nwell_activ_enclosure: 310,
+            m1_width: 160,
+            m1_space: 180,
+            m1_endcap: 50,
+            m1_wide_space: 220,
+            m1_min_area: 90_000,
+            m2_width: 200,
+            m2_space: 210,
+            via1_m1_xx: (290, 190),
+            via1_m1_yx: (190, 290),
+            via1_cut: 190,
+            via1_m2: (290, 190),
+            template,
+            nmos_row: (0, 0),
+            pmos_row: (0, 0),
+            rows: vec![],
+            band: vec![],
+        }
+    }
+
+    fn nm(pitches: &[Pitch]) -> Vec<i64> {
+        pitches.iter().map(|p| p.nm).collect()
+    }
+
+    #[test]
+    fn split_column_with_one_row_ending_and_one_starting() {
+        // half contacted 65 + 110 + 80 = 255, strap pitch 160 + 180 = 340
+        let gap = kit().gap_pitches([RowGap::LeftOnly, RowGap::RightOnly], false, false, GapAt::Inner);
+        assert_eq!(nm(&gap), vec![255, 340, 255]);
+        assert_eq!(gap.iter().map(|p| p.nm).sum::<i64>(), 850);
+        assert_eq!(gap.iter().map(|p| p.widenable).collect::<Vec<_>>(), vec![true, false, true]);
+    }
+
+    #[test]
+    fn crossing_terminals_take_the_pad_pitch() {
+        // half crossing: pad 80 + 50, M1.b 180, half strap 80 = 390
+        let tech = kit();
+        let shared = tech.gap_pitches([RowGap::Contacted, RowGap::Contacted], true, false, GapAt::Inner);
+        assert_eq!(nm(&shared), vec![390, 390]);
+        assert!(shared.iter().all(|p| !p.widenable));
+        assert_eq!(nm(&tech.gap_pitches([RowGap::Contacted, RowGap::Contacted], false, false, GapAt::Inner)), vec![255, 255]);
+        // a break in one row beside a crossing shared node: 390 + (2 * 150 + 210) + 255
+        let split = tech.gap_pitches([RowGap::Split, RowGap::Contacted], true, false, GapAt::Inner);
+        assert_eq!(nm(&split), vec![390, 510, 255]);
+        assert_eq!(nm(&tech.gap_pitches([RowGap::Split, RowGap::Split], true, true, GapAt::Inner)), vec![390, 510, 390]);
+    }
+
+    #[test]
+    fn row_ends_and_cell_edges() {
+        let tech = kit();
+        // one row ends: 255, then 150 + 70 + 65 to the next poly
+        assert_eq!(nm(&tech.gap_pitches([RowGap::LeftOnly, RowGap::Empty], false, false, GapAt::Inner)), vec![255, 285]);
+        assert_eq!(nm(&tech.gap_pitches([RowGap::Uncontacted, RowGap::Empty], false, false, GapAt::Inner)), vec![310]);
+        // end margin: Activ 150 past the contact and 180 - 70 inside the edge for pSD.c
+        assert_eq!(nm(&tech.gap_pitches([RowGap::RightOnly, RowGap::RightOnly], false, true, GapAt::Start)), vec![260, 390]);
+        assert_eq!(nm(&tech.gap_pitches([RowGap::LeftOnly, RowGap::Empty], false, false, GapAt::End)), vec![255, 260]);
+    }
+
+    #[test]
+    fn contact_to_gate_space_moves_the_split_column() {
+        let mut tech = kit();
+        tech.cont_gate_space = 0;
+        let gap = tech.gap_pitches([RowGap::LeftOnly, RowGap::RightOnly], false, false, GapAt::Inner);
+        assert_eq!(nm(&gap), vec![145, 340, 145]);
+    }
+
+    #[test]
+    fn impossible_states_are_left_out() {
+        assert!(!RowGap::possible([RowGap::Empty, RowGap::Empty], false, false, GapAt::Inner));
+        assert!(!RowGap::possible([RowGap::Contacted, RowGap::RightOnly], false, false, GapAt::Start));
+        assert!(!RowGap::possible([RowGap::LeftOnly, RowGap::RightOnly], true, false, GapAt::Inner));
+        assert!(RowGap::possible([RowGap::Split, RowGap::RightOnly], false, true, GapAt::Inner));
     }
 }
