@@ -55,6 +55,7 @@ class Outcome:
     proven: bool = False
     count: int = 0
     reason: str = ""
+    steps: list = field(default_factory=list)
 
 
 # s-expression reader
@@ -226,7 +227,7 @@ def z3_values(model, z3_model, z3, context):
     return values
 
 
-def solve_z3(model, mode, config):
+def solve_z3(model, mode, config, finite=False):
     import z3
 
     settings = config["z3"]
@@ -258,11 +259,16 @@ def solve_z3(model, mode, config):
         return Outcome("optimal", values, values["cost"], True, count)
 
     # the budget covers the whole loop, so each call gets what is left
-    budget = settings["rlimit_tighten"]
-    solver = z3.Solver(ctx=context)
+    if finite:
+        budget = settings["rlimit_place"]
+        solver = z3.SolverFor("QF_FD", ctx=context)
+    else:
+        budget = settings["rlimit_tighten"]
+        solver = z3.Solver(ctx=context)
     solver.add(assertions)
     best = None
     count = 0
+    steps = []
     while True:
         left = budget - count
         if left <= 0:
@@ -274,17 +280,18 @@ def solve_z3(model, mode, config):
         if result == z3.unsat:
             if best is None:
                 return Outcome("infeasible", count=count)
-            return Outcome("optimal", best, best["cost"], True, count)
+            return Outcome("optimal", best, best["cost"], True, count, steps=steps)
         if result != z3.sat:
             reason = solver.reason_unknown()
             if count >= budget:
                 reason = f"count budget spent, z3 says {reason}"
             break
         best = z3_values(model, solver.model(), z3, context)
+        steps.append([best["cost"], count])
         solver.add(cost < best["cost"])
     if best is None:
         return Outcome("unknown", count=count, reason=reason)
-    return Outcome("feasible", best, best["cost"], False, count, reason)
+    return Outcome("feasible", best, best["cost"], False, count, reason, steps)
 
 
 # CP-SAT back end
@@ -600,7 +607,7 @@ class CpsatTranslator:
             self.cp.add_bool_or([self.literal(term)])
 
 
-def solve_cpsat(model, mode, config):
+def solve_cpsat(model, mode, config, finite=False):
     import z3
     from ortools.sat.python import cp_model
 
@@ -653,7 +660,7 @@ def load_config(path):
         raise Failure(EXIT_ERROR, f"{path}: {error}")
 
     required = {
-        "z3": ("seed", "rlimit_minimize", "rlimit_tighten"),
+        "z3": ("seed", "rlimit_minimize", "rlimit_tighten", "rlimit_place"),
         "cpsat": ("seed", "conflicts"),
     }
     for table, keys in required.items():
@@ -707,6 +714,8 @@ def parse_arguments(argv):
     parser.add_argument("--mode", required=True, choices=MODES)
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--stats", type=Path)
+    parser.add_argument("--finite", action="store_true",
+                        help="z3's finite-domain solver under the rlimit_place count (tighten mode only)")
     parser.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
     parser.add_argument("model", type=Path)
     return parser.parse_args(argv)
@@ -720,8 +729,10 @@ def main(argv=None):
 
     try:
         config = load_config(arguments.config)
+        if arguments.finite and arguments.mode != "tighten":
+            raise Failure(EXIT_ERROR, "--finite works with --mode tighten only")
         model = load_model(arguments.model)
-        outcome = BACKENDS[arguments.solver](model, arguments.mode, config)
+        outcome = BACKENDS[arguments.solver](model, arguments.mode, config, arguments.finite)
     except Failure as failure:
         print(f"solve.py: {failure}", file=sys.stderr)
         return failure.code
@@ -735,12 +746,15 @@ def main(argv=None):
             statistics = {
                 "solver": arguments.solver,
                 "mode": arguments.mode,
+                "finite": arguments.finite,
                 "status": outcome.status,
                 "cost": outcome.cost,
                 "proven": outcome.proven,
                 "count": outcome.count,
                 "seconds": round(seconds, 3),
             }
+            if outcome.steps:
+                statistics["steps"] = outcome.steps
             write_atomic(arguments.stats, json.dumps(statistics, indent=2) + "\n")
     except OSError as error:
         remove_stale(arguments.out)

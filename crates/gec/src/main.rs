@@ -72,18 +72,19 @@ fn layout(args: &Args) -> Result<()> {
     let tools = Tools { python: args.python.clone(), root: root.clone(), solver: args.solver.clone() };
     let (power, ground) = ("VDD", "VSS");
     if args.place_only {
-        std::fs::create_dir_all(&work)?;
-        let model = problem.model(&tech, &[], 1);
-        let file = work.join("place.smt2");
-        model.write(&file, &format!("placement of {name}"))?;
-        let out = work.join(format!("place.{}.txt", args.solver));
-        let stats = work.join(format!("place.{}.json", args.solver));
-        match tools.solve(&file, "minimize", &out, &stats)? {
-            search::Solved::Found(_) => {}
-            search::Solved::Infeasible => bail!("{name}: no placement within {} sites", cell.cell.max_sites),
+        let Some(placement) = stick::ladder::place(&problem, &tech, &tools, &work, &args.cdl, &args.toml, &[], 1, 1)? else {
+            bail!("{name}: no placement within {} sites", cell.cell.max_sites);
+        };
+        let sites = placement.order.sites;
+        std::fs::copy(&placement.place_file, work.join("place.smt2"))?;
+        std::fs::copy(&placement.solution, work.join(format!("place.{}.txt", args.solver)))?;
+        std::fs::copy(work.join(format!("order.1.{sites}.json")), work.join("order.json"))?;
+        let mut report = format!("cell {name}\nsites {sites}\nwidth_um {:.3}\n", placement.placed.width as f64 / 1000.0);
+        for a in &placement.attempts {
+            report.push_str(&format!("round {} sites {} {} {}\n", a.round, a.sites, a.stage, a.stats));
         }
-        tools.check_order(&args.cdl, &args.toml, &out, &work.join("order.json"))?;
-        println!("{name}: placed, {}", std::fs::read_to_string(&stats).unwrap_or_default().trim());
+        std::fs::write(work.join("report.txt"), &report)?;
+        print!("{report}");
         return Ok(());
     }
 

@@ -2,6 +2,7 @@ pub mod cell;
 pub mod drawn;
 pub mod gds;
 pub mod graph;
+pub mod ladder;
 pub mod layout;
 pub mod lef;
 pub mod netlist;

@@ -1,6 +1,7 @@
 //! The search over placements: place, check the order, compact, route; exclude an order that
 //! does not route at its width, and widen the cell when the rounds at one width are used up.
 
+use crate::ladder;
 use crate::place::{Order, Placed, Problem};
 use crate::route::{Grid, Routed};
 use crate::smt::Solution;
@@ -38,10 +39,13 @@ pub enum Solved {
 }
 
 impl Tools {
-    pub fn solve(&self, model: &Path, mode: &str, out: &Path, stats: &Path) -> Result<Solved> {
+    /// Runs the solver shim; `finite` selects z3's finite-domain solver and the placement limit.
+    pub fn solve(&self, model: &Path, mode: &str, finite: bool, out: &Path, stats: &Path) -> Result<Solved> {
         let status = Command::new(&self.python)
             .arg(self.root.join("solver/solve.py"))
-            .args(["--solver", &self.solver, "--mode", mode, "--out"])
+            .args(["--solver", &self.solver, "--mode", mode])
+            .args(if finite { &["--finite"][..] } else { &[][..] })
+            .arg("--out")
             .arg(out)
             .arg("--stats")
             .arg(stats)
@@ -84,7 +88,10 @@ impl Tools {
 }
 
 fn stats_line(path: &Path) -> String {
-    std::fs::read_to_string(path).map(|s| s.trim().to_string()).unwrap_or_default()
+    match crate::ladder::Stats::read(path) {
+        Ok(stats) => stats.line(),
+        Err(e) => format!("{e:#}"),
+    }
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -98,60 +105,44 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
     let mut attempts = vec![];
     let mut first_sites = None;
     for round in 1.. {
-        let model = problem.model(tech, &excluded, min_sites);
-        let place_file = dir.join(format!("place.{round}.smt2"));
-        let place_out = dir.join(format!("place.{round}.{tag}.txt"));
-        let place_stats = dir.join(format!("place.{round}.{tag}.json"));
-        model.write(&place_file, &format!("placement of {}, round {round}", problem.name))?;
-        let solution = match tools.solve(&place_file, "minimize", &place_out, &place_stats)? {
-            Solved::Found(s) => s,
-            Solved::Infeasible => bail!("{}: no placement within {} sites routes", problem.name, problem.max_sites),
+        let Some(placement) = ladder::place(problem, tech, tools, dir, cdl, cell_toml, &excluded, min_sites, round)? else {
+            bail!("{}: no placement within {} sites routes", problem.name, problem.max_sites);
         };
-        tools.check_order(cdl, cell_toml, &place_out, &dir.join(format!("order.{round}.json")))?;
-        let order = problem.read_order(&solution)?;
+        let order = placement.order.clone();
+        let place_file = placement.place_file.clone();
+        let place_out = placement.solution.clone();
+        let order_report = dir.join(format!("order.{round}.{}.json", order.sites));
         first_sites.get_or_insert(order.sites);
-        attempts.push(Attempt { round, sites: order.sites, stage: "place".into(), status: "solved".into(), stats: stats_line(&place_stats) });
+        attempts.extend(placement.attempts);
 
-        let routed = match problem.compact(tech, &order) {
-            Err(e) => {
-                attempts.push(Attempt { round, sites: order.sites, stage: "compact".into(), status: format!("{e}"), stats: String::new() });
-                None
-            }
-            Ok(placed) => {
-                let grid = Grid::new(problem, tech, &placed, power, ground)?;
-                // first on poly and Metal1 alone; Metal2 only where that pass is infeasible
-                let mut found = None;
-                for (pass, metal2) in [("", false), (".m2", true)] {
-                    let stage = if metal2 { "route+m2" } else { "route" };
-                    let route_file = dir.join(format!("route.{round}{pass}.smt2"));
-                    let route_out = dir.join(format!("route.{round}{pass}.{tag}.txt"));
-                    let route_stats = dir.join(format!("route.{round}{pass}.{tag}.json"));
-                    grid.model(tech, metal2).write(&route_file, &format!("routing of {}, round {round}, Metal2 {}", problem.name, if metal2 { "allowed" } else { "left out" }))?;
-                    match tools.solve(&route_file, "tighten", &route_out, &route_stats)? {
-                        Solved::Found(s) => {
-                            attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "routed".into(), stats: stats_line(&route_stats) });
-                            found = Some((grid.read(&s)?, route_file, route_out));
-                            break;
-                        }
-                        Solved::Infeasible => {
-                            attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
-                        }
-                    }
+        let placed = placement.placed;
+        let grid = Grid::new(problem, tech, &placed, power, ground)?;
+
+        // first on poly and Metal1 alone; Metal2 only where that pass is infeasible
+        let mut found = None;
+        for (pass, metal2) in [("", false), (".m2", true)] {
+            let stage = if metal2 { "route+m2" } else { "route" };
+            let route_file = dir.join(format!("route.{round}{pass}.smt2"));
+            let route_out = dir.join(format!("route.{round}{pass}.{tag}.txt"));
+            let route_stats = dir.join(format!("route.{round}{pass}.{tag}.json"));
+            grid.model(tech, metal2).write(&route_file, &format!("routing of {}, round {round}, Metal2 {}", problem.name, if metal2 { "allowed" } else { "left out" }))?;
+            match tools.solve(&route_file, "tighten", false, &route_out, &route_stats)? {
+                Solved::Found(s) => {
+                    attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "routed".into(), stats: stats_line(&route_stats) });
+                    found = Some((grid.read(&s)?, route_file, route_out));
+                    break;
                 }
-                match found {
-                    Some((routed, route_file, route_out)) => {
-                        std::fs::copy(&place_file, dir.join("place.smt2"))?;
-                        std::fs::copy(&route_file, dir.join("route.smt2"))?;
-                        std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
-                        std::fs::copy(dir.join(format!("order.{round}.json")), dir.join("order.json"))?;
-                        std::fs::copy(&route_out, dir.join(format!("route.{tag}.txt")))?;
-                        Some((placed, grid, routed))
-                    }
-                    None => None,
+                Solved::Infeasible => {
+                    attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
                 }
             }
-        };
-        if let Some((placed, grid, routed)) = routed {
+        }
+        if let Some((routed, route_file, route_out)) = found {
+            std::fs::copy(&place_file, dir.join("place.smt2"))?;
+            std::fs::copy(&route_file, dir.join("route.smt2"))?;
+            std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
+            std::fs::copy(&order_report, dir.join("order.json"))?;
+            std::fs::copy(&route_out, dir.join(format!("route.{tag}.txt")))?;
             return Ok(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() });
         }
         excluded.push(order.clone());

@@ -2,6 +2,7 @@
 seed = 1
 rlimit_minimize = 1_000
 rlimit_tighten = 1_000
+rlimit_place = 1_000
 
 [cpsat]
 seed = 1
