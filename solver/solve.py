@@ -283,6 +283,10 @@ def solve_z3(model, mode, config, finite=False):
             return Outcome("optimal", best, best["cost"], True, count, steps=steps)
         if result != z3.sat:
             reason = solver.reason_unknown()
+            # the finite-domain solver gives up at once on an Int without constant bounds
+            if finite and "interpreted functions sent to SAT solver" in reason:
+                raise Failure(EXIT_ERROR, f"{model.path}: the finite-domain solver needs constant bounds on every Int "
+                                          f"({reason.splitlines()[0]})")
             if count >= budget:
                 reason = f"count budget spent, z3 says {reason}"
             break

@@ -33,10 +33,12 @@ z -4
 """
 
 
-def solve(tmp_path, model, mode, config=None, solver="z3"):
+def solve(tmp_path, model, mode, config=None, solver="z3", finite=False):
     out = tmp_path / "solution.txt"
     stats = tmp_path / "stats.json"
     arguments = ["--solver", solver, "--mode", mode, "--out", str(out), "--stats", str(stats)]
+    if finite:
+        arguments.append("--finite")
     if config is not None:
         arguments += ["--config", str(config)]
     arguments.append(str(model))
@@ -143,7 +145,8 @@ def test_missing_config_exits_2(tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("config", ["budget_zero", "budget_negative", "budget_no_tighten", "budget_garbled"])
+@pytest.mark.parametrize("config", ["budget_zero", "budget_negative", "budget_no_tighten", "budget_no_place",
+                                    "budget_garbled"])
 def test_bad_config_exits_1(tmp_path, config):
     result, out, _ = solve(tmp_path, CASES / "small.smt2", "minimize", config=CASES / f"{config}.toml")
     assert result.returncode == 1, result.stderr
@@ -317,3 +320,53 @@ def satisfies(model, values):
         constant = z3.Int(name, context) if model.constants[name] == "Int" else z3.Bool(name, context)
         checker.add(constant == value)
     return checker.check() == z3.sat
+
+
+# finite-domain placement checks
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_finite_reaches_known_optimum(tmp_path, solver):
+    result, out, statistics = solve(tmp_path, CASES / "small_bounded.smt2", "tighten", solver=solver, finite=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == SMALL_SOLUTION
+    assert statistics["finite"] is True
+    assert (statistics["status"], statistics["cost"], statistics["proven"]) == ("optimal", 6, True)
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_finite_infeasible_exits_3(tmp_path, solver):
+    result, out, statistics = solve(tmp_path, CASES / "infeasible_bounded.smt2", "tighten", solver=solver, finite=True)
+    assert result.returncode == 3
+    assert not out.exists()
+    assert statistics["status"] == "infeasible"
+
+
+def test_finite_uses_the_placement_limit(tmp_path):
+    # budget_loop gives 1 million to placement, short of the 2.9 million that the proof takes
+    result, _, statistics = solve(tmp_path, CASES / "hard_bounded.smt2", "tighten", CASES / "budget_loop.toml",
+                                  finite=True)
+    assert result.returncode == 0, result.stderr
+    assert statistics["proven"] is False
+    assert 1_000_000 <= statistics["count"] <= 1_010_000
+    assert statistics["steps"][-1][0] == statistics["cost"]
+
+
+def test_finite_without_any_solution_in_budget_exits_4(tmp_path):
+    result, out, statistics = solve(tmp_path, CASES / "hard_bounded.smt2", "tighten", CASES / "budget_tiny.toml",
+                                    finite=True)
+    assert result.returncode == 4
+    assert not out.exists()
+    assert statistics["status"] == "unknown"
+
+
+def test_finite_needs_bounds_on_every_int(tmp_path):
+    result, out, _ = solve(tmp_path, CASES / "small.smt2", "tighten", finite=True)
+    assert result.returncode == 1
+    assert "constant bounds" in result.stderr
+    assert not out.exists()
+
+
+def test_finite_refuses_minimize(tmp_path):
+    result, out, _ = solve(tmp_path, CASES / "small_bounded.smt2", "minimize", finite=True)
+    assert result.returncode == 1
+    assert "--finite" in result.stderr
