@@ -35,8 +35,13 @@ signoff: views
 cargo-test:
 	cargo test --release --locked -q
 
+# the solver table is printed even when a test fails, so the run ends with it
 pytest: $(VENV)/stamp $(GEC)
-	$(PY) -m pytest -q tests
+	rm -f build/solver_cases/*.table
+	$(PY) -m pytest -q tests; status=$$?; \
+	echo "solver cases, z3 and CP-SAT on each stage:"; \
+	awk 'NR == 1 || FNR > 1' build/solver_cases/*.table || echo "no solver table was written"; \
+	exit $$status
 
 test: cargo-test pytest
 

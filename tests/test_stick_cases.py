@@ -16,6 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stick"
 GEC = ROOT / "target" / "release" / "gec"
+COMPARE = ROOT / "solver" / "compare.py"
 sys.path.insert(0, str(ROOT / "solver"))
 import check_order  # noqa: E402
 
@@ -88,9 +89,24 @@ def test_case(case, tmp_path):
         misses += judge(case, expect, tmp_path)
     record = ROOT / "build" / "solver_cases"
     record.mkdir(parents=True, exist_ok=True)
+
+    # both solvers on every stage of the build, table kept for make test to print
+    table = record / f"{case}.table"
+    table.unlink(missing_ok=True)
+    command = [sys.executable, str(COMPARE), "--cdl", str(CASES / f"{case}.cdl"), "--cell-toml",
+               str(CASES / f"{case}.toml"), "--case", case, "--table", str(table), str(tmp_path / "cells" / case)]
+    if expect.get("routing"):
+        command.insert(-1, "--route")
+    compared = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if compared.returncode == 5:
+        misses += [line.split(" ", 2)[2] for line in compared.stdout.splitlines() if line.startswith("miss ")]
+    elif compared.returncode != 0:
+        misses.append(f"solver comparison failed: {compared.stderr.strip()[-600:]}")
+        table.write_text(f"{case}: solver comparison failed: {compared.stderr.strip()[-600:]}\n")
     stats = sorted((tmp_path / "cells" / case).glob("*.json"))
     lines = [f"{case}: {'miss' if misses else 'pass'}"] + misses
-    lines += [f"  {s.name} {s.read_text().strip()}" for s in stats if not s.name.startswith("order")]
+    lines += [f"  {s.name} {' '.join(s.read_text().split())}" for s in stats if ".order" not in s.name
+              and not s.name.startswith("order")]
     (record / f"{case}.txt").write_text("\n".join(lines) + "\n")
 
     key = f"solver:{case}"

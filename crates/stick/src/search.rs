@@ -129,7 +129,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
             match tools.solve(&route_file, "tighten", false, &route_out, &route_stats)? {
                 Solved::Found(s) => {
                     attempts.push(Attempt { round, sites: order.sites, stage: stage.into(), status: "routed".into(), stats: stats_line(&route_stats) });
-                    found = Some((grid.read(&s)?, route_file, route_out));
+                    found = Some((grid.read(&s)?, route_file, route_out, route_stats));
                     break;
                 }
                 Solved::Infeasible => {
@@ -137,15 +137,18 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
                 }
             }
         }
-        if let Some((routed, route_file, route_out)) = found {
+        if let Some((routed, route_file, route_out, route_stats)) = found {
             std::fs::copy(&place_file, dir.join("place.smt2"))?;
             std::fs::copy(&route_file, dir.join("route.smt2"))?;
             std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
             std::fs::copy(&order_report, dir.join("order.json"))?;
             std::fs::copy(&route_out, dir.join(format!("route.{tag}.txt")))?;
+            std::fs::copy(&route_stats, dir.join(format!("route.{tag}.json")))?;
             return Ok(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() });
         }
+        // fewer sites were infeasible with fewer exclusions, so the next ladder starts here
         excluded.push(order.clone());
+        min_sites = min_sites.max(order.sites);
         if order.sites != last_sites {
             last_sites = order.sites;
             at_width = 0;
