@@ -81,7 +81,7 @@ fn layout(args: &Args) -> Result<()> {
         std::fs::copy(work.join(format!("order.1.{sites}.json")), work.join("order.json"))?;
         let mut report = format!("cell {name}\nsites {sites}\nwidth_um {:.3}\n", placement.placed.width as f64 / 1000.0);
         for a in &placement.attempts {
-            report.push_str(&format!("round {} sites {} {} {}\n", a.round, a.sites, a.stage, a.stats));
+            report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
         }
         std::fs::write(work.join("report.txt"), &report)?;
         print!("{report}");

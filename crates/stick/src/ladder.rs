@@ -32,8 +32,8 @@ impl Stats {
     }
 
     pub fn line(&self) -> String {
-        let cost = self.cost.map(|c| format!(" cost {c}")).unwrap_or_default();
-        format!("{}{cost} count {} seconds {:.2}", self.status, self.count, self.seconds)
+        let cost = self.cost.map(|c| format!("cost {c} ")).unwrap_or_default();
+        format!("{cost}count {} seconds {:.2}", self.count, self.seconds)
     }
 }
 

@@ -89,7 +89,7 @@ impl Tools {
 
 fn stats_line(path: &Path) -> String {
     match crate::ladder::Stats::read(path) {
-        Ok(stats) => stats.line(),
+        Ok(stats) => format!("{} {}", stats.status, stats.line()),
         Err(e) => format!("{e:#}"),
     }
 }
