@@ -55,6 +55,7 @@ class Outcome:
     proven: bool = False
     count: int = 0
     reason: str = ""
+    steps: list = field(default_factory=list)
 
 
 # s-expression reader
@@ -226,7 +227,7 @@ def z3_values(model, z3_model, z3, context):
     return values
 
 
-def solve_z3(model, mode, config):
+def solve_z3(model, mode, config, finite=False):
     import z3
 
     settings = config["z3"]
@@ -261,8 +262,12 @@ def solve_z3(model, mode, config):
     # most a bound below the best, with a step that doubles until a probe fails and is bisected
     # after that, and a probe that runs out of its share of the budget moves the next probe up
     # without ruling anything out
-    budget = settings["rlimit_tighten"]
-    solver = z3.Solver(ctx=context)
+    if finite:
+        budget = settings["rlimit_place"]
+        solver = z3.SolverFor("QF_FD", ctx=context)
+    else:
+        budget = settings["rlimit_tighten"]
+        solver = z3.Solver(ctx=context)
     solver.add(assertions)
     best = None
     floor = None
@@ -270,6 +275,7 @@ def solve_z3(model, mode, config):
     step = 1
     count = 0
     reason = ""
+    steps = []
     while True:
         left = budget - count
         if left <= 0:
@@ -281,7 +287,7 @@ def solve_z3(model, mode, config):
         else:
             if floor is not None and floor >= best["cost"]:
                 if proven_floor:
-                    return Outcome("optimal", best, best["cost"], True, count)
+                    return Outcome("optimal", best, best["cost"], True, count, steps=steps)
                 reason = "probes below the best cost ran out of their share of the budget"
                 break
             bound = best["cost"] - step if floor is None else floor + (best["cost"] - 1 - floor) // 2
@@ -296,6 +302,7 @@ def solve_z3(model, mode, config):
         solver.pop()
         if result == z3.sat:
             best = found
+            steps.append([best["cost"], count])
             solver.add(cost < best["cost"])
             step *= 2
         elif result == z3.unsat:
@@ -305,6 +312,10 @@ def solve_z3(model, mode, config):
             solver.add(cost > bound)
         elif bound is None:
             reason = solver.reason_unknown()
+            # the finite-domain solver gives up at once on an Int without constant bounds
+            if finite and "interpreted functions sent to SAT solver" in reason:
+                raise Failure(EXIT_ERROR, f"{model.path}: the finite-domain solver needs constant bounds on every Int "
+                                          f"({reason.splitlines()[0]})")
             if count >= budget:
                 reason = f"count budget spent, z3 says {reason}"
             break
@@ -313,7 +324,7 @@ def solve_z3(model, mode, config):
             proven_floor = False
     if best is None:
         return Outcome("unknown", count=count, reason=reason)
-    return Outcome("feasible", best, best["cost"], False, count, reason)
+    return Outcome("feasible", best, best["cost"], False, count, reason, steps)
 
 
 # CP-SAT back end
@@ -629,7 +640,7 @@ class CpsatTranslator:
             self.cp.add_bool_or([self.literal(term)])
 
 
-def solve_cpsat(model, mode, config):
+def solve_cpsat(model, mode, config, finite=False):
     import z3
     from ortools.sat.python import cp_model
 
@@ -682,7 +693,7 @@ def load_config(path):
         raise Failure(EXIT_ERROR, f"{path}: {error}")
 
     required = {
-        "z3": ("seed", "rlimit_minimize", "rlimit_tighten"),
+        "z3": ("seed", "rlimit_minimize", "rlimit_tighten", "rlimit_place"),
         "cpsat": ("seed", "conflicts"),
     }
     for table, keys in required.items():
@@ -736,6 +747,8 @@ def parse_arguments(argv):
     parser.add_argument("--mode", required=True, choices=MODES)
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--stats", type=Path)
+    parser.add_argument("--finite", action="store_true",
+                        help="z3's finite-domain solver under the rlimit_place count (tighten mode only)")
     parser.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
     parser.add_argument("model", type=Path)
     return parser.parse_args(argv)
@@ -749,8 +762,10 @@ def main(argv=None):
 
     try:
         config = load_config(arguments.config)
+        if arguments.finite and arguments.mode != "tighten":
+            raise Failure(EXIT_ERROR, "--finite works with --mode tighten only")
         model = load_model(arguments.model)
-        outcome = BACKENDS[arguments.solver](model, arguments.mode, config)
+        outcome = BACKENDS[arguments.solver](model, arguments.mode, config, arguments.finite)
     except Failure as failure:
         print(f"solve.py: {failure}", file=sys.stderr)
         return failure.code
@@ -764,12 +779,15 @@ def main(argv=None):
             statistics = {
                 "solver": arguments.solver,
                 "mode": arguments.mode,
+                "finite": arguments.finite,
                 "status": outcome.status,
                 "cost": outcome.cost,
                 "proven": outcome.proven,
                 "count": outcome.count,
                 "seconds": round(seconds, 3),
             }
+            if outcome.steps:
+                statistics["steps"] = outcome.steps
             write_atomic(arguments.stats, json.dumps(statistics, indent=2) + "\n")
     except OSError as error:
         remove_stale(arguments.out)

@@ -1,6 +1,7 @@
 //! The search over placements: place, check the order, compact, route; exclude an order that
 //! does not route at its width, and widen the cell when the rounds at one width are used up.
 
+use crate::ladder;
 use crate::place::{Order, Placed, Problem};
 use crate::route::{Grid, Routed};
 use crate::smt::Solution;
@@ -41,14 +42,18 @@ pub enum Solved {
 }
 
 impl Tools {
-    pub fn solve(&self, model: &Path, mode: &str, out: &Path, stats: &Path) -> Result<Solved> {
-        self.solve_with(&self.solver, model, mode, out, stats)
+    /// Runs the solver shim with the placement solver; `finite` selects z3's finite-domain
+    /// solver and the placement limit.
+    pub fn solve(&self, model: &Path, mode: &str, finite: bool, out: &Path, stats: &Path) -> Result<Solved> {
+        self.solve_with(&self.solver, model, mode, finite, out, stats)
     }
 
-    pub fn solve_with(&self, solver: &str, model: &Path, mode: &str, out: &Path, stats: &Path) -> Result<Solved> {
+    pub fn solve_with(&self, solver: &str, model: &Path, mode: &str, finite: bool, out: &Path, stats: &Path) -> Result<Solved> {
         let status = Command::new(&self.python)
             .arg(self.root.join("solver/solve.py"))
-            .args(["--solver", solver, "--mode", mode, "--out"])
+            .args(["--solver", solver, "--mode", mode])
+            .args(if finite { &["--finite"][..] } else { &[][..] })
+            .arg("--out")
             .arg(out)
             .arg("--stats")
             .arg(stats)
@@ -91,7 +96,10 @@ impl Tools {
 }
 
 fn stats_line(path: &Path) -> String {
-    std::fs::read_to_string(path).map(|s| s.trim().to_string()).unwrap_or_default()
+    match crate::ladder::Stats::read(path) {
+        Ok(stats) => format!("{} {}", stats.status, stats.line()),
+        Err(e) => format!("{e:#}"),
+    }
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -105,55 +113,42 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
     let mut attempts = vec![];
     let mut first_sites = None;
     for round in 1.. {
-        let model = problem.model(tech, &excluded, min_sites);
-        let place_file = dir.join(format!("place.{round}.smt2"));
-        let place_out = dir.join(format!("place.{round}.{tag}.txt"));
-        let place_stats = dir.join(format!("place.{round}.{tag}.json"));
-        model.write(&place_file, &format!("placement of {}, round {round}", problem.name))?;
-        let solution = match tools.solve(&place_file, "minimize", &place_out, &place_stats)? {
-            Solved::Found(s) => s,
-            Solved::Infeasible => bail!("{}: no placement within {} sites routes", problem.name, problem.max_sites),
+        let Some(placement) = ladder::place(problem, tech, tools, dir, cdl, cell_toml, &excluded, min_sites, round)? else {
+            bail!("{}: no placement within {} sites routes", problem.name, problem.max_sites);
         };
-        tools.check_order(cdl, cell_toml, &place_out, &dir.join(format!("order.{round}.json")))?;
-        let order = problem.read_order(&solution)?;
+        let order = placement.order.clone();
+        let place_file = placement.place_file.clone();
+        let place_out = placement.solution.clone();
+        let order_report = dir.join(format!("order.{round}.{}.json", order.sites));
         first_sites.get_or_insert(order.sites);
-        attempts.push(Attempt { round, sites: order.sites, stage: "place".into(), status: "solved".into(), stats: stats_line(&place_stats) });
+        attempts.extend(placement.attempts);
 
-        let routed = match problem.compact(tech, &order) {
-            Err(e) => {
-                attempts.push(Attempt { round, sites: order.sites, stage: "compact".into(), status: format!("{e}"), stats: String::new() });
-                None
+        let placed = placement.placed;
+        let grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
+        let route_tag = &tools.route_solver;
+        let route_file = dir.join(format!("route.{round}.smt2"));
+        let route_out = dir.join(format!("route.{round}.{route_tag}.txt"));
+        let route_stats = dir.join(format!("route.{round}.{route_tag}.json"));
+        grid.model(tech).write(&route_file, &format!("routing of {}, round {round}", problem.name))?;
+        match tools.solve_with(route_tag, &route_file, "tighten", false, &route_out, &route_stats)? {
+            Solved::Found(s) => {
+                attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
+                let routed = grid.read(&s)?;
+                std::fs::copy(&place_file, dir.join("place.smt2"))?;
+                std::fs::copy(&route_file, dir.join("route.smt2"))?;
+                std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
+                std::fs::copy(&order_report, dir.join("order.json"))?;
+                std::fs::copy(&route_out, dir.join(format!("route.{route_tag}.txt")))?;
+                std::fs::copy(&route_stats, dir.join(format!("route.{route_tag}.json")))?;
+                return Ok(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() });
             }
-            Ok(placed) => {
-                let grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
-                let route_file = dir.join(format!("route.{round}.smt2"));
-                let route_tag = &tools.route_solver;
-                let route_out = dir.join(format!("route.{round}.{route_tag}.txt"));
-                let route_stats = dir.join(format!("route.{round}.{route_tag}.json"));
-                grid.model(tech).write(&route_file, &format!("routing of {}, round {round}", problem.name))?;
-                match tools.solve_with(route_tag, &route_file, "tighten", &route_out, &route_stats)? {
-                    Solved::Found(s) => {
-                        attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
-                        let routed = grid.read(&s)?;
-                        std::fs::copy(&place_file, dir.join("place.smt2"))?;
-                        std::fs::copy(&route_file, dir.join("route.smt2"))?;
-                        std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
-                        std::fs::copy(dir.join(format!("order.{round}.json")), dir.join("order.json"))?;
-                        std::fs::copy(&route_out, dir.join(format!("route.{route_tag}.txt")))?;
-                        std::fs::copy(&route_stats, dir.join(format!("route.{route_tag}.json")))?;
-                        Some((placed, grid, routed))
-                    }
-                    Solved::Infeasible => {
-                        attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
-                        None
-                    }
-                }
+            Solved::Infeasible => {
+                attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
             }
-        };
-        if let Some((placed, grid, routed)) = routed {
-            return Ok(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() });
         }
+        // fewer sites were infeasible with fewer exclusions, so the next ladder starts here
         excluded.push(order.clone());
+        min_sites = min_sites.max(order.sites);
         if order.sites != last_sites {
             last_sites = order.sites;
             at_width = 0;
