@@ -1,4 +1,4 @@
-CELLS := gec_ring_stage_1
+CELLS := gec_ring_stage_1 gec_arbiter_latch_1 gec_puf_bit_1
 VENV := .venv
 PY := $(VENV)/bin/python
 GEC := target/release/gec

@@ -16,14 +16,14 @@ MACRO gec_arbiter_latch_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.145 1.12 3.305 1.62 ;
-        RECT 2.85 1.46 3.305 1.62 ;
-        RECT 2.8 1.46 3.06 1.62 ;
-        RECT 3.06 1.46 3.12 1.515 ;
-        RECT 3.06 1.46 3.145 1.62 ;
-        RECT 3.01 1.46 3.12 1.515 ;
-        RECT 3.01 1.46 3.145 1.62 ;
-        RECT 3.12 1.225 3.33 1.515 ;
+        RECT 2.045 1.46 2.205 1.96 ;
+        RECT 1.75 1.8 2.205 1.96 ;
+        RECT 1.7 1.8 1.96 1.96 ;
+        RECT 1.96 1.8 2.02 1.855 ;
+        RECT 1.96 1.8 2.045 1.96 ;
+        RECT 1.91 1.8 2.02 1.855 ;
+        RECT 1.91 1.8 2.045 1.96 ;
+        RECT 2.02 1.565 2.23 1.855 ;
     END
   END T
   PIN B
@@ -33,9 +33,14 @@ MACRO gec_arbiter_latch_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.75 1.46 1.91 1.96 ;
-        RECT 1.7 1.8 1.96 1.96 ;
-        RECT 1.725 1.565 1.935 1.855 ;
+        RECT 3.145 1.12 3.305 1.62 ;
+        RECT 2.85 1.46 3.305 1.62 ;
+        RECT 2.8 1.46 3.06 1.62 ;
+        RECT 3.06 1.46 3.12 1.515 ;
+        RECT 3.06 1.46 3.145 1.62 ;
+        RECT 3.01 1.46 3.12 1.515 ;
+        RECT 3.01 1.46 3.145 1.62 ;
+        RECT 3.12 1.225 3.33 1.515 ;
     END
   END B
   PIN Q
@@ -52,7 +57,7 @@ MACRO gec_arbiter_latch_1
         RECT 4.42 2.14 4.58 2.64 ;
         RECT 4.42 2.48 4.58 2.98 ;
         RECT 4.42 2.82 4.58 3.32 ;
-        RECT 4.395 0.885 4.605 1.175 ;
+        RECT 4.395 0.545 4.605 0.835 ;
     END
   END Q
   PIN QN
@@ -79,7 +84,7 @@ MACRO gec_arbiter_latch_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
-        RECT 2.045 2.14 2.205 2.64 ;
+        RECT 3.735 2.14 3.895 2.64 ;
         RECT 0.865 2.48 1.025 2.98 ;
         RECT 2.045 2.48 2.205 2.98 ;
         RECT 3.735 2.48 3.895 2.98 ;
@@ -100,6 +105,7 @@ MACRO gec_arbiter_latch_1
         RECT 0 -0.22 4.8 0.22 ;
         RECT 0.865 0.44 1.025 0.94 ;
         RECT 3.735 0.44 3.895 0.94 ;
+        RECT 0.865 0.78 1.025 1.28 ;
         RECT 3.735 0.78 3.895 1.28 ;
         RECT 0.865 0 1.025 0.52 ;
         RECT 3.735 0 3.895 0.52 ;
@@ -109,167 +115,129 @@ MACRO gec_arbiter_latch_1
     LAYER Metal1 ;
       RECT 2.045 0.44 2.205 0.94 ;
       RECT 2.555 0.44 2.715 0.94 ;
-      RECT 1.455 0.78 1.91 0.94 ;
-      RECT 1.39 0.755 1.68 0.965 ;
-      RECT 1.75 0.78 2.205 0.94 ;
       RECT 2.045 0.78 2.205 1.28 ;
       RECT 2.555 0.78 2.715 1.28 ;
       RECT 2.49 0.755 2.78 0.965 ;
-      RECT 1.16 1.46 1.32 1.96 ;
-      RECT 1.095 1.435 1.385 1.645 ;
-      RECT 0.57 1.8 0.73 2.3 ;
+      RECT 1.455 1.12 1.91 1.28 ;
+      RECT 1.39 1.095 1.68 1.305 ;
+      RECT 1.75 1.12 2.205 1.28 ;
+      RECT 0.57 1.8 1.025 1.96 ;
       RECT 0.52 1.8 0.78 1.96 ;
+      RECT 0.865 1.8 1.32 1.96 ;
+      RECT 0.8 1.775 1.09 1.985 ;
       RECT 1.11 1.8 1.37 1.96 ;
       RECT 2.555 1.8 3.01 1.96 ;
       RECT 2.555 1.8 2.715 2.3 ;
       RECT 2.85 1.8 3.305 1.96 ;
       RECT 3.145 1.8 3.6 1.96 ;
+      RECT 3.44 1.8 3.895 1.96 ;
       RECT 3.39 1.8 3.65 1.96 ;
-      RECT 4.03 1.8 4.19 2.3 ;
+      RECT 3.735 1.8 4.19 1.96 ;
       RECT 3.98 1.8 4.24 1.96 ;
-      RECT 0.57 2.14 1.025 2.3 ;
-      RECT 0.865 2.14 1.32 2.3 ;
-      RECT 1.16 2.14 1.615 2.3 ;
+      RECT 1.455 2.14 1.91 2.3 ;
       RECT 1.455 2.14 1.615 2.64 ;
-      RECT 2.555 2.14 2.715 2.64 ;
-      RECT 3.145 2.14 3.6 2.3 ;
+      RECT 1.75 2.14 2.205 2.3 ;
+      RECT 2.045 2.14 2.715 2.3 ;
       RECT 3.145 2.14 3.305 2.64 ;
-      RECT 3.44 2.14 3.895 2.3 ;
-      RECT 3.735 2.14 4.19 2.3 ;
       RECT 1.455 2.48 1.615 2.98 ;
-      RECT 2.555 2.48 2.715 2.98 ;
       RECT 3.145 2.48 3.305 2.98 ;
       RECT 1.455 2.82 1.615 3.32 ;
       RECT 1.39 2.795 1.68 3.005 ;
+      RECT 2.555 2.82 3.01 2.98 ;
       RECT 2.49 2.795 2.78 3.005 ;
+      RECT 2.85 2.82 3.305 2.98 ;
       RECT 3.145 2.82 3.305 3.32 ;
-      RECT 3.08 2.795 3.37 3.005 ;
-      RECT 0.73 2.14 0.865 2.3 ;
-      RECT 1.025 2.14 1.16 2.3 ;
-      RECT 1.32 2.14 1.455 2.3 ;
-      RECT 1.11 1.645 1.37 1.8 ;
-      RECT 1.16 1.645 1.32 1.8 ;
-      RECT 1.68 0.78 1.75 0.94 ;
+      RECT 0.78 1.8 0.8 1.96 ;
+      RECT 0.78 1.8 0.865 1.96 ;
+      RECT 0.73 1.8 0.8 1.96 ;
+      RECT 0.73 1.8 0.865 1.96 ;
+      RECT 1.025 1.8 1.11 1.96 ;
+      RECT 1.025 1.8 1.16 1.96 ;
+      RECT 1.09 1.8 1.11 1.96 ;
+      RECT 1.09 1.8 1.16 1.96 ;
+      RECT 1.68 1.12 1.75 1.28 ;
       RECT 1.455 2.64 1.615 2.795 ;
       RECT 1.455 3.005 1.615 3.16 ;
-      RECT 1.615 0.78 1.75 0.94 ;
-      RECT 1.91 0.78 2.045 0.94 ;
+      RECT 1.615 1.12 1.75 1.28 ;
+      RECT 1.615 2.14 1.75 2.3 ;
+      RECT 1.91 1.12 2.045 1.28 ;
+      RECT 1.91 2.14 2.045 2.3 ;
       RECT 2.555 0.6 2.715 0.755 ;
       RECT 2.555 0.965 2.715 1.12 ;
-      RECT 2.555 2.64 2.715 2.795 ;
+      RECT 2.78 2.82 2.85 2.98 ;
       RECT 2.715 1.8 2.85 1.96 ;
+      RECT 2.715 2.82 2.85 2.98 ;
       RECT 3.01 1.8 3.145 1.96 ;
+      RECT 3.01 2.82 3.145 2.98 ;
       RECT 3.305 1.8 3.39 1.96 ;
       RECT 3.305 1.8 3.44 1.96 ;
-      RECT 3.145 2.64 3.305 2.795 ;
-      RECT 3.145 3.005 3.305 3.16 ;
-      RECT 3.305 2.14 3.44 2.3 ;
-      RECT 3.6 2.14 3.735 2.3 ;
-      RECT 3.895 2.14 4.03 2.3 ;
+      RECT 3.6 1.8 3.735 1.96 ;
+      RECT 3.65 1.8 3.735 1.96 ;
+      RECT 3.895 1.8 3.98 1.96 ;
+      RECT 3.895 1.8 4.03 1.96 ;
     LAYER Via1 ;
-      RECT 1.44 0.765 1.63 0.955 ;
       RECT 2.54 0.765 2.73 0.955 ;
-      RECT 1.145 1.445 1.335 1.635 ;
+      RECT 1.44 1.105 1.63 1.295 ;
+      RECT 0.85 1.785 1.04 1.975 ;
       RECT 1.44 2.805 1.63 2.995 ;
       RECT 2.54 2.805 2.73 2.995 ;
-      RECT 3.13 2.805 3.32 2.995 ;
     LAYER Metal2 ;
-      RECT 0.16 0.76 0.75 0.96 ;
+      RECT 0.16 0.42 0.75 0.62 ;
+      RECT 0.16 0.42 0.36 0.96 ;
+      RECT 0.55 0.42 1.045 0.62 ;
+      RECT 0.845 0.42 1.34 0.62 ;
+      RECT 1.14 0.42 1.635 0.62 ;
+      RECT 1.435 0.42 1.93 0.62 ;
+      RECT 1.73 0.42 2.225 0.62 ;
+      RECT 2.025 0.42 2.735 0.62 ;
+      RECT 2.535 0.42 2.735 0.96 ;
       RECT 0.16 0.76 0.36 1.3 ;
-      RECT 0.55 0.76 1.045 0.96 ;
-      RECT 0.845 0.76 1.34 0.96 ;
-      RECT 1.14 0.76 1.635 0.96 ;
-      RECT 1.39 0.76 1.68 0.96 ;
-      RECT 2.535 0.76 3.03 0.96 ;
+      RECT 2.535 0.76 2.735 1.3 ;
       RECT 2.49 0.76 2.78 0.96 ;
-      RECT 2.83 0.76 3.325 0.96 ;
-      RECT 3.125 0.76 3.62 0.96 ;
-      RECT 3.42 0.76 3.915 0.96 ;
-      RECT 3.715 0.76 4.21 0.96 ;
-      RECT 4.01 0.76 4.6 0.96 ;
-      RECT 4.4 0.76 4.6 1.3 ;
       RECT 0.16 1.1 0.36 1.64 ;
-      RECT 4.4 1.1 4.6 1.64 ;
+      RECT 1.435 1.1 1.635 1.64 ;
+      RECT 1.39 1.1 1.68 1.3 ;
+      RECT 2.535 1.1 2.735 1.64 ;
       RECT 0.16 1.44 0.36 1.98 ;
-      RECT 1.14 1.44 1.635 1.64 ;
-      RECT 1.095 1.44 1.385 1.64 ;
-      RECT 1.435 1.44 1.93 1.64 ;
-      RECT 1.73 1.44 2.225 1.64 ;
-      RECT 2.025 1.44 2.735 1.64 ;
-      RECT 2.535 1.44 3.03 1.64 ;
-      RECT 2.83 1.44 3.325 1.64 ;
-      RECT 3.125 1.44 3.62 1.64 ;
-      RECT 3.42 1.44 3.915 1.64 ;
-      RECT 3.715 1.44 4.21 1.64 ;
-      RECT 4.01 1.44 4.6 1.64 ;
-      RECT 4.4 1.44 4.6 1.98 ;
-      RECT 0.16 1.78 0.36 2.32 ;
-      RECT 4.4 1.78 4.6 2.32 ;
-      RECT 0.16 2.12 0.36 2.66 ;
-      RECT 4.4 2.12 4.6 2.66 ;
-      RECT 0.16 2.46 0.36 3 ;
-      RECT 4.4 2.46 4.6 3 ;
-      RECT 0.16 2.8 0.75 3 ;
-      RECT 0.55 2.8 1.045 3 ;
-      RECT 0.845 2.8 1.34 3 ;
-      RECT 1.14 2.8 1.635 3 ;
-      RECT 1.435 2.8 1.93 3 ;
+      RECT 1.435 1.44 1.635 1.98 ;
+      RECT 2.535 1.44 2.735 1.98 ;
+      RECT 0.16 1.78 0.75 1.98 ;
+      RECT 0.55 1.78 1.045 1.98 ;
+      RECT 0.8 1.78 1.09 1.98 ;
+      RECT 1.435 1.78 1.635 2.32 ;
+      RECT 2.535 1.78 2.735 2.32 ;
+      RECT 1.435 2.12 1.635 2.66 ;
+      RECT 2.535 2.12 2.735 2.66 ;
+      RECT 1.435 2.46 1.635 3 ;
+      RECT 2.535 2.46 2.735 3 ;
       RECT 1.39 2.8 1.68 3 ;
-      RECT 1.73 2.8 2.225 3 ;
-      RECT 2.025 2.8 2.735 3 ;
       RECT 2.49 2.8 2.78 3 ;
-      RECT 3.125 2.8 3.62 3 ;
-      RECT 3.08 2.8 3.37 3 ;
-      RECT 3.42 2.8 3.915 3 ;
-      RECT 3.715 2.8 4.21 3 ;
-      RECT 4.01 2.8 4.6 3 ;
+      RECT 0.16 0.62 0.36 0.76 ;
+      RECT 0.36 0.42 0.55 0.62 ;
       RECT 0.16 0.96 0.36 1.1 ;
-      RECT 0.36 0.76 0.55 0.96 ;
       RECT 0.16 1.3 0.36 1.44 ;
       RECT 0.16 1.64 0.36 1.78 ;
-      RECT 0.16 1.98 0.36 2.12 ;
-      RECT 0.16 2.32 0.36 2.46 ;
-      RECT 0.16 2.66 0.36 2.8 ;
-      RECT 0.36 2.8 0.55 3 ;
-      RECT 0.75 0.76 0.845 0.96 ;
-      RECT 0.75 2.8 0.845 3 ;
-      RECT 1.045 0.76 1.14 0.96 ;
-      RECT 1.045 2.8 1.14 3 ;
-      RECT 1.34 0.76 1.39 0.96 ;
-      RECT 1.34 0.76 1.435 0.96 ;
-      RECT 1.34 2.8 1.39 3 ;
-      RECT 1.34 2.8 1.435 3 ;
-      RECT 1.385 1.44 1.435 1.64 ;
-      RECT 1.34 1.44 1.435 1.64 ;
-      RECT 1.635 1.44 1.73 1.64 ;
-      RECT 1.635 2.8 1.73 3 ;
-      RECT 1.68 2.8 1.73 3 ;
-      RECT 1.93 1.44 2.025 1.64 ;
-      RECT 1.93 2.8 2.025 3 ;
-      RECT 2.735 1.44 2.83 1.64 ;
-      RECT 2.78 0.76 2.83 0.96 ;
-      RECT 2.735 0.76 2.83 0.96 ;
-      RECT 3.03 0.76 3.125 0.96 ;
-      RECT 3.03 1.44 3.125 1.64 ;
-      RECT 3.325 0.76 3.42 0.96 ;
-      RECT 3.325 1.44 3.42 1.64 ;
-      RECT 3.37 2.8 3.42 3 ;
-      RECT 3.325 2.8 3.42 3 ;
-      RECT 3.62 0.76 3.715 0.96 ;
-      RECT 3.62 1.44 3.715 1.64 ;
-      RECT 3.62 2.8 3.715 3 ;
-      RECT 3.915 0.76 4.01 0.96 ;
-      RECT 3.915 1.44 4.01 1.64 ;
-      RECT 3.915 2.8 4.01 3 ;
-      RECT 4.21 0.76 4.4 0.96 ;
-      RECT 4.21 1.44 4.4 1.64 ;
-      RECT 4.21 2.8 4.4 3 ;
-      RECT 4.4 0.96 4.6 1.1 ;
-      RECT 4.4 1.3 4.6 1.44 ;
-      RECT 4.4 1.64 4.6 1.78 ;
-      RECT 4.4 2.66 4.6 2.8 ;
-      RECT 4.4 1.98 4.6 2.12 ;
-      RECT 4.4 2.32 4.6 2.46 ;
+      RECT 0.36 1.78 0.55 1.98 ;
+      RECT 0.75 0.42 0.845 0.62 ;
+      RECT 0.75 1.78 0.8 1.98 ;
+      RECT 0.75 1.78 0.845 1.98 ;
+      RECT 1.045 0.42 1.14 0.62 ;
+      RECT 1.34 0.42 1.435 0.62 ;
+      RECT 1.635 0.42 1.73 0.62 ;
+      RECT 1.435 1.3 1.635 1.44 ;
+      RECT 1.435 2.66 1.635 2.8 ;
+      RECT 1.435 1.64 1.635 1.78 ;
+      RECT 1.435 1.98 1.635 2.12 ;
+      RECT 1.435 2.32 1.635 2.46 ;
+      RECT 1.93 0.42 2.025 0.62 ;
+      RECT 2.49 0.62 2.735 0.76 ;
+      RECT 2.535 0.62 2.735 0.76 ;
+      RECT 2.535 0.96 2.735 1.1 ;
+      RECT 2.535 2.66 2.735 2.8 ;
+      RECT 2.535 1.3 2.735 1.44 ;
+      RECT 2.535 1.64 2.735 1.78 ;
+      RECT 2.535 1.98 2.735 2.12 ;
+      RECT 2.535 2.32 2.735 2.46 ;
   END
 END gec_arbiter_latch_1
 

@@ -489,6 +489,15 @@ impl Grid {
         }
     }
 
+    fn is_fixed(&self, f: &Feature) -> bool {
+        match f.what {
+            What::Line => true,
+            What::Node => self.fixed.contains_key(&f.node),
+            What::Segment(i) => self.edges[i].fixed,
+            _ => false,
+        }
+    }
+
     /// Pairs of features that lie closer than their layer's space.
     pub fn pairs(&self, tech: &Tech, features: &[Feature]) -> Vec<Pair> {
         let mut wire: BTreeMap<(Node, Node), usize> = BTreeMap::new();
@@ -525,7 +534,8 @@ impl Grid {
                 if shared {
                     continue;
                 }
-                if a.what == What::Line && b.what == What::Line {
+                // shapes the placement fixed are judged by the kit's deck, not by the router
+                if self.is_fixed(a) && self.is_fixed(b) {
                     continue;
                 }
                 let (dx, dy) = gaps(&a.rect, &b.rect);
