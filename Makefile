@@ -36,7 +36,7 @@ cargo-test:
 	cargo test --release --locked -q
 
 # the solver table is printed even when a test fails, so the run ends with it
-pytest: $(VENV)/stamp $(GEC)
+pytest: $(VENV)/stamp $(GEC) views
 	rm -f build/solver_cases/*.table
 	$(PY) -m pytest -q tests; status=$$?; \
 	echo "solver cases, z3 and CP-SAT on each stage:"; \

@@ -140,14 +140,16 @@ def compare(folder, cdl, cell_toml, python, config, route_required):
         if route_required:
             misses.append(f"route: no route.smt2 in {folder}")
         return rows, misses
-    z3_stats = folder / "route.z3.json"
-    if z3_stats.exists():
-        z3 = read_stats(z3_stats, "route", "z3")
-        z3.note = "build"
-    else:
-        z3 = run_solver(python, "z3", route, "tighten", False, config, folder / "route.z3.txt", z3_stats, "route")
-    cpsat = run_solver(python, "cpsat", route, "tighten", False, config, folder / "route.cpsat.txt",
-                       folder / "route.cpsat.json", "route")
+    found = {}
+    for solver in ("z3", "cpsat"):
+        stats = folder / f"route.{solver}.json"
+        if stats.exists():
+            found[solver] = read_stats(stats, "route", solver)
+            found[solver].note = "build"
+        else:
+            found[solver] = run_solver(python, solver, route, "tighten", False, config, folder / f"route.{solver}.txt",
+                                       stats, "route")
+    z3, cpsat = found["z3"], found["cpsat"]
     rows += [z3, cpsat]
     miss = routing_miss(z3, cpsat)
     if miss:

@@ -654,7 +654,8 @@ def solve_cpsat(model, mode, config, finite=False):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = settings["seed"]
-    solver.parameters.max_number_of_conflicts = settings["conflicts"]
+    routing = mode == "tighten" and not finite
+    solver.parameters.max_number_of_conflicts = settings["conflicts_route" if routing else "conflicts"]
     status = solver.solve(translator.cp)
     count = int(solver.num_conflicts)
 
@@ -694,7 +695,7 @@ def load_config(path):
 
     required = {
         "z3": ("seed", "rlimit_minimize", "rlimit_tighten", "rlimit_place"),
-        "cpsat": ("seed", "conflicts"),
+        "cpsat": ("seed", "conflicts", "conflicts_route"),
     }
     for table, keys in required.items():
         section = config.get(table)

@@ -145,7 +145,7 @@ def test_missing_config_exits_2(tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("config", ["budget_zero", "budget_negative", "budget_no_tighten", "budget_no_place",
+@pytest.mark.parametrize("config", ["budget_zero", "budget_negative", "budget_no_tighten", "budget_no_place", "budget_no_route",
                                     "budget_garbled"])
 def test_bad_config_exits_1(tmp_path, config):
     result, out, _ = solve(tmp_path, CASES / "small.smt2", "minimize", config=CASES / f"{config}.toml")
@@ -215,10 +215,12 @@ def test_tighten_keeps_best_found_when_budget_runs_out(tmp_path, solver):
 
 
 def test_tighten_budget_covers_the_whole_loop(tmp_path):
+    # probes past the best stop the loop once their shares are spent, so the count may stay below
+    # the budget, never above it by more than the last check's overshoot
     result, _, statistics = solve(tmp_path, CASES / "hard.smt2", "tighten", config=CASES / "budget_loop.toml")
     assert result.returncode == 0
     assert statistics["proven"] is False
-    assert 1_000_000 <= statistics["count"] <= 1_010_000
+    assert 0 < statistics["count"] <= 1_010_000
 
 
 @pytest.mark.parametrize("solver, message", [("z3", "cost has no lower bound"), ("cpsat", "no bound on 'x'")])
@@ -342,13 +344,16 @@ def test_finite_infeasible_exits_3(tmp_path, solver):
 
 
 def test_finite_uses_the_placement_limit(tmp_path):
-    # budget_loop gives 1 million to placement, short of the 2.9 million that the proof takes
-    result, _, statistics = solve(tmp_path, CASES / "hard_bounded.smt2", "tighten", CASES / "budget_loop.toml",
-                                  finite=True)
+    # budget_place_wide gives 1 million to placement, short of the 2.9 million that the proof
+    # takes, and 1,000 to routing, too few for a first solution
+    config = CASES / "budget_place_wide.toml"
+    result, _, statistics = solve(tmp_path, CASES / "hard_bounded.smt2", "tighten", config, finite=True)
     assert result.returncode == 0, result.stderr
     assert statistics["proven"] is False
-    assert 1_000_000 <= statistics["count"] <= 1_010_000
+    assert 1_000 < statistics["count"] <= 1_010_000
     assert statistics["steps"][-1][0] == statistics["cost"]
+    result, _, statistics = solve(tmp_path, CASES / "hard_bounded.smt2", "tighten", config)
+    assert result.returncode == 4, result.stderr
 
 
 def test_finite_without_any_solution_in_budget_exits_4(tmp_path):

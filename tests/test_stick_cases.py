@@ -115,3 +115,61 @@ def test_case(case, tmp_path):
         assert listed, f"{case} missed and is not listed as {key} in signoff/pending: {misses}"
     else:
         assert not listed, f"{case} passes but {key} is still listed in signoff/pending"
+
+
+LIBRARY = ROOT / "cells"
+BUILD = ROOT / "build" / "cells"
+
+
+@pytest.mark.parametrize("cell", sorted(p.name for p in LIBRARY.iterdir() if (p / f"{p.name}.toml").exists()))
+def test_library_cell(cell):
+    # the build of make views is judged as it stands, so no library cell is solved twice
+    folder = BUILD / cell
+    cdl = LIBRARY / cell / f"{cell}.cdl"
+    toml_path = LIBRARY / cell / f"{cell}.toml"
+    misses = []
+    if not (folder / "route.smt2").exists():
+        misses.append(f"no routing in {folder}; make views builds it")
+    record = ROOT / "build" / "solver_cases"
+    record.mkdir(parents=True, exist_ok=True)
+    table = record / f"{cell}.table"
+    table.unlink(missing_ok=True)
+    command = [sys.executable, str(COMPARE), "--cdl", str(cdl), "--cell-toml", str(toml_path), "--case", cell,
+               "--route", "--table", str(table), str(folder)]
+    compared = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if compared.returncode == 5:
+        misses += [line.split(" ", 2)[2] for line in compared.stdout.splitlines() if line.startswith("miss ")]
+    elif compared.returncode != 0:
+        misses.append(f"solver comparison failed: {compared.stderr.strip()[-600:]}")
+        table.write_text(f"{cell}: solver comparison failed: {compared.stderr.strip()[-600:]}\n")
+    report = folder / "report.txt"
+    lines = [f"{cell}: {'miss' if misses else 'pass'}"] + misses
+    if report.exists():
+        lines += [f"  {line}" for line in report.read_text().splitlines()]
+    (record / f"{cell}.txt").write_text("\n".join(lines) + "\n")
+
+    key = f"solver:{cell}"
+    listed = key in pending_keys()
+    if misses:
+        assert listed, f"{cell} missed and is not listed as {key} in signoff/pending: {misses}"
+    else:
+        assert not listed, f"{cell} passes but {key} is still listed in signoff/pending"
+
+
+def test_narrowest_unroutable_placement_widens_by_one_site():
+    # the PUF bit places at 9 sites, where no order routes, and is built at 10
+    report = BUILD / "gec_puf_bit_1" / "report.txt"
+    assert report.exists(), f"{report} is missing; make views builds it"
+    values = {}
+    rounds = []
+    for line in report.read_text().splitlines():
+        parts = line.split()
+        if parts and parts[0] == "round":
+            rounds.append(parts)
+        elif len(parts) == 2:
+            values[parts[0]] = parts[1]
+    first, sites = int(values["first_placement_sites"]), int(values["sites"])
+    assert sites == first + 1, f"first placed at {first} sites, built at {sites}"
+    narrow = [r for r in rounds if int(r[3]) == first and r[4] == "route"]
+    assert narrow and all(r[5] == "infeasible" for r in narrow), f"routing at {first} sites: {narrow}"
+    assert any(int(r[3]) == sites and r[4] == "route" and r[5] == "routed" for r in rounds)

@@ -91,7 +91,23 @@ fn layout(args: &Args) -> Result<()> {
         return Ok(());
     }
 
-    let outcome = search::run(&problem, &tech, &tools, &work, &args.cdl, &args.toml, cell.cell.rounds, cell.cell.window, power, ground)?;
+    // a routing refuted inside the nets' column windows refutes nothing outside them, so a
+    // cell that fails is searched again with every net free to use the whole width
+    let mut outcome = search::run(&problem, &tech, &tools, &work, &args.cdl, &args.toml, cell.cell.rounds, cell.cell.window, power, ground)?;
+    if outcome.is_none() {
+        eprintln!("gec: {name}: no routable placement within the column windows, searching again without them");
+        let wide = work.join("wide");
+        outcome = search::run(&problem, &tech, &tools, &wide, &args.cdl, &args.toml, cell.cell.rounds, usize::MAX / 2, power, ground)?;
+        if outcome.is_some() {
+            for entry in std::fs::read_dir(&wide)? {
+                let entry = entry?;
+                std::fs::copy(entry.path(), work.join(entry.file_name()))?;
+            }
+        }
+    }
+    let Some(outcome) = outcome else {
+        bail!("{name}: no routable placement up to {} sites", cell.cell.max_sites);
+    };
     let drawn = stick::layout::draw(&problem, &netlist, &tech, &outcome.placed, &outcome.grid, &outcome.routed, &cell.cell.pins, power, ground)?;
     let gds_dir = args.out.join("gds");
     let lef_dir = args.out.join("lef");

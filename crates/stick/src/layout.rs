@@ -135,8 +135,9 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
         }
     }
 
-    // rail nets on the first or last row join their rail; a run of joined nodes joins as one
-    // block, so that no slot is left between two drops
+    // rail nets on the first or last row join their rail by one drop for each run of joined
+    // nodes; a drop at every node would leave slots between drops, and one block under a long
+    // run would be wide metal beside the next row
     let last = grid.ys.len() - 1;
     for (side, row) in [(0, 0), (1, last)] {
         let Some(rail) = grid.rail_net[side] else { continue };
@@ -158,7 +159,7 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
                 c += 1;
             }
             let (y0, y1) = if side == 0 { (0, grid.ys[row]) } else { (grid.ys[row], height) };
-            shape(&mut shapes, METAL1, Rect::new(grid.xs[first] - tech.m1_width / 2, y0, grid.xs[c] + tech.m1_width / 2, y1), &net_name(rail));
+            shape(&mut shapes, METAL1, Rect::new(grid.xs[first] - tech.m1_width / 2, y0, grid.xs[first] + tech.m1_width / 2, y1), &net_name(rail));
             c += 1;
         }
     }

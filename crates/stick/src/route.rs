@@ -94,6 +94,8 @@ pub enum What {
     PinAlong,
     Segment(usize),
     Line,
+    /// keep-out on Metal2 for the Via1 that the router may put on a pin
+    Access(Box<What>),
 }
 
 #[derive(Clone, Debug)]
@@ -462,6 +464,17 @@ impl Grid {
                 }
             }
         }
+        // room for the router's Via1 on each pin: the Metal2 landing at the pin's centre
+        let (w2, h2) = tech.via1_m2;
+        let pins: Vec<(What, Node, Node, i64, i64)> = out
+            .iter()
+            .filter(|f| matches!(f.what, What::Pin | What::PinAlong))
+            .map(|f| (f.what.clone(), f.node, f.other, (f.rect.x0 + f.rect.x1) / 2, (f.rect.y0 + f.rect.y1) / 2))
+            .collect();
+        for (what, node, other, x, y) in pins {
+            let rect = Rect::new(x - w2 / 2, y - h2 / 2, x + w2 / 2, y + h2 / 2);
+            out.push(Feature { space: Space::M2, what: What::Access(Box::new(what)), node, other, rect });
+        }
         for &(c, _, rect) in &self.lines {
             let node = (Layer::Poly, c, self.band[0]);
             let other = (Layer::Poly, c, *self.band.last().unwrap());
@@ -524,7 +537,11 @@ impl Grid {
                 }
                 let ends_b = self.ends(b);
                 let shared = ends_a.iter().any(|n| ends_b.contains(n));
-                if a.space.cut() {
+                let access = matches!(a.what, What::Access(_)) || matches!(b.what, What::Access(_));
+                if a.space.cut() || access {
+                    if access && matches!(a.what, What::Access(_)) && matches!(b.what, What::Access(_)) {
+                        continue;
+                    }
                     if a.node != b.node {
                         out.push(Pair { a: i, b: j, touch: false, joint: None });
                     }
@@ -687,6 +704,7 @@ impl Grid {
             What::Pin => pin_var(f.node.1, f.node.2, false),
             What::PinAlong => pin_var(f.node.1, f.node.2, true),
             What::Line => "true".into(),
+            What::Access(ref pin) => self.present(&Feature { what: (**pin).clone(), ..f.clone() }),
         }
     }
 
@@ -700,7 +718,7 @@ impl Grid {
             (tech.template.height - tech.template.rail_width / 2, tech.template.height + tech.template.rail_width / 2),
         ];
         for f in features {
-            if f.what == What::Line {
+            if matches!(f.what, What::Line | What::Access(_)) {
                 continue;
             }
             let term = self.present(f);
@@ -725,7 +743,7 @@ impl Grid {
         for p in self.pairs(tech, features) {
             let (a, b) = (&features[p.a], &features[p.b]);
             let (ta, tb) = (self.present(a), self.present(b));
-            let clause = if a.space.cut() {
+            let clause = if a.space.cut() || matches!(a.what, What::Access(_)) || matches!(b.what, What::Access(_)) {
                 format!("(or (not {ta}) (not {tb}))")
             } else {
                 let same = format!("(= {} {})", nid(&a.node), nid(&b.node));
@@ -964,6 +982,7 @@ impl Grid {
             What::Pin => routed.pins.iter().any(|p| (p.1, p.2, p.3) == (f.node.1, f.node.2, false)),
             What::PinAlong => routed.pins.iter().any(|p| (p.1, p.2, p.3) == (f.node.1, f.node.2, true)),
             What::Line => true,
+            What::Access(ref pin) => self.is_present(&Feature { what: (**pin).clone(), ..f.clone() }, routed),
         }
     }
 }

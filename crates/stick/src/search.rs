@@ -103,7 +103,7 @@ fn stats_line(path: &Path) -> String {
 }
 
 #[allow(clippy::too_many_arguments)]
-pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path, cell_toml: &Path, rounds: u32, margin: usize, power: &str, ground: &str) -> Result<Outcome> {
+pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path, cell_toml: &Path, rounds: u32, margin: usize, power: &str, ground: &str) -> Result<Option<Outcome>> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     let tag = &tools.solver;
     let mut excluded: Vec<Order> = vec![];
@@ -114,7 +114,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
     let mut first_sites = None;
     for round in 1.. {
         let Some(placement) = ladder::place(problem, tech, tools, dir, cdl, cell_toml, &excluded, min_sites, round)? else {
-            bail!("{}: no placement within {} sites routes", problem.name, problem.max_sites);
+            return Ok(None);
         };
         let order = placement.order.clone();
         let place_file = placement.place_file.clone();
@@ -140,7 +140,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
                 std::fs::copy(&order_report, dir.join("order.json"))?;
                 std::fs::copy(&route_out, dir.join(format!("route.{route_tag}.txt")))?;
                 std::fs::copy(&route_stats, dir.join(format!("route.{route_tag}.json")))?;
-                return Ok(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() });
+                return Ok(Some(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() }));
             }
             Solved::Infeasible => {
                 attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
@@ -158,7 +158,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
             min_sites = order.sites + 1;
             at_width = 0;
             if min_sites > problem.max_sites {
-                bail!("{}: no routable placement up to {} sites", problem.name, problem.max_sites);
+                return Ok(None);
             }
         }
     }

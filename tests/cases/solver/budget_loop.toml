@@ -7,3 +7,4 @@ rlimit_place = 1_000_000
 [cpsat]
 seed = 1
 conflicts = 1000
+conflicts_route = 1000

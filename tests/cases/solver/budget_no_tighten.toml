@@ -5,3 +5,4 @@ rlimit_minimize = 20_000
 [cpsat]
 seed = 1
 conflicts = 1000
+conflicts_route = 1000

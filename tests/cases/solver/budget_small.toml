@@ -7,3 +7,4 @@ rlimit_place = 20_000
 [cpsat]
 seed = 1
 conflicts = 100
+conflicts_route = 100

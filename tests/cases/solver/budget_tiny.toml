@@ -7,3 +7,4 @@ rlimit_place = 1_000
 [cpsat]
 seed = 1
 conflicts = 1
+conflicts_route = 1

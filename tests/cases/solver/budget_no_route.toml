@@ -1,0 +1,9 @@
+[z3]
+seed = 1
+rlimit_minimize = 20_000
+rlimit_tighten = 20_000
+rlimit_place = 20_000
+
+[cpsat]
+seed = 1
+conflicts = 100
