@@ -21,12 +21,12 @@ First review
      - Signal rows on the router's 0.42 um Metal1 tracks lie 0.12 um from the rails, and the default band between the device rows holds one row of gate contacts, so the switch stage cannot be routed under any placement.
      - high
      - Routing rows are derived from the Metal1 rules and the rails' space. Device rows are placed per cell so that the band can hold two contact rows. Pad-to-strap spacing is a placement constraint, and Metal2 can make a crossing at a high cost under an OBS.
-     - The solver cases of gec_arbiter_switch_1 and gec_arbiter_latch_1 (a case left unsolved is listed as a miss under ``solver:CASE``), and ``signoff run`` drc on gec_ring_stage_1.
+     - ``signoff run`` drc on gec_ring_stage_1, gec_arbiter_latch_1 and gec_puf_bit_1, which route with gate contacts on two band rows and crossings over the device rows. The switch stage is still a listed solver miss (``solver:gec_arbiter_switch_1``).
    * - R2
      - A cross-coupling cut made in the generator's input changes the schematic and the layout together, so LVS matches, and no fault had a build step to remake its cell.
      - high
      - Every fault has a build that remakes its one cell. The cut is planted in the layout writer with the schematic unchanged, and the challenge and data swap is caught by the logic check.
-     - Not covered yet. The faults come with the cells they guard, gec_arbiter_switch_1 and gec_puf_bit_1 (``plan:fault:challenge_data_swap``, ``plan:fault:cross_coupling_cut``). The Cnt.f fault of the ring stage is pending as ``plan:fault:no_cnt_f``.
+     - The faults check of ``signoff run`` with the ``cross_coupling_cut`` entry, whose build remakes gec_puf_bit_1. The swap comes with the switch stage (``plan:fault:challenge_data_swap``), and the Cnt.f fault is pending as ``plan:fault:no_cnt_f`` (see H5).
    * - R3
      - The template script compared device Activ rows across five kit cells, which differ (a22oi_1 has NMOS Activ from 0.48 to 1.22 um), so ``make`` stopped at its first step.
      - high
@@ -46,7 +46,7 @@ First review
      - Excluding one placement after a routing failure let the next round return the same order shifted by 5 nm, so all 8 rounds stayed at one width and a cell that routes one site wider failed the build.
      - high
      - A deterministic compaction fixes the x positions, exclusion is by order signature, and n sites are excluded once their rounds are used up. An infeasible routing is a cut.
-     - Not covered by a test yet (``plan:test:r6_widening``). The build of gec_ring_stage_1 widens from 5 to 6 sites after both routing passes at 5 sites are infeasible.
+     - ``tests/test_stick_cases.py``, test_narrowest_unroutable_placement_widens_by_one_site, on the build of gec_puf_bit_1: four orders at 9 sites are refuted and the cell is built at 10.
    * - R7
      - Raising T and B of the arbiter latch together from T = B = 0 leaves one output high as layout asymmetry decides, which Liberty and Verilog cannot predict.
      - medium
@@ -66,7 +66,7 @@ First review
      - Tied optima of z3 and CP-SAT were counted as misses, and routing the largest cell (about 51,000 flow variables) to a proven optimum would overrun the count limit.
      - medium
      - The solvers are compared stage by stage on one shared input, and equal costs with different solutions are not a miss. Routing is solved as satisfiable under a tightening wire-length bound, with count limits from a timed run on 2 cores.
-     - Partly. The solver cases run z3 only. The comparison with CP-SAT comes with the second solver (``plan:cpsat``).
+     - ``solver/compare.py`` and the solver table that ``make test`` prints: both solvers on every placement file and on the routing file of the build. Routing is solved by CP-SAT in the build (see K3 below), and z3 stays undecided on every routed cell, which is listed as ``solver:CASE``.
 
 Second review
 -------------
@@ -133,3 +133,147 @@ S5
 
 S6
    The latch nodes are equalised while CLK is low and are released on the rising edge of CLK. A kit flop clocked on the same rising edge samples them inside its setup window, before the pair has started to decide, and the decision is lost when CLK falls again.
+
+Review of the routing model as first built
+------------------------------------------
+
+The findings below were made on the routing model of the ring stage (pins as flow terminals, Metal2 as a second pass along the rows only). Their fixes are part of the routing model built for issue 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Metal2 was tried only after a refutation of the Metal1-only model, which for the switch stage took most of the count budget on every round.
+     - high
+     - One routing model with Metal2 at its cost, solved as satisfiable under a tightening bound.
+     - The builds of gec_arbiter_latch_1 and gec_puf_bit_1 in CI, which route in one model with Metal2 in use. The Rust crossing count that should reject orders before the solver is not built (``plan:route:crossing_count``).
+   * - G2
+     - Metal2 along the rows only cannot cross a mirrored pair of cross-coupled nets whose landings lie on neighbouring rows.
+     - high
+     - Metal2 may also run up contact columns.
+     - The builds of gec_arbiter_latch_1 and gec_puf_bit_1, whose cross-coupled nets route.
+   * - G3
+     - Routing costs every via and Metal2 edge alike, so one net of a crossing pair takes Metal2 and the other Metal1.
+     - high
+     - Mirror-matched routing with a bound on the pair's capacitance difference.
+     - Not covered yet. It is the subject of the next issue (``plan:review:routing_change``).
+   * - G4
+     - Pin A of the ring stage holds a Via1 centre only over 50 nm, so the flow's Metal2 tracks reach it in one site phase of seven.
+     - high
+     - Every pin holds a legal Via1 centre over 0.42 um, with the cell's Metal2 clear of that run.
+     - Not covered yet. The model keeps the cell's Metal2 clear of a Via1 at each pin's centre (K1), but the 0.42 um run comes with the next issue (``plan:review:routing_change``).
+   * - G5
+     - Spacing was judged in projection, so a via landing diagonal to a foreign strap was refused where the deck allows it.
+     - medium
+     - Euclidean distance worked out in Rust, and least area for lone pads and landings in the model.
+     - ``signoff run`` drc on the three drawn cells and on the routed NAND2 case of ``tests/test_drc_cases.py``.
+
+Review of the routing redesign
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - One more site spread over the gaps adds about 30 nm each and opens no routing site, and excluded orders came back at the next width.
+     - high
+     - Exclusions hold at every width, and the new site becomes an empty routing column where the crossing count finds the shortfall.
+     - Partly. Exclusions hold at every width (``crates/stick/src/place.rs``), and the ladder starts each round at the last placed count. The empty routing column is not built, and slack is still spread over the gaps (``plan:route:empty_column``).
+   * - H2
+     - Refutations, tightening and a second solve of every library cell in the solver cases overrun the CI time.
+     - high
+     - Count limits of their own, column windows, and solver cases that reuse the build.
+     - The library cells' solver cases in ``tests/test_stick_cases.py`` read the build of ``make views``. CP-SAT has a routing limit of its own (``conflicts_route``), and the CI step times are in the closing note of issue 6.
+   * - H3
+     - The pair bound ignores sidewall coupling, which alone can differ by 0.08 to 0.21 fF.
+     - medium
+     - The estimate adds the coupling of parallel features on the next row or column.
+     - Not covered yet. It comes with mirror-matched routing (``plan:review:routing_change``).
+   * - H4
+     - The deck's space rules are blind to nets, so same-net features closer than the space leave notches.
+     - medium
+     - Same-net features conflict unless a used wire joins them, and the layout fills the gap. Via1 and contact cuts keep their space whatever the nets.
+     - ``signoff run`` drc on the three drawn cells and on the routed NAND2 case.
+   * - H5
+     - With x fixed by the compaction, a model without Cnt.f only proposes too few sites, and the layout does not move.
+     - high
+     - The fault drops the Cnt.f term from the pitch that the model and the compaction share.
+     - Not covered. With Cnt.f dropped, poly lines on either side of a contact column lie 290 nm apart, and no gate pad fits between two lines of different nets (it needs 395 nm to each). The router refutes every order until the compaction's slack restores the pitch, so the faulty build does not finish within the widths tried. Pending as ``plan:fault:no_cnt_f``.
+
+Review of the routing change of issue 6
+---------------------------------------
+
+The routing model of issue 6 and the move of the build's routing to CP-SAT were reviewed once, from the plan, the issue and the change, with the kit's rule values worked by hand and in short scripts. Nothing was solved or routed in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The latch's own Metal2 ran between pin T's landings, and no Via1 Metal2 landing on T kept Mn.b from it.
+     - high
+     - A Metal2 keep-out the size of a Via1 Metal2 landing at each pin's centre, in conflict with every Metal2 feature within Mn.b.
+     - ``signoff run`` lef on the three cells. The 0.42 um access run of G4 comes with the next issue.
+   * - K2
+     - The Makefile built the ring stage only, so a clean clone could not make the latch's views.
+     - high
+     - Every library cell is in ``CELLS``, and its LEF is committed and judged by rebuilt.
+     - ``.ci/run`` on a clean clone.
+   * - K3
+     - A CP-SAT conflict limit of one million allows about two hours for one routing call.
+     - high
+     - A routing limit of its own, ``conflicts_route`` of 20,000, set from the latch's proof at 14,482 conflicts.
+     - ``solver/solver.toml`` and the CI step times of the closing note.
+   * - K4
+     - A routing refuted inside fixed column windows refuted nothing outside them, yet the order was excluded.
+     - medium
+     - A cell that finds no routable placement is searched again with no windows.
+     - ``crates/gec/src/main.rs``; no cell of CI needed the second search.
+   * - K5
+     - The crossing count and the empty routing column of H1 were missing.
+     - medium
+     - Build them or list them.
+     - Listed as ``plan:route:crossing_count`` and ``plan:route:empty_column``.
+   * - K6
+     - CP-SAT's solutions come through the project's translator and were not checked against the SMT assertions.
+     - medium
+     - Check every CP-SAT solution against the assertions with z3 before it is used.
+     - ``solver/solve.py`` and ``tests/test_solver.py``.
+   * - K7
+     - Pending rows for the latch had gone stale.
+     - medium
+     - Rewrite them after a real ``make test``.
+     - ``signoff/pending``, which the solver-case tests hold to the results.
+   * - K8
+     - The PUF bit, the faults, the routed NAND2 case, the R6 test and this table were missing from the change.
+     - medium
+     - Deliver them or list them.
+     - Built in issue 6, except ``plan:fault:no_cnt_f``.
+   * - K9
+     - A block of rail-net metal under a long joined run on the rail row would be wide metal 180 nm from a wire on the next row, below M1.e (0.22 um).
+     - low
+     - One drop to the rail for each run of joined nodes, so no wide block is drawn. Two same-net columns filled into a wide block are not modelled against M1.e.
+     - ``signoff run`` drc on the three cells. The filled-column case is listed as ``plan:review:K9``.
+   * - K10
+     - Some pairs are refused where the deck would accept them: a Via1 landing diagonal to a node of its own net, a single Metal2 hop between vias 430 to 470 nm apart, a gate pad on a contact column beside another net's line.
+     - low
+     - Allow them where a fill or the whole piece makes them legal.
+     - Not changed. The model errs on the safe side, and the cells of CI route within it. Listed as ``plan:review:K10``.
+

@@ -645,7 +645,8 @@ def solve_cpsat(model, mode, config, finite=False):
     from ortools.sat.python import cp_model
 
     settings = config["cpsat"]
-    assertions = z3_assertions(model, z3, z3.Context())
+    context = z3.Context()
+    assertions = z3_assertions(model, z3, context)
     translator = CpsatTranslator(model, z3, cp_model)
     if not translator.build(assertions):
         return Outcome("infeasible", reason="bounds of the top-level comparisons cross")
@@ -674,8 +675,28 @@ def solve_cpsat(model, mode, config, finite=False):
     for name, sort in model.constants.items():
         variable = translator.variables[name]
         values[name] = solver.boolean_value(variable) if sort == "Bool" else int(solver.value(variable))
+    failed = z3_rejects(assertions, model, values, z3, context)
+    if failed:
+        raise Failure(EXIT_ERROR, f"cpsat: the solution breaks the model's assertion {failed}, so the translation is wrong")
     status = "optimal" if proven else "feasible"
     return Outcome(status, values, values["cost"], proven, count)
+
+
+def z3_rejects(assertions, model, values, z3, context):
+    """The first assertion that the values break, as text, or None."""
+    pairs = []
+    for name, sort in model.constants.items():
+        if sort == "Int":
+            pairs.append((z3.Int(name, context), z3.IntVal(values[name], context)))
+        else:
+            pairs.append((z3.Bool(name, context), z3.BoolVal(bool(values[name]), context)))
+    whole = z3.substitute(z3.And(assertions, context), *pairs)
+    if z3.is_true(z3.simplify(whole)):
+        return None
+    for assertion in assertions:
+        if not z3.is_true(z3.simplify(z3.substitute(assertion, *pairs))):
+            return str(assertion)[:200]
+    return "of the whole model"
 
 
 BACKENDS = {"z3": solve_z3, "cpsat": solve_cpsat}

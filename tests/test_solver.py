@@ -375,3 +375,14 @@ def test_finite_refuses_minimize(tmp_path):
     result, out, _ = solve(tmp_path, CASES / "small_bounded.smt2", "minimize", finite=True)
     assert result.returncode == 1
     assert "--finite" in result.stderr
+
+
+def test_solution_that_breaks_an_assertion_is_refused():
+    import z3
+    model = solve_module.load_model(CASES / "small.smt2")
+    context = z3.Context()
+    assertions = solve_module.z3_assertions(model, z3, context)
+    good = solve_module.solve_z3(model, "minimize", solve_module.load_config(solve_module.DEFAULT_CONFIG)).values
+    assert solve_module.z3_rejects(assertions, model, good, z3, context) is None
+    bad = dict(good, cost=good["cost"] + 1)
+    assert solve_module.z3_rejects(assertions, model, bad, z3, context) is not None

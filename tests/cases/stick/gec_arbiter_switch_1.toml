@@ -2,8 +2,11 @@
 name = "gec_arbiter_switch_1"
 pins = ["C", "TI", "BI", "TO", "BO", "VDD", "VSS"]
 nets = ["CN", "to_pullup", "to_crossed", "to_straight", "bo_pullup", "bo_crossed", "bo_straight"]
-max_sites = 28
-rounds = 8
+# one round at 12 sites keeps the case within CI's time: each refutation of a 12-site order
+# takes CP-SAT 100 to 200 s, and three orders at 12 and five at 13 sites were refuted in a
+# full run of 2026-12-22
+max_sites = 12
+rounds = 1
 
 [fold]
 nmos_max_width = 0.74

@@ -4,13 +4,22 @@ gec is a library of security cells for the IHP SG13G2 process (PUF bits, a true-
 source, tamper sensors). Each layout is made by the project's own generator in Rust with the
 stick-diagram method: the pull-up and pull-down networks are read from the cell's CDL as
 multigraphs, gate order and orientation (Euler paths with diffusion sharing) are solved as a
-constraint model, x positions are fixed by a deterministic compaction, and the poly, Metal1
-and (as a costed fallback) Metal2 wiring is solved as a second model on a grid of Metal1
-rows derived from the kit's rule values. Each model is one SMT-LIB2 file; `solver/solve.py`
-solves it with z3 (CP-SAT is the second solver). `solver/check_order.py` checks every
+constraint model one site count at a time, x positions are fixed by a deterministic
+compaction that charges exactly the pitches of the model, and the poly, Metal1 and Metal2
+wiring, the extent of every diffusion strap and the pins are solved as a second model on a
+grid of Metal1 rows derived from the kit's rule values. Each model is one SMT-LIB2 file;
+`solver/solve.py` solves it with z3 or OR-Tools CP-SAT. The build places with z3's
+finite-domain solver and routes with CP-SAT, and `make test` solves every stage with the
+other solver too and prints the table of both. `solver/check_order.py` checks every
 placement against the CDL. The generator writes GDS (gds21) and LEF.
 
-The first cell is `gec_ring_stage_1` (Y = !(A & EN), TAP = A & EN). The cells still to be
+| Cell | Function | Sites | Area |
+|---|---|---|---|
+| gec_ring_stage_1 | Y = !(A & EN), TAP = A & EN | 5 | 9.072 um2 |
+| gec_arbiter_latch_1 | NAND arbiter, Q rises if T rose first | 10 | 18.144 um2 |
+| gec_puf_bit_1 | cross-coupled NOR latch PUF bit with reset R | 10 | 18.144 um2 |
+
+Sites and areas are from the builds of 2026-12-22 on this machine. The cells still to be
 built are listed in `doc/planned_cells.rst` and on `signoff/pending`.
 
 ## Set-up
@@ -31,11 +40,14 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   lef21's writer puts the macro name after `MACRO` with a trailing `;`, which OpenROAD's
   LEF reader rejects.
 - Pins are Metal1 pairs with room for a Via1 landing: Via1_YX up a column, Via1_XX along a
-  row.
-- Metal2 is tried only when a placement cannot be routed on poly and Metal1, and runs along
-  the rows only. On the ring stage z3 could not bring a full Metal2 grid below 19 Metal2
-  units within its count budget (run of 2026-12-22), so the grid was narrowed.
+  row. The cell's own Metal2 keeps clear of a Via1 at each pin's centre.
+- Metal2 is part of the one routing model, along rows and up contact columns, costed above
+  all Metal1 and poly length and below missing strap contacts. With Metal2 in the model z3
+  found no first routing of the ring stage within 30 million counts, while CP-SAT proved the
+  optimum in 35 s (runs of 2026-12-22), so the build routes with CP-SAT.
+- Shapes of one net closer than the layer's space are allowed only where a used wire joins
+  them, and the gap is then filled, because the kit's space rules are blind to nets.
 - Solver versions are pinned in `requirements.txt` (z3-solver 5.5.0.0, ortools, networkx,
   pytest). Count limits are in `solver/solver.toml`.
-- Area of gec_ring_stage_1: 6 sites, 2.88 um x 3.78 um = 10.886 um2 (signoff run of
-  2026-12-22; the locked goal is 12.7008 um2).
+- `tests/cases/drc/cases.toml` lets `signoff run --only drc,lvs` judge routed solver cases
+  (the two-input NAND) that are not library cells.
