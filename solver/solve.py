@@ -154,7 +154,67 @@ def load_model(path):
 
 # z3 parse and dialect walk
 
-def z3_assertions(model, z3, context):
+QUANTIFIED = -1
+
+
+class Node:
+    __slots__ = ("kind", "sort", "children", "name", "value", "pointer")
+
+
+class Terms:
+    # every distinct term is read once through the C interface of z3, because each call through
+    # its term objects builds a wrapper and counts references, which made the walk slow
+    def __init__(self, z3, context, assertions):
+        self.z3 = z3
+        self.context = context
+        self.assertions = assertions
+        self.nodes = {}
+        self.order = []
+        reference = context.ref()
+        pointers = [assertion.as_ast() for assertion in assertions]
+        self.roots = [z3.Z3_get_ast_id(reference, pointer) for pointer in pointers]
+
+        # children are listed before their parents in order
+        stack = list(zip(self.roots, pointers))
+        while stack:
+            entry = stack.pop()
+            if type(entry) is int:
+                self.order.append(entry)
+                continue
+            key, pointer = entry
+            if key in self.nodes:
+                continue
+            node, arguments = self.read(reference, pointer)
+            self.nodes[key] = node
+            stack.append(key)
+            stack.extend(zip(node.children, arguments))
+
+    def read(self, reference, pointer):
+        z3 = self.z3
+        node = Node()
+        node.pointer = pointer
+        node.name = node.value = None
+        node.children = ()
+        if z3.Z3_get_ast_kind(reference, pointer) not in (z3.Z3_APP_AST, z3.Z3_NUMERAL_AST):
+            node.kind = node.sort = QUANTIFIED
+            return node, []
+        node.sort = z3.Z3_get_sort_kind(reference, z3.Z3_get_sort(reference, pointer))
+        declaration = z3.Z3_get_app_decl(reference, pointer)
+        node.kind = z3.Z3_get_decl_kind(reference, declaration)
+        if node.kind == z3.Z3_OP_UNINTERPRETED:
+            node.name = z3.Z3_get_symbol_string(reference, z3.Z3_get_decl_name(reference, declaration))
+        elif node.kind == z3.Z3_OP_ANUM and node.sort == z3.Z3_INT_SORT:
+            node.value = int(z3.Z3_get_numeral_string(reference, pointer))
+        count = z3.Z3_get_app_num_args(reference, pointer)
+        arguments = [z3.Z3_get_app_arg(reference, pointer, index) for index in range(count)]
+        node.children = tuple(z3.Z3_get_ast_id(reference, argument) for argument in arguments)
+        return node, arguments
+
+    def expression(self, key):
+        return self.z3.ExprRef(self.nodes[key].pointer, self.context)
+
+
+def z3_terms(model, z3, context):
     try:
         assertions = list(z3.parse_smt2_string(model.text, ctx=context))
     except z3.Z3Exception as error:
@@ -164,19 +224,55 @@ def z3_assertions(model, z3, context):
     lines = model.assert_lines
     if len(assertions) != len(lines):
         raise Failure(EXIT_ERROR, f"{model.path}: z3 read {len(assertions)} assertions, the file has {len(lines)}")
-    for assertion, line in zip(assertions, lines):
-        check_dialect(assertion, model, z3, f"{model.path}:{line}")
-    return assertions
+    terms = Terms(z3, context, assertions)
+    offending = dialect_offences(terms, model, z3)
+    for assertion, key, line in zip(assertions, terms.roots, lines):
+        if key in offending:
+            # check_dialect names the first offence in its own walk order
+            where = f"{model.path}:{line}"
+            check_dialect(assertion, model, z3, where)
+            raise Failure(EXIT_ERROR, f"{where}: term outside the dialect")
+    return terms
 
 
-def check_dialect(root, model, z3, where):
-    allowed = {
+def z3_assertions(model, z3, context):
+    return z3_terms(model, z3, context).assertions
+
+
+def dialect_operators(z3):
+    return {
         z3.Z3_OP_TRUE, z3.Z3_OP_FALSE, z3.Z3_OP_ANUM,
         z3.Z3_OP_AND, z3.Z3_OP_OR, z3.Z3_OP_NOT, z3.Z3_OP_IMPLIES, z3.Z3_OP_ITE,
         z3.Z3_OP_EQ, z3.Z3_OP_DISTINCT,
         z3.Z3_OP_LE, z3.Z3_OP_LT, z3.Z3_OP_GE, z3.Z3_OP_GT,
         z3.Z3_OP_ADD, z3.Z3_OP_SUB, z3.Z3_OP_UMINUS, z3.Z3_OP_MUL,
     }
+
+
+def dialect_offences(terms, model, z3):
+    allowed = dialect_operators(z3)
+    sorts = {z3.Z3_BOOL_SORT, z3.Z3_INT_SORT}
+    offending = set()
+    constant = {}
+    for key in terms.order:
+        node = terms.nodes[key]
+        if node.kind == z3.Z3_OP_UNINTERPRETED:
+            constant[key] = False
+            if node.sort not in sorts or node.children or node.name not in model.constants:
+                offending.add(key)
+            continue
+        flags = [constant[child] for child in node.children]
+        constant[key] = all(flags)
+        if (node.sort not in sorts or node.kind not in allowed
+                or node.kind == z3.Z3_OP_ANUM and node.value is None
+                or node.kind == z3.Z3_OP_MUL and flags.count(False) > 1
+                or not offending.isdisjoint(node.children)):
+            offending.add(key)
+    return offending
+
+
+def check_dialect(root, model, z3, where):
+    allowed = dialect_operators(z3)
     sorts = {z3.Z3_BOOL_SORT, z3.Z3_INT_SORT}
     constant = {}
     stack = [(root, False)]
@@ -349,24 +445,11 @@ def added(first, second):
     return tuple(None if a is None or b is None else a + b for a, b in zip(first, second))
 
 
-def used_constants(assertions, z3):
-    names = set()
-    seen = set()
-    stack = list(assertions)
-    while stack:
-        term = stack.pop()
-        if term.get_id() in seen:
-            continue
-        seen.add(term.get_id())
-        if term.decl().kind() == z3.Z3_OP_UNINTERPRETED:
-            names.add(term.decl().name())
-        stack.extend(term.children())
-    return names
-
-
 class CpsatTranslator:
-    def __init__(self, model, z3, cp_model):
-        self.z3 = z3
+    def __init__(self, model, terms, cp_model):
+        z3 = self.z3 = terms.z3
+        self.terms = terms
+        self.nodes = terms.nodes
         self.cp = cp_model.CpModel()
         self.linear_expression = cp_model.LinearExpr
         self.declared = model.constants
@@ -379,15 +462,16 @@ class CpsatTranslator:
 
     # linear forms and their spans
 
-    def linear(self, term, scale=1, form=None):
+    def linear(self, key, scale=1, form=None):
         z3 = self.z3
         form = Linear() if form is None else form
-        kind = term.decl().kind()
-        children = term.children()
+        node = self.nodes[key]
+        kind = node.kind
+        children = node.children
         if kind == z3.Z3_OP_ANUM:
-            form.offset += scale * term.as_long()
+            form.offset += scale * node.value
         elif kind == z3.Z3_OP_UNINTERPRETED:
-            name = term.decl().name()
+            name = node.name
             form.coefficients[name] = form.coefficients.get(name, 0) + scale
         elif kind == z3.Z3_OP_ADD:
             for child in children:
@@ -402,25 +486,33 @@ class CpsatTranslator:
             factor = 1
             variables = []
             for child in children:
-                value = z3.simplify(child)
-                if z3.is_int_value(value):
-                    factor *= value.as_long()
-                else:
+                value = self.constant_value(child)
+                if value is None:
                     variables.append(child)
+                else:
+                    factor *= value
             if variables:
                 self.linear(variables[0], scale * factor, form)
             else:
                 form.offset += scale * factor
         elif kind == z3.Z3_OP_ITE:
-            form.ites.append((scale, term))
+            form.ites.append((scale, key))
         else:
-            raise Failure(EXIT_ERROR, f"cpsat: cannot translate the Int term '{term}'")
+            raise Failure(EXIT_ERROR, f"cpsat: cannot translate the Int term '{self.terms.expression(key)}'")
         return form
 
-    def form(self, term):
-        key = term.get_id()
+    def constant_value(self, key):
+        node = self.nodes[key]
+        if node.kind == self.z3.Z3_OP_ANUM:
+            return node.value
+        if node.kind == self.z3.Z3_OP_UNINTERPRETED:
+            return None
+        value = self.z3.simplify(self.terms.expression(key))
+        return value.as_long() if self.z3.is_int_value(value) else None
+
+    def form(self, key):
         if key not in self.forms:
-            self.forms[key] = self.linear(term)
+            self.forms[key] = self.linear(key)
         return self.forms[key]
 
     def span(self, form):
@@ -432,30 +524,30 @@ class CpsatTranslator:
         return total
 
     def ite_span(self, ite):
-        spans = [self.span(self.form(branch)) for branch in ite.children()[1:]]
+        spans = [self.span(self.form(branch)) for branch in self.nodes[ite].children[1:]]
         lows = [low for low, _ in spans]
         highs = [high for _, high in spans]
         return (None if None in lows else min(lows), None if None in highs else max(highs))
 
     # bounds from the top-level comparisons
 
-    def top_level_atoms(self, assertions):
+    def top_level_atoms(self):
         z3 = self.z3
         atoms = []
-        pending = list(assertions)
+        pending = list(self.terms.roots)
         while pending:
-            term = pending.pop()
-            kind = term.decl().kind()
-            if kind == z3.Z3_OP_AND:
-                pending.extend(term.children())
-            elif kind in self.comparisons and term.children()[0].sort().kind() == z3.Z3_INT_SORT:
-                children = term.children()
-                for left, right in zip(children, children[1:]):
-                    atoms.append((self.comparisons[kind], self.linear(left - right)))
+            node = self.nodes[pending.pop()]
+            if node.kind == z3.Z3_OP_AND:
+                pending.extend(node.children)
+            elif node.kind in self.comparisons and self.nodes[node.children[0]].sort == z3.Z3_INT_SORT:
+                for left, right in zip(node.children, node.children[1:]):
+                    form = self.linear(left)
+                    self.linear(right, -1, form)
+                    atoms.append((self.comparisons[node.kind], form))
         return atoms
 
-    def infer_bounds(self, assertions):
-        atoms = self.top_level_atoms(assertions)
+    def infer_bounds(self):
+        atoms = self.top_level_atoms()
         for _ in range(CPSAT_BOUND_ROUNDS):
             changed = False
             for relation, form in atoms:
@@ -463,7 +555,7 @@ class CpsatTranslator:
             if not changed:
                 break
         # CP-SAT needs a finite domain, and a constant that no assertion uses is fixed at 0 as z3 would leave it
-        used = used_constants(assertions, self.z3)
+        used = {node.name for node in self.nodes.values() if node.kind == self.z3.Z3_OP_UNINTERPRETED}
         for name, sort in self.declared.items():
             if sort != "Int":
                 continue
@@ -516,8 +608,8 @@ class CpsatTranslator:
 
     # translation
 
-    def build(self, assertions):
-        self.infer_bounds(assertions)
+    def build(self):
+        self.infer_bounds()
         if any(low > high for low, high in self.bounds.values()):
             return False
         self.variables = {}
@@ -528,23 +620,22 @@ class CpsatTranslator:
                 self.variables[name] = self.cp.new_int_var(*self.bounds[name], name)
         self.true = self.cp.new_bool_var("true")
         self.cp.add_bool_or([self.true])
-        for assertion in assertions:
-            self.assert_term(assertion)
+        for key in self.terms.roots:
+            self.assert_term(key)
         self.cp.minimize(self.variables["cost"])
         return True
 
-    def expression(self, term):
-        form = self.form(term)
+    def expression(self, key):
+        form = self.form(key)
         names = list(form.coefficients)
         variables = [self.variables[name] for name in names] + [self.ite_variable(ite) for _, ite in form.ites]
         weights = [form.coefficients[name] for name in names] + [scale for scale, _ in form.ites]
         return self.linear_expression.weighted_sum(variables, weights) + form.offset
 
-    def ite_variable(self, ite):
-        key = ite.get_id()
+    def ite_variable(self, key):
         if key not in self.ite_variables:
-            condition, then, otherwise = ite.children()
-            variable = self.cp.new_int_var(*self.ite_span(ite), f"ite{key}")
+            condition, then, otherwise = self.nodes[key].children
+            variable = self.cp.new_int_var(*self.ite_span(key), f"ite{key}")
             literal = self.literal(condition)
             self.cp.add(variable == self.expression(then)).only_enforce_if(literal)
             self.cp.add(variable == self.expression(otherwise)).only_enforce_if(~literal)
@@ -579,23 +670,23 @@ class CpsatTranslator:
             self.cp.add_bool_or([literal, a, b])
         return literal
 
-    def literal(self, term):
-        key = term.get_id()
+    def literal(self, key):
         if key not in self.literals:
-            self.literals[key] = self.new_literal(term)
+            self.literals[key] = self.new_literal(key)
         return self.literals[key]
 
-    def new_literal(self, term):
+    def new_literal(self, key):
         z3 = self.z3
-        kind = term.decl().kind()
-        children = term.children()
-        is_int = bool(children) and children[0].sort().kind() == z3.Z3_INT_SORT
+        node = self.nodes[key]
+        kind = node.kind
+        children = node.children
+        is_int = bool(children) and self.nodes[children[0]].sort == z3.Z3_INT_SORT
         if kind == z3.Z3_OP_TRUE:
             return self.true
         if kind == z3.Z3_OP_FALSE:
             return ~self.true
         if kind == z3.Z3_OP_UNINTERPRETED:
-            return self.variables[term.decl().name()]
+            return self.variables[node.name]
         if kind == z3.Z3_OP_NOT:
             return ~self.literal(children[0])
         if kind == z3.Z3_OP_AND:
@@ -621,13 +712,14 @@ class CpsatTranslator:
             if len(children) > 2:
                 return ~self.true
             return ~self.same(self.literal(children[0]), self.literal(children[1]))
-        raise Failure(EXIT_ERROR, f"cpsat: cannot translate '{term}'")
+        raise Failure(EXIT_ERROR, f"cpsat: cannot translate '{self.terms.expression(key)}'")
 
-    def assert_term(self, term):
+    def assert_term(self, key):
         z3 = self.z3
-        kind = term.decl().kind()
-        children = term.children()
-        is_int = bool(children) and children[0].sort().kind() == z3.Z3_INT_SORT
+        node = self.nodes[key]
+        kind = node.kind
+        children = node.children
+        is_int = bool(children) and self.nodes[children[0]].sort == z3.Z3_INT_SORT
         if kind == z3.Z3_OP_AND:
             for child in children:
                 self.assert_term(child)
@@ -637,7 +729,7 @@ class CpsatTranslator:
         elif kind == z3.Z3_OP_DISTINCT and is_int:
             self.cp.add_all_different([self.expression(child) for child in children])
         else:
-            self.cp.add_bool_or([self.literal(term)])
+            self.cp.add_bool_or([self.literal(key)])
 
 
 def solve_cpsat(model, mode, config, finite=False):
@@ -645,9 +737,9 @@ def solve_cpsat(model, mode, config, finite=False):
     from ortools.sat.python import cp_model
 
     settings = config["cpsat"]
-    assertions = z3_assertions(model, z3, z3.Context())
-    translator = CpsatTranslator(model, z3, cp_model)
-    if not translator.build(assertions):
+    terms = z3_terms(model, z3, z3.Context())
+    translator = CpsatTranslator(model, terms, cp_model)
+    if not translator.build():
         return Outcome("infeasible", reason="bounds of the top-level comparisons cross")
 
     # tighten runs the same search and keeps a solution that the conflict limit left unproven
