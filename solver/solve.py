@@ -24,6 +24,7 @@ SORTS = ("Bool", "Int")
 IGNORED_COMMANDS = ("check-sat", "exit")
 SYMBOL = re.compile(r"[A-Za-z~!@$%^&*_+=<>.?/-][A-Za-z0-9~!@$%^&*_+=<>.?/-]*\Z")
 RLIMIT_MAX = 2**32 - 1
+TOKEN = re.compile(r'[()]|[^\s();|"]+|[|"]|;.*')
 
 
 class Failure(Exception):
@@ -62,28 +63,13 @@ class Outcome:
 
 def tokenize(text, path):
     tokens = []
-    line = 1
-    index = 0
-    while index < len(text):
-        char = text[index]
-        if char == "\n":
-            line += 1
-            index += 1
-        elif char.isspace():
-            index += 1
-        elif char == ";":
-            while index < len(text) and text[index] != "\n":
-                index += 1
-        elif char in "()":
-            tokens.append((char, line))
-            index += 1
-        elif char in "|\"":
-            raise Failure(EXIT_ERROR, f"{path}:{line}: quoted symbols and strings are not part of the dialect")
-        else:
-            start = index
-            while index < len(text) and not text[index].isspace() and text[index] not in "();|\"":
-                index += 1
-            tokens.append((text[start:index], line))
+    for line, content in enumerate(text.split("\n"), 1):
+        for token in TOKEN.findall(content):
+            if token[0] == ";":
+                break
+            if token in ("|", '"'):
+                raise Failure(EXIT_ERROR, f"{path}:{line}: quoted symbols and strings are not part of the dialect")
+            tokens.append((token, line))
     return tokens
 
 
