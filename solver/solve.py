@@ -149,16 +149,18 @@ class Node:
 
 class Terms:
     # every distinct term is read once through the C interface of z3, because each call through
-    # its term objects builds a wrapper and counts references, which made the walk slow
+    # its term objects builds a wrapper and counts references, which made the walk slow; a term
+    # is keyed by its address, which stays fixed while the assertions hold it
     def __init__(self, z3, context, assertions):
         self.z3 = z3
         self.context = context
+        self.reference = context.ref()
         self.assertions = assertions
         self.nodes = {}
         self.order = []
-        reference = context.ref()
+        self.declarations = {}
         pointers = [assertion.as_ast() for assertion in assertions]
-        self.roots = [z3.Z3_get_ast_id(reference, pointer) for pointer in pointers]
+        self.roots = [pointer.value for pointer in pointers]
 
         # children are listed before their parents in order
         stack = list(zip(self.roots, pointers))
@@ -170,34 +172,48 @@ class Terms:
             key, pointer = entry
             if key in self.nodes:
                 continue
-            node, arguments = self.read(reference, pointer)
+            node, arguments = self.read(pointer)
             self.nodes[key] = node
             stack.append(key)
             stack.extend(zip(node.children, arguments))
 
-    def read(self, reference, pointer):
+    def read(self, pointer):
         z3 = self.z3
+        reference = self.reference
         node = Node()
         node.pointer = pointer
-        node.name = node.value = None
+        node.value = None
         node.children = ()
         if z3.Z3_get_ast_kind(reference, pointer) not in (z3.Z3_APP_AST, z3.Z3_NUMERAL_AST):
             node.kind = node.sort = QUANTIFIED
+            node.name = None
             return node, []
-        node.sort = z3.Z3_get_sort_kind(reference, z3.Z3_get_sort(reference, pointer))
-        declaration = z3.Z3_get_app_decl(reference, pointer)
-        node.kind = z3.Z3_get_decl_kind(reference, declaration)
-        if node.kind == z3.Z3_OP_UNINTERPRETED:
-            node.name = z3.Z3_get_symbol_string(reference, z3.Z3_get_decl_name(reference, declaration))
-        elif node.kind == z3.Z3_OP_ANUM and node.sort == z3.Z3_INT_SORT:
+        node.kind, node.sort, node.name = self.declaration(z3.Z3_get_app_decl(reference, pointer))
+        if node.kind == z3.Z3_OP_ANUM and node.sort == z3.Z3_INT_SORT:
             node.value = int(z3.Z3_get_numeral_string(reference, pointer))
         count = z3.Z3_get_app_num_args(reference, pointer)
         arguments = [z3.Z3_get_app_arg(reference, pointer, index) for index in range(count)]
-        node.children = tuple(z3.Z3_get_ast_id(reference, argument) for argument in arguments)
+        node.children = tuple(argument.value for argument in arguments)
         return node, arguments
+
+    def declaration(self, declaration):
+        z3 = self.z3
+        reference = self.reference
+        key = declaration.value
+        if key not in self.declarations:
+            kind = z3.Z3_get_decl_kind(reference, declaration)
+            sort = z3.Z3_get_sort_kind(reference, z3.Z3_get_range(reference, declaration))
+            name = None
+            if kind == z3.Z3_OP_UNINTERPRETED:
+                name = z3.Z3_get_symbol_string(reference, z3.Z3_get_decl_name(reference, declaration))
+            self.declarations[key] = (kind, sort, name)
+        return self.declarations[key]
 
     def expression(self, key):
         return self.z3.ExprRef(self.nodes[key].pointer, self.context)
+
+    def identity(self, key):
+        return self.z3.Z3_get_ast_id(self.reference, self.nodes[key].pointer)
 
 
 def z3_terms(model, z3, context):
@@ -621,7 +637,7 @@ class CpsatTranslator:
     def ite_variable(self, key):
         if key not in self.ite_variables:
             condition, then, otherwise = self.nodes[key].children
-            variable = self.cp.new_int_var(*self.ite_span(key), f"ite{key}")
+            variable = self.cp.new_int_var(*self.ite_span(key), f"ite{self.terms.identity(key)}")
             literal = self.literal(condition)
             self.cp.add(variable == self.expression(then)).only_enforce_if(literal)
             self.cp.add(variable == self.expression(otherwise)).only_enforce_if(~literal)
