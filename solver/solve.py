@@ -458,6 +458,7 @@ class CpsatTranslator:
         self.bounds = {}
         self.literals = {}
         self.forms = {}
+        self.expressions = {}
         self.ite_variables = {}
         self.comparisons = {z3.Z3_OP_LE: "<=", z3.Z3_OP_LT: "<", z3.Z3_OP_GE: ">=", z3.Z3_OP_GT: ">",
                             z3.Z3_OP_EQ: "="}
@@ -628,11 +629,13 @@ class CpsatTranslator:
         return True
 
     def expression(self, key):
-        form = self.form(key)
-        names = list(form.coefficients)
-        variables = [self.variables[name] for name in names] + [self.ite_variable(ite) for _, ite in form.ites]
-        weights = [form.coefficients[name] for name in names] + [scale for scale, _ in form.ites]
-        return self.linear_expression.weighted_sum(variables, weights) + form.offset
+        if key not in self.expressions:
+            form = self.form(key)
+            names = list(form.coefficients)
+            variables = [self.variables[name] for name in names] + [self.ite_variable(ite) for _, ite in form.ites]
+            weights = [form.coefficients[name] for name in names] + [scale for scale, _ in form.ites]
+            self.expressions[key] = self.linear_expression.weighted_sum(variables, weights) + form.offset
+        return self.expressions[key]
 
     def ite_variable(self, key):
         if key not in self.ite_variables:
@@ -644,19 +647,29 @@ class CpsatTranslator:
             self.ite_variables[key] = variable
         return self.ite_variables[key]
 
-    def relation(self, relation, left, right, negate=False):
-        difference = self.expression(left) - self.expression(right)
+    def relation(self, relation, left, right):
+        return self.bounded(relation, self.expression(left) - self.expression(right))
+
+    def bounded(self, relation, difference, negate=False):
         if negate:
             relation = {"<=": ">", "<": ">=", ">=": "<", ">": "<=", "=": "!=", "!=": "="}[relation]
-        return {
-            "<=": difference <= 0, "<": difference <= -1, ">=": difference >= 0, ">": difference >= 1,
-            "=": difference == 0, "!=": difference != 0,
-        }[relation]
+        if relation == "<=":
+            return difference <= 0
+        if relation == "<":
+            return difference <= -1
+        if relation == ">=":
+            return difference >= 0
+        if relation == ">":
+            return difference >= 1
+        if relation == "=":
+            return difference == 0
+        return difference != 0
 
     def reified(self, relation, left, right):
         literal = self.cp.new_bool_var("")
-        self.cp.add(self.relation(relation, left, right)).only_enforce_if(literal)
-        self.cp.add(self.relation(relation, left, right, negate=True)).only_enforce_if(~literal)
+        difference = self.expression(left) - self.expression(right)
+        self.cp.add(self.bounded(relation, difference)).only_enforce_if(literal)
+        self.cp.add(self.bounded(relation, difference, negate=True)).only_enforce_if(~literal)
         return literal
 
     def conjunction(self, literals):
