@@ -131,6 +131,39 @@ def test_dialect_error_names_the_reason(tmp_path, model, message):
     assert message in result.stderr
 
 
+HEADER = """\
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const y Int)
+(declare-const cost Int)
+(assert (and (>= x 0) (<= x 3) (>= y 0) (<= y 3)))
+"""
+
+
+@pytest.mark.parametrize("body, message", [
+    ("(assert (>= (+ x y) 1))\n(assert (> (* x y) 0))\n(assert (= cost (* x y)))\n", ":7: non-linear product 'x*y'"),
+    ("(assert (>= (+ x y) 1))\n(assert (= cost (div (+ x y) 2)))\n", ":7: operator 'div'"),
+    ("; a comment may hold | and \"\n(assert (= cost |x|))\n", ":7: quoted symbols"),
+    ("(assert (= cost (+ x y)))\n(assert (> x (- 1 2.5)))\n", ":7: term of sort Real"),
+])
+def test_dialect_error_names_the_first_offending_line(tmp_path, body, message):
+    model = tmp_path / "model.smt2"
+    model.write_text(HEADER + body)
+    for solver in SOLVERS:
+        result, _, _ = solve(tmp_path, model, "minimize", solver=solver)
+        assert result.returncode == 1
+        assert message in result.stderr
+
+
+def test_comment_may_hold_quotes(tmp_path):
+    model = tmp_path / "model.smt2"
+    model.write_text(HEADER + "; a comment may hold | and \"\n(assert (= cost (+ x y 1))) ; and here |\n")
+    for solver in SOLVERS:
+        result, _, statistics = solve(tmp_path, model, "minimize", solver=solver)
+        assert result.returncode == 0, result.stderr
+        assert statistics["cost"] == 1
+
+
 def test_missing_model_exits_2(tmp_path):
     (tmp_path / "solution.txt").write_text("x 1\n")
     result, out, _ = solve(tmp_path, CASES / "absent.smt2", "minimize")
@@ -320,6 +353,21 @@ def satisfies(model, values):
         constant = z3.Int(name, context) if model.constants[name] == "Int" else z3.Bool(name, context)
         checker.add(constant == value)
     return checker.check() == z3.sat
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("mode", MODES)
+def test_route_shapes_reach_known_optimum(tmp_path, solver, mode):
+    result, out, statistics = solve(tmp_path, CASES / "route_shapes.smt2", mode, solver=solver)
+    assert result.returncode == 0, result.stderr
+    assert (statistics["status"], statistics["cost"], statistics["proven"]) == ("optimal", 69, True)
+    model = solve_module.load_model(CASES / "route_shapes.smt2")
+    values = {}
+    for line in out.read_text().splitlines():
+        name, value = line.split()
+        values[name] = value == "true" if model.constants[name] == "Bool" else int(value)
+    assert sorted(values) == sorted(model.constants)
+    assert satisfies(model, values)
 
 
 # finite-domain placement checks
