@@ -148,9 +148,9 @@ class Node:
 
 
 class Terms:
-    # every distinct term is read once through the C interface of z3, because each call through
-    # its term objects builds a wrapper and counts references, which made the walk slow; a term
-    # is keyed by its address, which stays fixed while the assertions hold it
+    # each distinct term is read once through the C interface of z3, because every call through
+    # its term objects builds a wrapper and counts references. A term is keyed by its address,
+    # which stays fixed while the assertions hold it.
     def __init__(self, z3, context, assertions):
         self.z3 = z3
         self.context = context
