@@ -24,6 +24,8 @@ SORTS = ("Bool", "Int")
 IGNORED_COMMANDS = ("check-sat", "exit")
 SYMBOL = re.compile(r"[A-Za-z~!@$%^&*_+=<>.?/-][A-Za-z0-9~!@$%^&*_+=<>.?/-]*\Z")
 RLIMIT_MAX = 2**32 - 1
+# a tightened cost below minus this is taken as a cost with no lower bound
+UNBOUNDED_COST = 2**62
 TOKEN = re.compile(r'[()]|[^\s();|"]+|[|"]|;.*')
 
 
@@ -400,9 +402,11 @@ def solve_z3(model, mode, config, finite=False):
         solver.pop()
         if result == z3.sat:
             best = found
+            if best["cost"] < -UNBOUNDED_COST:
+                raise Failure(EXIT_ERROR, f"{model.path}: cost has no lower bound (it reached {best['cost']})")
             steps.append([best["cost"], count])
             solver.add(cost < best["cost"])
-            step *= 2
+            step = min(step * 2, UNBOUNDED_COST)
         elif result == z3.unsat:
             if bound is None:
                 return Outcome("infeasible", count=count)

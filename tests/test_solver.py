@@ -256,9 +256,11 @@ def test_tighten_budget_covers_the_whole_loop(tmp_path):
     assert 0 < statistics["count"] <= 1_010_000
 
 
-@pytest.mark.parametrize("solver, message", [("z3", "cost has no lower bound"), ("cpsat", "no bound on 'x'")])
-def test_unbounded_cost_exits_1(tmp_path, solver, message):
-    result, out, _ = solve(tmp_path, CASES / "unbounded.smt2", "minimize", solver=solver)
+@pytest.mark.parametrize("solver, mode, message", [("z3", "minimize", "cost has no lower bound"),
+                                                   ("z3", "tighten", "cost has no lower bound"),
+                                                   ("cpsat", "minimize", "no bound on 'x'")])
+def test_unbounded_cost_exits_1(tmp_path, solver, mode, message):
+    result, out, _ = solve(tmp_path, CASES / "unbounded.smt2", mode, solver=solver)
     assert result.returncode == 1
     assert message in result.stderr
     assert not out.exists()
