@@ -416,6 +416,8 @@ pub enum ColumnKind {
     Poly { n: Option<String>, p: Option<String> },
     /// a contact column with the contacted diffusion node of each row, if any
     Contact { n: Option<Terminal>, p: Option<Terminal> },
+    /// a routing column with no device terminal, made of a site of slack
+    Empty,
 }
 
 #[derive(Clone, Debug)]
@@ -592,9 +594,27 @@ impl Problem {
         if least > width {
             bail!("order needs {least} nm, more than {} sites", order.sites);
         }
+        let mut slack = width - least;
+        if let Some((gap, left, right)) = self.empty_column(tech, &cols, &pitch, slack) {
+            slack -= left + right - pitch[gap];
+            pitch[gap] = left;
+            pitch.insert(gap + 1, right);
+            cols.insert(gap, Column { x: 0, kind: ColumnKind::Empty });
+            widenable.retain(|&i| i != gap);
+            for i in widenable.iter_mut() {
+                if *i > gap {
+                    *i += 1;
+                }
+            }
+            for index in left_of.iter_mut().chain(right_of.iter_mut()).flatten().chain(poly_of.iter_mut()) {
+                if *index >= gap {
+                    *index += 1;
+                }
+            }
+        }
         let step = tech.half_crossing() - tech.half_contacted();
         if !widenable.is_empty() && step > 0 {
-            let each = ((width - least) / widenable.len() as i64).min(step) / tech.grid * tech.grid;
+            let each = (slack / widenable.len() as i64).min(step) / tech.grid * tech.grid;
             for &i in &widenable {
                 pitch[i] += each;
             }
@@ -620,4 +640,46 @@ impl Problem {
         }
         Ok(Placed { order: order.clone(), width, columns: cols, devices })
     }
+
+    /// The gap where a site of slack buys an empty routing column: the one that the most nets
+    /// cross, then the cheapest, then the nearest the middle. Returns the gap's pitch index and
+    /// the pitches either side of the new column, which keep its Metal1 clear of a gate pad or
+    /// strap beside it and its band poly clear of a poly pad.
+    fn empty_column(&self, tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Option<(usize, i64, i64)> {
+        let beside_poly = (tech.m1_pad_half() + tech.m1_space + tech.m1_width / 2).max(tech.poly_pad_half() + tech.poly_space + tech.poly_width / 2);
+        let beside_contact = tech.m1_width + tech.m1_space;
+        let clear = |c: &Column| snap(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
+        let mut span: BTreeMap<String, (usize, usize)> = BTreeMap::new();
+        for (i, c) in cols.iter().enumerate() {
+            let nets: Vec<String> = match &c.kind {
+                ColumnKind::Poly { n, p } => [n, p].into_iter().flatten().cloned().collect(),
+                ColumnKind::Contact { n, p } => [n, p].into_iter().flatten().map(|t| t.net.clone()).collect(),
+                ColumnKind::Empty => vec![],
+            };
+            for net in nets {
+                let e = span.entry(net).or_insert((i, i));
+                e.0 = e.0.min(i);
+                e.1 = e.1.max(i);
+            }
+        }
+        let middle = cols.len() as i64;
+        let mut best: Option<(usize, i64, i64, (usize, i64, i64))> = None;
+        for gap in 1..cols.len() {
+            let (left, right) = (clear(&cols[gap - 1]), clear(&cols[gap]));
+            let extra = (left + right - pitch[gap]).max(0);
+            if extra > slack {
+                continue;
+            }
+            let demand = span.values().filter(|(a, b)| *a < gap && *b >= gap).count();
+            let key = (demand, -extra, -(2 * gap as i64 - middle).abs());
+            if best.as_ref().map_or(true, |b| key > b.3) {
+                best = Some((gap, left, right.max(pitch[gap] - left), key));
+            }
+        }
+        best.map(|(gap, left, right, _)| (gap, left, right))
+    }
+}
+
+fn snap(v: i64, grid: i64) -> i64 {
+    (v + grid - 1) / grid * grid
 }

@@ -986,3 +986,37 @@ impl Grid {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corner_spacing_is_euclidean() {
+        let a = Rect::new(0, 0, 100, 100);
+        // 127 nm both ways is 179.6 nm across the corner, 128 nm is 181 nm
+        assert!(closer(&a, &Rect::new(227, 227, 327, 327), 180));
+        assert!(!closer(&a, &Rect::new(228, 228, 328, 328), 180));
+        // in projection only the gap counts, one nm either side of the space
+        assert!(closer(&a, &Rect::new(279, 50, 379, 150), 180));
+        assert!(!closer(&a, &Rect::new(280, 50, 380, 150), 180));
+    }
+
+    #[test]
+    fn gaps_are_negative_for_overlap_and_symmetric() {
+        let a = Rect::new(0, 0, 100, 100);
+        let b = Rect::new(50, 150, 150, 250);
+        assert_eq!(gaps(&a, &b), (-50, 50));
+        assert_eq!(gaps(&b, &a), (-50, 50));
+        assert!(closer(&a, &Rect::new(90, 90, 200, 200), 180));
+    }
+
+    #[test]
+    fn union_area_counts_overlap_once() {
+        let pad = Rect::new(-130, -80, 130, 80);
+        let wire = Rect::new(-80, -80, 335, 80);
+        assert_eq!(union_area(&[pad]), 41_600);
+        assert_eq!(union_area(&[pad, wire]), (335 + 130) * 160);
+        assert_eq!(union_area(&[wire, pad]), (335 + 130) * 160);
+    }
+}

@@ -379,6 +379,8 @@ mod tests {
             m1_min_area: 90_000,
             m2_width: 200,
             m2_space: 210,
+            m2_min_area: 144_000,
+            via1_space: 220,
             via1_m1_xx: (290, 190),
             via1_m1_yx: (190, 290),
             via1_cut: 190,
