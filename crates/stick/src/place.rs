@@ -594,8 +594,10 @@ impl Problem {
         if least > width {
             bail!("order needs {least} nm, more than {} sites", order.sites);
         }
+        // a whole site of slack, which only a widened cell has, becomes an empty routing column
         let mut slack = width - least;
-        if let Some((gap, left, right)) = self.empty_column(tech, &cols, &pitch, slack) {
+        let column = if slack >= site { empty_column(tech, &cols, &pitch, slack) } else { None };
+        if let Some((gap, left, right)) = column {
             slack -= left + right - pitch[gap];
             pitch[gap] = left;
             pitch.insert(gap + 1, right);
@@ -640,46 +642,98 @@ impl Problem {
         }
         Ok(Placed { order: order.clone(), width, columns: cols, devices })
     }
+}
 
-    /// The gap where a site of slack buys an empty routing column: the one that the most nets
-    /// cross, then the cheapest, then the nearest the middle. Returns the gap's pitch index and
-    /// the pitches either side of the new column, which keep its Metal1 clear of a gate pad or
-    /// strap beside it and its band poly clear of a poly pad.
-    fn empty_column(&self, tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Option<(usize, i64, i64)> {
-        let beside_poly = (tech.m1_pad_half() + tech.m1_space + tech.m1_width / 2).max(tech.poly_pad_half() + tech.poly_space + tech.poly_width / 2);
-        let beside_contact = tech.m1_width + tech.m1_space;
-        let clear = |c: &Column| snap(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
-        let mut span: BTreeMap<String, (usize, usize)> = BTreeMap::new();
-        for (i, c) in cols.iter().enumerate() {
-            let nets: Vec<String> = match &c.kind {
-                ColumnKind::Poly { n, p } => [n, p].into_iter().flatten().cloned().collect(),
-                ColumnKind::Contact { n, p } => [n, p].into_iter().flatten().map(|t| t.net.clone()).collect(),
-                ColumnKind::Empty => vec![],
-            };
-            for net in nets {
-                let e = span.entry(net).or_insert((i, i));
-                e.0 = e.0.min(i);
-                e.1 = e.1.max(i);
-            }
+/// The gap where a site of slack buys an empty routing column: the one that the most nets
+/// cross, then the cheapest, then the nearest the middle. Returns the gap's pitch index and
+/// the pitches either side of the new column, which keep its Metal1 clear of a gate pad or
+/// strap beside it and its band poly clear of a poly pad.
+fn empty_column(tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Option<(usize, i64, i64)> {
+    let beside_poly = (tech.m1_pad_half() + tech.m1_space + tech.m1_width / 2).max(tech.poly_pad_half() + tech.poly_space + tech.poly_width / 2);
+    let beside_contact = tech.m1_width + tech.m1_space;
+    let clear = |c: &Column| snap(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
+    let mut span: BTreeMap<String, (usize, usize)> = BTreeMap::new();
+    for (i, c) in cols.iter().enumerate() {
+        let nets: Vec<String> = match &c.kind {
+            ColumnKind::Poly { n, p } => [n, p].into_iter().flatten().cloned().collect(),
+            ColumnKind::Contact { n, p } => [n, p].into_iter().flatten().map(|t| t.net.clone()).collect(),
+            ColumnKind::Empty => vec![],
+        };
+        for net in nets {
+            let e = span.entry(net).or_insert((i, i));
+            e.0 = e.0.min(i);
+            e.1 = e.1.max(i);
         }
-        let middle = cols.len() as i64;
-        let mut best: Option<(usize, i64, i64, (usize, i64, i64))> = None;
-        for gap in 1..cols.len() {
-            let (left, right) = (clear(&cols[gap - 1]), clear(&cols[gap]));
-            let extra = (left + right - pitch[gap]).max(0);
-            if extra > slack {
-                continue;
-            }
-            let demand = span.values().filter(|(a, b)| *a < gap && *b >= gap).count();
-            let key = (demand, -extra, -(2 * gap as i64 - middle).abs());
-            if best.as_ref().map_or(true, |b| key > b.3) {
-                best = Some((gap, left, right.max(pitch[gap] - left), key));
-            }
-        }
-        best.map(|(gap, left, right, _)| (gap, left, right))
     }
+    let middle = cols.len() as i64;
+    let mut best: Option<(usize, i64, i64, (usize, i64, i64))> = None;
+    for gap in 1..cols.len() {
+        let (left, right) = (clear(&cols[gap - 1]), clear(&cols[gap]));
+        let extra = (left + right - pitch[gap]).max(0);
+        if extra > slack {
+            continue;
+        }
+        let demand = span.values().filter(|(a, b)| *a < gap && *b >= gap).count();
+        let key = (demand, -extra, -(2 * gap as i64 - middle).abs());
+        if best.as_ref().map_or(true, |b| key > b.3) {
+            best = Some((gap, left, right.max(pitch[gap] - left), key));
+        }
+    }
+    best.map(|(gap, left, right, _)| (gap, left, right))
 }
 
 fn snap(v: i64, grid: i64) -> i64 {
     (v + grid - 1) / grid * grid
+}
+
+#[cfg(test)]
+mod empty_column_tests {
+    use super::*;
+    use crate::tech::tests::kit;
+
+    fn poly(net: &str) -> Column {
+        Column { x: 0, kind: ColumnKind::Poly { n: Some(net.into()), p: Some(net.into()) } }
+    }
+
+    fn contact(net: &str) -> Column {
+        let t = Terminal { row: Row::N, net: net.into(), contacted: true, w: 740 };
+        Column { x: 0, kind: ColumnKind::Contact { n: Some(t), p: None } }
+    }
+
+    // A's line, the contact of Y, B's line and a second contact of Y and A: Y and A cross the
+    // gaps up to their last columns
+    fn row() -> (Vec<Column>, Vec<i64>) {
+        (vec![poly("A"), contact("Y"), poly("B"), contact("Y"), contact("A")], vec![300, 255, 255, 255, 510, 300])
+    }
+
+    #[test]
+    fn needs_the_clearance_of_both_neighbours() {
+        let tech = kit();
+        let (cols, pitch) = row();
+        // a poly line beside the column needs 395 nm, a contact column 340 nm; 255 nm are there
+        assert_eq!(empty_column(&tech, &cols, &pitch, 479), Some((4, 340, 340)));
+        assert_eq!(empty_column(&tech, &cols, &pitch, 169), None);
+        assert_eq!(empty_column(&tech, &cols, &pitch, 170), Some((4, 340, 340)));
+    }
+
+    #[test]
+    fn takes_the_gap_most_nets_cross() {
+        let tech = kit();
+        // A spans the row, Y columns 1 to 3 and B columns 2 to 4, so three nets cross gap 3 only
+        let cols = vec![poly("A"), contact("Y"), poly("B"), contact("Y"), poly("B"), contact("A"), contact("A")];
+        let pitch = vec![300, 255, 255, 255, 255, 255, 510, 300];
+        assert_eq!(empty_column(&tech, &cols, &pitch, 480), Some((3, 395, 340)));
+        let mut reversed = cols.clone();
+        reversed.reverse();
+        let mut back = pitch.clone();
+        back.reverse();
+        assert_eq!(empty_column(&tech, &reversed, &back, 480), Some((4, 340, 395)));
+    }
+
+    #[test]
+    fn leaves_a_wide_gap_as_wide() {
+        let tech = kit();
+        let cols = vec![contact("A"), contact("A")];
+        assert_eq!(empty_column(&tech, &cols, &[300, 900, 300], 480), Some((1, 340, 560)));
+    }
 }

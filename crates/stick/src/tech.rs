@@ -350,11 +350,11 @@ impl Pitch {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     // rule values of ihp-sg13g2 in nm, typed here for the hand-worked gaps only
-    fn kit() -> Tech {
+    pub(crate) fn kit() -> Tech {
         let template = Template::read(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/template.toml")).unwrap();
         Tech {
             grid: 5,
