@@ -190,7 +190,7 @@ Review of the routing redesign
      - One more site spread over the gaps adds about 30 nm each and opens no routing site, and excluded orders came back at the next width.
      - high
      - Exclusions hold at every width, and the new site becomes an empty routing column where the crossing count finds the shortfall.
-     - Partly. Exclusions hold at every width (``crates/stick/src/place.rs``), and the ladder starts each round at the last placed count. The empty routing column is not built, and slack is still spread over the gaps (``plan:route:empty_column``).
+     - Exclusions hold at every width (``crates/stick/src/place.rs``), and the ladder starts each round at the last placed count. A whole site of slack becomes an empty routing column in the gap that the most nets cross (unit tests in ``crates/stick/src/place.rs``); the rest is spread as before. No cell of CI is widened with a whole site of slack, so no drawn layout has such a column yet.
    * - H2
      - Refutations, tightening and a second solve of every library cell in the solver cases overrun the CI time.
      - high
@@ -210,7 +210,7 @@ Review of the routing redesign
      - With x fixed by the compaction, a model without Cnt.f only proposes too few sites, and the layout does not move.
      - high
      - The fault drops the Cnt.f term from the pitch that the model and the compaction share.
-     - Not covered. With Cnt.f dropped, poly lines on either side of a contact column lie 290 nm apart, and no gate pad fits between two lines of different nets (it needs 395 nm to each). The router refutes every order until the compaction's slack restores the pitch, so the faulty build does not finish within the widths tried. Pending as ``plan:fault:no_cnt_f``.
+     - Not covered. With Cnt.f dropped, poly lines on either side of a contact column lie 290 nm apart, and no gate pad fits between two lines of different nets (it needs 395 nm to each). In a trial the router refuted 24 orders from 4 to 7 sites and routed the ring stage at 7 sites, where the spread slack had restored the contact spacing, and DRC passed. Pending as ``plan:fault:no_cnt_f``.
 
 Review of the routing change of issue 6
 ---------------------------------------
@@ -250,7 +250,7 @@ The routing model of issue 6 and the move of the build's routing to CP-SAT were 
      - The crossing count and the empty routing column of H1 were missing.
      - medium
      - Build them or list them.
-     - Listed as ``plan:route:crossing_count`` and ``plan:route:empty_column``.
+     - The empty routing column is built (see H1). The crossing count is listed as ``plan:route:crossing_count``.
    * - K6
      - CP-SAT's solutions come through the project's translator and were not checked against the SMT assertions.
      - medium

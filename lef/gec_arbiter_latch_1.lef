@@ -74,7 +74,7 @@ MACRO gec_arbiter_latch_1
         RECT 0.18 2.14 0.34 2.64 ;
         RECT 0.18 2.48 0.34 2.98 ;
         RECT 0.18 2.82 0.34 3.32 ;
-        RECT 0.155 0.885 0.365 1.175 ;
+        RECT 0.155 2.245 0.365 2.535 ;
     END
   END QN
   PIN VDD

@@ -16,25 +16,32 @@ MACRO gec_puf_bit_1
     ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.16 1.46 1.615 1.62 ;
-        RECT 1.16 1.46 1.32 1.96 ;
-        RECT 1.455 1.46 1.91 1.62 ;
-        RECT 1.75 1.46 2.205 1.62 ;
-        RECT 2.045 1.46 2.715 1.62 ;
-        RECT 2.555 1.46 3.01 1.62 ;
-        RECT 2.85 1.46 3.305 1.62 ;
-        RECT 3.145 1.46 3.6 1.62 ;
-        RECT 3.39 1.46 3.65 1.62 ;
+        RECT 1.16 1.8 1.32 2.3 ;
         RECT 1.11 1.8 1.37 1.96 ;
-        RECT 1.345 1.565 1.455 1.62 ;
-        RECT 1.32 1.46 1.455 1.62 ;
-        RECT 1.615 1.46 1.75 1.62 ;
-        RECT 1.91 1.46 2.045 1.62 ;
-        RECT 2.715 1.46 2.85 1.62 ;
-        RECT 3.01 1.46 3.145 1.62 ;
-        RECT 3.305 1.46 3.39 1.62 ;
-        RECT 3.305 1.46 3.44 1.62 ;
-        RECT 1.135 1.565 1.345 1.855 ;
+        RECT 3.145 1.8 3.6 1.96 ;
+        RECT 3.145 1.8 3.305 2.3 ;
+        RECT 3.39 1.8 3.65 1.96 ;
+        RECT 1.16 2.14 1.615 2.3 ;
+        RECT 1.455 2.14 1.615 2.64 ;
+        RECT 3.145 2.14 3.305 2.64 ;
+        RECT 1.455 2.48 1.615 2.98 ;
+        RECT 3.145 2.48 3.305 2.98 ;
+        RECT 1.455 2.82 1.615 3.32 ;
+        RECT 3.145 2.82 3.305 3.32 ;
+        RECT 1.455 3.16 1.91 3.32 ;
+        RECT 1.75 3.16 2.205 3.32 ;
+        RECT 2.045 3.16 2.715 3.32 ;
+        RECT 2.555 3.16 3.01 3.32 ;
+        RECT 2.85 3.16 3.305 3.32 ;
+        RECT 1.345 2.14 1.455 2.195 ;
+        RECT 1.32 2.14 1.455 2.3 ;
+        RECT 1.615 3.16 1.75 3.32 ;
+        RECT 1.91 3.16 2.045 3.32 ;
+        RECT 2.715 3.16 2.85 3.32 ;
+        RECT 3.01 3.16 3.145 3.32 ;
+        RECT 3.305 1.8 3.39 1.96 ;
+        RECT 3.305 1.8 3.44 1.96 ;
+        RECT 1.135 1.905 1.345 2.195 ;
     END
   END R
   PIN Q
@@ -51,7 +58,7 @@ MACRO gec_puf_bit_1
         RECT 4.42 2.14 4.58 2.64 ;
         RECT 4.42 2.48 4.58 2.98 ;
         RECT 4.42 2.82 4.58 3.32 ;
-        RECT 4.395 0.885 4.605 1.175 ;
+        RECT 4.395 0.545 4.605 0.835 ;
     END
   END Q
   PIN QN
@@ -68,7 +75,7 @@ MACRO gec_puf_bit_1
         RECT 0.18 2.14 0.34 2.64 ;
         RECT 0.18 2.48 0.34 2.98 ;
         RECT 0.18 2.82 0.34 3.32 ;
-        RECT 0.155 2.245 0.365 2.535 ;
+        RECT 0.155 2.925 0.365 3.215 ;
     END
   END QN
   PIN VDD
@@ -114,95 +121,104 @@ MACRO gec_puf_bit_1
       RECT 2.49 0.755 2.78 0.965 ;
       RECT 2.85 0.78 3.305 0.94 ;
       RECT 3.145 0.78 3.305 1.28 ;
+      RECT 1.455 1.12 1.615 1.62 ;
       RECT 3.145 1.12 3.6 1.28 ;
       RECT 3.44 1.12 3.895 1.28 ;
       RECT 3.735 1.12 4.19 1.28 ;
       RECT 4.03 1.12 4.19 1.62 ;
+      RECT 0.57 1.46 1.025 1.62 ;
+      RECT 0.52 1.46 0.78 1.62 ;
+      RECT 0.865 1.46 1.32 1.62 ;
+      RECT 1.16 1.46 1.615 1.62 ;
+      RECT 1.455 1.46 1.91 1.62 ;
+      RECT 1.75 1.46 2.205 1.62 ;
+      RECT 2.045 1.46 2.715 1.62 ;
+      RECT 2.555 1.46 3.01 1.62 ;
+      RECT 2.8 1.46 3.06 1.62 ;
       RECT 3.98 1.46 4.24 1.62 ;
-      RECT 0.57 1.8 0.73 2.3 ;
-      RECT 0.52 1.8 0.78 1.96 ;
       RECT 1.75 1.8 2.205 1.96 ;
       RECT 1.7 1.8 1.96 1.96 ;
-      RECT 2.045 1.8 2.205 2.3 ;
-      RECT 2.85 1.8 3.305 1.96 ;
-      RECT 2.8 1.8 3.06 1.96 ;
-      RECT 3.145 1.8 3.305 2.3 ;
-      RECT 0.57 2.14 1.025 2.3 ;
-      RECT 0.865 2.14 1.32 2.3 ;
-      RECT 1.16 2.14 1.615 2.3 ;
-      RECT 1.455 2.14 1.615 2.64 ;
-      RECT 2.045 2.14 2.715 2.3 ;
+      RECT 2.045 1.8 2.715 1.96 ;
+      RECT 2.555 1.8 2.715 2.3 ;
+      RECT 2.045 2.14 2.205 2.64 ;
       RECT 2.555 2.14 2.715 2.64 ;
-      RECT 3.145 2.14 3.305 2.64 ;
-      RECT 1.455 2.48 1.615 2.98 ;
+      RECT 2.49 2.115 2.78 2.325 ;
       RECT 2.045 2.48 2.205 2.98 ;
+      RECT 1.98 2.455 2.27 2.665 ;
       RECT 2.555 2.48 2.715 2.98 ;
-      RECT 2.49 2.455 2.78 2.665 ;
-      RECT 3.145 2.48 3.305 2.98 ;
-      RECT 1.455 2.82 1.91 2.98 ;
-      RECT 1.39 2.795 1.68 3.005 ;
-      RECT 1.75 2.82 2.205 2.98 ;
-      RECT 2.045 2.82 2.205 3.32 ;
-      RECT 3.145 2.82 3.305 3.32 ;
-      RECT 2.045 3.16 2.715 3.32 ;
-      RECT 2.555 3.16 3.01 3.32 ;
-      RECT 2.85 3.16 3.305 3.32 ;
-      RECT 0.73 2.14 0.865 2.3 ;
-      RECT 1.025 2.14 1.16 2.3 ;
-      RECT 1.32 2.14 1.455 2.3 ;
+      RECT 0.78 1.46 0.865 1.62 ;
+      RECT 0.73 1.46 0.865 1.62 ;
+      RECT 1.025 1.46 1.16 1.62 ;
+      RECT 1.32 1.46 1.455 1.62 ;
+      RECT 1.615 1.46 1.75 1.62 ;
       RECT 1.455 0.6 1.615 0.755 ;
       RECT 1.455 0.965 1.615 1.12 ;
-      RECT 1.455 2.64 1.615 2.795 ;
-      RECT 1.68 2.82 1.75 2.98 ;
-      RECT 1.615 2.82 1.75 2.98 ;
-      RECT 1.91 2.82 2.045 2.98 ;
+      RECT 1.91 1.46 2.045 1.62 ;
       RECT 1.96 1.8 2.045 1.96 ;
       RECT 1.91 1.8 2.045 1.96 ;
-      RECT 2.49 2.3 2.715 2.455 ;
-      RECT 2.715 3.16 2.85 3.32 ;
+      RECT 2.045 2.3 2.205 2.455 ;
+      RECT 2.045 2.665 2.205 2.82 ;
+      RECT 2.715 1.46 2.8 1.62 ;
+      RECT 2.715 1.46 2.85 1.62 ;
+      RECT 2.49 1.96 2.715 2.115 ;
       RECT 2.78 0.78 2.85 0.94 ;
-      RECT 2.555 2.3 2.715 2.455 ;
-      RECT 2.555 2.665 2.715 2.82 ;
+      RECT 2.555 1.96 2.715 2.115 ;
+      RECT 2.555 2.325 2.715 2.48 ;
       RECT 2.715 0.78 2.85 0.94 ;
       RECT 3.01 0.78 3.145 0.94 ;
-      RECT 3.01 3.16 3.145 3.32 ;
-      RECT 3.06 1.8 3.145 1.96 ;
-      RECT 3.01 1.8 3.145 1.96 ;
       RECT 3.305 1.12 3.44 1.28 ;
       RECT 3.6 1.12 3.735 1.28 ;
       RECT 3.895 1.12 4.03 1.28 ;
     LAYER Via1 ;
       RECT 1.44 0.765 1.63 0.955 ;
       RECT 2.54 0.765 2.73 0.955 ;
-      RECT 2.54 2.465 2.73 2.655 ;
-      RECT 1.44 2.805 1.63 2.995 ;
+      RECT 2.54 2.125 2.73 2.315 ;
+      RECT 2.03 2.465 2.22 2.655 ;
     LAYER Metal2 ;
-      RECT 1.435 0.76 1.635 1.3 ;
+      RECT 0.16 0.76 0.75 0.96 ;
+      RECT 0.16 0.76 0.36 1.3 ;
+      RECT 0.55 0.76 1.045 0.96 ;
+      RECT 0.845 0.76 1.34 0.96 ;
+      RECT 1.14 0.76 1.635 0.96 ;
       RECT 1.39 0.76 1.68 0.96 ;
       RECT 2.535 0.76 2.735 1.3 ;
       RECT 2.49 0.76 2.78 0.96 ;
-      RECT 1.435 1.1 1.635 1.64 ;
+      RECT 0.16 1.1 0.36 1.64 ;
       RECT 2.535 1.1 2.735 1.64 ;
-      RECT 1.435 1.44 1.635 1.98 ;
+      RECT 0.16 1.44 0.36 1.98 ;
       RECT 2.535 1.44 2.735 1.98 ;
-      RECT 1.435 1.78 1.635 2.32 ;
+      RECT 0.16 1.78 0.36 2.32 ;
       RECT 2.535 1.78 2.735 2.32 ;
-      RECT 1.435 2.12 1.635 2.66 ;
-      RECT 2.535 2.12 2.735 2.66 ;
-      RECT 1.435 2.46 1.635 3 ;
-      RECT 2.49 2.46 2.78 2.66 ;
-      RECT 1.39 2.8 1.68 3 ;
-      RECT 1.435 0.96 1.635 1.1 ;
-      RECT 1.435 2.66 1.635 2.8 ;
-      RECT 1.435 1.3 1.635 1.44 ;
-      RECT 1.435 1.64 1.635 1.78 ;
-      RECT 1.435 1.98 1.635 2.12 ;
-      RECT 1.435 2.32 1.635 2.46 ;
+      RECT 0.16 2.12 0.36 2.66 ;
+      RECT 2.49 2.12 2.78 2.32 ;
+      RECT 0.16 2.46 0.75 2.66 ;
+      RECT 0.55 2.46 1.045 2.66 ;
+      RECT 0.845 2.46 1.34 2.66 ;
+      RECT 1.14 2.46 1.635 2.66 ;
+      RECT 1.435 2.46 1.93 2.66 ;
+      RECT 1.73 2.46 2.225 2.66 ;
+      RECT 1.98 2.46 2.27 2.66 ;
+      RECT 0.16 0.96 0.36 1.1 ;
+      RECT 0.36 0.76 0.55 0.96 ;
+      RECT 0.16 1.3 0.36 1.44 ;
+      RECT 0.16 1.64 0.36 1.78 ;
+      RECT 0.16 1.98 0.36 2.12 ;
+      RECT 0.16 2.32 0.36 2.46 ;
+      RECT 0.36 2.46 0.55 2.66 ;
+      RECT 0.75 0.76 0.845 0.96 ;
+      RECT 0.75 2.46 0.845 2.66 ;
+      RECT 1.045 0.76 1.14 0.96 ;
+      RECT 1.045 2.46 1.14 2.66 ;
+      RECT 1.34 0.76 1.39 0.96 ;
+      RECT 1.34 0.76 1.435 0.96 ;
+      RECT 1.34 2.46 1.435 2.66 ;
+      RECT 1.635 2.46 1.73 2.66 ;
+      RECT 1.93 2.46 1.98 2.66 ;
+      RECT 1.93 2.46 2.025 2.66 ;
       RECT 2.535 0.96 2.735 1.1 ;
-      RECT 2.535 2.32 2.735 2.46 ;
+      RECT 2.535 1.98 2.735 2.12 ;
       RECT 2.535 1.3 2.735 1.44 ;
       RECT 2.535 1.64 2.735 1.78 ;
-      RECT 2.535 1.98 2.735 2.12 ;
   END
 END gec_puf_bit_1
 

@@ -73,7 +73,6 @@ MACRO gec_ring_stage_1
         RECT 0.77 2.48 0.93 2.98 ;
         RECT 0.705 2.455 0.995 2.665 ;
         RECT 0.77 2.82 0.93 3.32 ;
-        RECT 0.365 0.885 0.475 0.94 ;
         RECT 0.34 0.78 0.475 0.94 ;
         RECT 0.635 0.78 0.705 0.94 ;
         RECT 0.635 0.78 0.77 0.94 ;
@@ -84,7 +83,7 @@ MACRO gec_ring_stage_1
         RECT 1.225 1.46 1.36 1.62 ;
         RECT 1.52 1.46 1.605 1.62 ;
         RECT 1.52 1.46 1.655 1.62 ;
-        RECT 0.155 0.885 0.365 1.175 ;
+        RECT 0.745 2.925 0.955 3.215 ;
     END
   END Y
   PIN TAP
@@ -101,7 +100,7 @@ MACRO gec_ring_stage_1
         RECT 2.045 2.14 2.205 2.64 ;
         RECT 2.045 2.48 2.205 2.98 ;
         RECT 2.045 2.82 2.205 3.32 ;
-        RECT 2.02 0.885 2.23 1.175 ;
+        RECT 2.02 0.545 2.23 0.835 ;
     END
   END TAP
   PIN VDD

@@ -97,18 +97,26 @@ def test_case(case, tmp_path):
                str(CASES / f"{case}.toml"), "--case", case, "--table", str(table), str(tmp_path / "cells" / case)]
     if expect.get("routing"):
         command.insert(-1, "--route")
-    compared = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if compared.returncode == 5:
-        misses += [line.split(" ", 2)[2] for line in compared.stdout.splitlines() if line.startswith("miss ")]
-    elif compared.returncode != 0:
-        misses.append(f"solver comparison failed: {compared.stderr.strip()[-600:]}")
-        table.write_text(f"{case}: solver comparison failed: {compared.stderr.strip()[-600:]}\n")
+    misses += compare_misses(command, case, table)
     stats = sorted((tmp_path / "cells" / case).glob("*.json"))
     lines = [f"{case}: {'miss' if misses else 'pass'}"] + misses
     lines += [f"  {s.name} {' '.join(s.read_text().split())}" for s in stats if ".order" not in s.name
               and not s.name.startswith("order")]
     (record / f"{case}.txt").write_text("\n".join(lines) + "\n")
+    judge_listed(case, misses)
 
+
+def compare_misses(command, case, table):
+    compared = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if compared.returncode == 5:
+        return [line.split(" ", 2)[2] for line in compared.stdout.splitlines() if line.startswith("miss ")]
+    if compared.returncode != 0:
+        table.write_text(f"{case}: solver comparison failed: {compared.stderr.strip()[-600:]}\n")
+        return [f"solver comparison failed: {compared.stderr.strip()[-600:]}"]
+    return []
+
+
+def judge_listed(case, misses):
     key = f"solver:{case}"
     listed = key in pending_keys()
     if misses:
@@ -136,24 +144,13 @@ def test_library_cell(cell):
     table.unlink(missing_ok=True)
     command = [sys.executable, str(COMPARE), "--cdl", str(cdl), "--cell-toml", str(toml_path), "--case", cell,
                "--route", "--table", str(table), str(folder)]
-    compared = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if compared.returncode == 5:
-        misses += [line.split(" ", 2)[2] for line in compared.stdout.splitlines() if line.startswith("miss ")]
-    elif compared.returncode != 0:
-        misses.append(f"solver comparison failed: {compared.stderr.strip()[-600:]}")
-        table.write_text(f"{cell}: solver comparison failed: {compared.stderr.strip()[-600:]}\n")
+    misses += compare_misses(command, cell, table)
     report = folder / "report.txt"
     lines = [f"{cell}: {'miss' if misses else 'pass'}"] + misses
     if report.exists():
         lines += [f"  {line}" for line in report.read_text().splitlines()]
     (record / f"{cell}.txt").write_text("\n".join(lines) + "\n")
-
-    key = f"solver:{cell}"
-    listed = key in pending_keys()
-    if misses:
-        assert listed, f"{cell} missed and is not listed as {key} in signoff/pending: {misses}"
-    else:
-        assert not listed, f"{cell} passes but {key} is still listed in signoff/pending"
+    judge_listed(cell, misses)
 
 
 def test_narrowest_unroutable_placement_widens_by_one_site():
