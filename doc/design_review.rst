@@ -215,7 +215,7 @@ Review of the routing redesign
 Review of the routing change of issue 6
 ---------------------------------------
 
-The routing model of issue 6 and the move of the build's routing to CP-SAT were reviewed once, from the plan, the issue and the change, with the kit's rule values worked by hand and in short scripts. Nothing was solved or routed in the review.
+The routing model of issue 6 and the move of the build's routing to CP-SAT were reviewed once, from the plan, the issue and the change, with the kit's rule values worked through in short scripts. Nothing was solved or routed in the review.
 
 .. list-table::
    :header-rows: 1
