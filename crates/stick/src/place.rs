@@ -651,7 +651,7 @@ impl Problem {
 fn empty_column(tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Option<(usize, i64, i64)> {
     let beside_poly = (tech.m1_pad_half() + tech.m1_space + tech.m1_width / 2).max(tech.poly_pad_half() + tech.poly_space + tech.poly_width / 2);
     let beside_contact = tech.m1_width + tech.m1_space;
-    let clear = |c: &Column| snap(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
+    let clear = |c: &Column| crate::tech::snap_up(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
     let mut span: BTreeMap<String, (usize, usize)> = BTreeMap::new();
     for (i, c) in cols.iter().enumerate() {
         let nets: Vec<String> = match &c.kind {
@@ -680,10 +680,6 @@ fn empty_column(tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Opti
         }
     }
     best.map(|(gap, left, right, _)| (gap, left, right))
-}
-
-fn snap(v: i64, grid: i64) -> i64 {
-    (v + grid - 1) / grid * grid
 }
 
 #[cfg(test)]

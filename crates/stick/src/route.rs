@@ -616,12 +616,7 @@ impl Grid {
             incident.entry(e.a).or_default().push(u.clone());
             incident.entry(e.b).or_default().push(u);
         }
-        let mut strap_at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
-        for (s, strap) in self.straps.iter().enumerate() {
-            for r in strap.rows() {
-                strap_at.entry((Layer::M1, strap.column, r)).or_default().push(strap_var(s, r));
-            }
-        }
+        let strap_at = self.strap_vars_at();
         for n in self.nodes() {
             if self.fixed.contains_key(&n) {
                 continue;
@@ -630,6 +625,17 @@ impl Grid {
             reasons.extend(strap_at.get(&n).cloned().unwrap_or_default());
             m.assert(format!("(=> (not (= {} 0)) {})", nid(&n), or(&reasons)));
         }
+    }
+
+    /// The strap-row variables that may cover each Metal1 node.
+    fn strap_vars_at(&self) -> BTreeMap<Node, Vec<String>> {
+        let mut at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+        for (s, strap) in self.straps.iter().enumerate() {
+            for r in strap.rows() {
+                at.entry((Layer::M1, strap.column, r)).or_default().push(strap_var(s, r));
+            }
+        }
+        at
     }
 
     /// Each strap takes exactly one run; its rows carry the net and the Metal1 between them.
@@ -784,12 +790,7 @@ impl Grid {
                 _ => {}
             }
         }
-        let mut strap_at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
-        for (s, strap) in self.straps.iter().enumerate() {
-            for r in strap.rows() {
-                strap_at.entry((Layer::M1, strap.column, r)).or_default().push(strap_var(s, r));
-            }
-        }
+        let strap_at = self.strap_vars_at();
         for (node, list) in &triggers {
             let (least, half) = match node.0 {
                 Layer::M1 => (tech.m1_min_area, tech.m1_width / 2),
@@ -929,12 +930,10 @@ impl Grid {
             out.entry(net).or_default().push(members);
         }
         // a rail alone is no net to route
-        for (side, net) in self.rail_net.iter().enumerate() {
-            let Some(net) = *net else { continue };
-            if out.get(&net).map(|t| t.len()) == Some(1) {
-                out.remove(&net);
+        for net in self.rail_net.iter().flatten() {
+            if out.get(net).map(|t| t.len()) == Some(1) {
+                out.remove(net);
             }
-            let _ = side;
         }
         out
     }

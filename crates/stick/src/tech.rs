@@ -50,7 +50,7 @@ fn snap_down(v: i64, grid: i64) -> i64 {
     v.div_euclid(grid) * grid
 }
 
-fn snap_up(v: i64, grid: i64) -> i64 {
+pub(crate) fn snap_up(v: i64, grid: i64) -> i64 {
     -snap_down(-v, grid)
 }
 
