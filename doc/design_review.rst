@@ -152,7 +152,7 @@ The findings below were made on the routing model of the ring stage (pins as flo
      - Metal2 was tried only after a refutation of the Metal1-only model, which for the switch stage took most of the count budget on every round.
      - high
      - One routing model with Metal2 at its cost, solved as satisfiable under a tightening bound.
-     - The builds of gec_arbiter_latch_1 and gec_puf_bit_1 in CI, which route in one model with Metal2 in use. The Rust crossing count that should reject orders before the solver is not built (``plan:route:crossing_count``).
+     - The builds of gec_arbiter_latch_1 and gec_puf_bit_1 in CI, which route in one model with Metal2 in use. The counts of ``crates/stick/src/count.rs`` (gate pads, pin slots, crossing demand) reject an order before the solver where they can, with unit tests in the same file. In the build of the no_cnt_f fault they refute 21 of the 25 orders tried.
    * - G2
      - Metal2 along the rows only cannot cross a mirrored pair of cross-coupled nets whose landings lie on neighbouring rows.
      - high
@@ -190,7 +190,7 @@ Review of the routing redesign
      - One more site spread over the gaps adds about 30 nm each and opens no routing site, and excluded orders came back at the next width.
      - high
      - Exclusions hold at every width, and the new site becomes an empty routing column where the crossing count finds the shortfall.
-     - Exclusions hold at every width (``crates/stick/src/place.rs``), and the ladder starts each round at the last placed count. A whole site of slack becomes an empty routing column in the gap that the most nets cross (unit tests in ``crates/stick/src/place.rs``); the rest is spread as before. No cell of CI is widened with a whole site of slack, so no drawn layout has such a column yet.
+     - Exclusions hold at every width (``crates/stick/src/place.rs``), and the ladder starts each round at the last placed count. Each whole site of slack becomes an empty routing column in the gap with the largest crossing demand of the count, never beside another empty column (unit tests in ``crates/stick/src/place.rs``). Only the rest is spread. The library cells in CI have less than two sites of slack. The build of the no_cnt_f fault widens the ring stage to 7 sites and draws it with empty columns.
    * - H2
      - Refutations, tightening and a second solve of every library cell in the solver cases overrun the CI time.
      - high
@@ -210,7 +210,7 @@ Review of the routing redesign
      - With x fixed by the compaction, a model without Cnt.f only proposes too few sites, and the layout does not move.
      - high
      - The fault drops the Cnt.f term from the pitch that the model and the compaction share.
-     - Not covered. With Cnt.f dropped, poly lines on either side of a contact column lie 290 nm apart, and no gate pad fits between two lines of different nets (it needs 395 nm to each). In a trial the router refuted 24 orders from 4 to 7 sites and routed the ring stage at 7 sites, where the spread slack had restored the contact spacing, and DRC passed. Pending as ``plan:fault:no_cnt_f``.
+     - The no_cnt_f fault of ``signoff/gec.toml``, caught by drc (Cnt.f). With Cnt.f dropped, poly lines on either side of a contact column lie 290 nm apart, and no gate pad fits between two lines of different nets (it needs 395 nm to each), so the ring stage routes only at 7 sites. While one empty column took all the new sites, the remaining slack was spread over the contacted pitches and restored the contact spacing, and DRC passed. Now each new site is an empty column, the contacted pitches keep the faulty 145 nm, and the kit's deck reports 15 Cnt.f errors.
 
 Review of the routing change of issue 6
 ---------------------------------------
@@ -250,7 +250,7 @@ The routing model of issue 6 and the move of the build's routing to CP-SAT were 
      - The crossing count and the empty routing column of H1 were missing.
      - medium
      - Build them or list them.
-     - The empty routing column is built (see H1). The crossing count is listed as ``plan:route:crossing_count``.
+     - Both are built (see G1 and H1).
    * - K6
      - CP-SAT's solutions come through the project's translator and were not checked against the SMT assertions.
      - medium

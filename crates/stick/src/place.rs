@@ -594,10 +594,10 @@ impl Problem {
         if least > width {
             bail!("order needs {least} nm, more than {} sites", order.sites);
         }
-        // a whole site of slack, which only a widened cell has, becomes an empty routing column
+        // each whole site of slack, which only a widened cell has, becomes an empty routing column
         let mut slack = width - least;
-        let column = if slack >= site { empty_column(tech, &cols, &pitch, slack) } else { None };
-        if let Some((gap, left, right)) = column {
+        for _ in 0..slack / site {
+            let Some((gap, left, right)) = empty_column(tech, &cols, &pitch, slack) else { break };
             slack -= left + right - pitch[gap];
             pitch[gap] = left;
             pitch.insert(gap + 1, right);
@@ -644,36 +644,28 @@ impl Problem {
     }
 }
 
-/// The gap where a site of slack buys an empty routing column: the one that the most nets
-/// cross, then the cheapest, then the nearest the middle. Returns the gap's pitch index and
-/// the pitches either side of the new column, which keep its Metal1 clear of a gate pad or
-/// strap beside it and its band poly clear of a poly pad.
+/// The gap where a site of slack buys an empty routing column: the one with the largest
+/// crossing demand of the count, then the cheapest, then the nearest the middle. Returns the
+/// gap's pitch index and the pitches either side of the new column, which keep its Metal1
+/// clear of a gate pad or strap beside it and its band poly clear of a poly pad.
 fn empty_column(tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Option<(usize, i64, i64)> {
     let beside_poly = (tech.m1_pad_half() + tech.m1_space + tech.m1_width / 2).max(tech.poly_pad_half() + tech.poly_space + tech.poly_width / 2);
     let beside_contact = tech.m1_width + tech.m1_space;
     let clear = |c: &Column| crate::tech::snap_up(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
-    let mut span: BTreeMap<String, (usize, usize)> = BTreeMap::new();
-    for (i, c) in cols.iter().enumerate() {
-        let nets: Vec<String> = match &c.kind {
-            ColumnKind::Poly { n, p } => [n, p].into_iter().flatten().cloned().collect(),
-            ColumnKind::Contact { n, p } => [n, p].into_iter().flatten().map(|t| t.net.clone()).collect(),
-            ColumnKind::Empty => vec![],
-        };
-        for net in nets {
-            let e = span.entry(net).or_insert((i, i));
-            e.0 = e.0.min(i);
-            e.1 = e.1.max(i);
-        }
-    }
+    let span = crate::count::spans(cols);
     let middle = cols.len() as i64;
     let mut best: Option<(usize, i64, i64, (usize, i64, i64))> = None;
     for gap in 1..cols.len() {
+        // a second column beside an empty one opens no new gap
+        if matches!(cols[gap - 1].kind, ColumnKind::Empty) || matches!(cols[gap].kind, ColumnKind::Empty) {
+            continue;
+        }
         let (left, right) = (clear(&cols[gap - 1]), clear(&cols[gap]));
         let extra = (left + right - pitch[gap]).max(0);
         if extra > slack {
             continue;
         }
-        let demand = span.values().filter(|(a, b)| *a < gap && *b >= gap).count();
+        let demand = crate::count::gap_demand(&span, gap);
         let key = (demand, -extra, -(2 * gap as i64 - middle).abs());
         if best.as_ref().map_or(true, |b| key > b.3) {
             best = Some((gap, left, right.max(pitch[gap] - left), key));
@@ -724,6 +716,18 @@ mod empty_column_tests {
         let mut back = pitch.clone();
         back.reverse();
         assert_eq!(empty_column(&tech, &reversed, &back, 480), Some((4, 340, 395)));
+    }
+
+    #[test]
+    fn a_second_column_takes_another_gap() {
+        let tech = kit();
+        // the first column went into gap 3; of the gaps left, 2 and 5 have two nets each and
+        // cost 480 nm each, and 5 is nearer the middle
+        let cols = vec![poly("A"), contact("Y"), poly("B"), Column { x: 0, kind: ColumnKind::Empty }, contact("Y"), poly("B"), contact("A"), contact("A")];
+        let pitch = vec![300, 255, 255, 395, 340, 255, 255, 510, 300];
+        assert_eq!(empty_column(&tech, &cols, &pitch, 480), Some((5, 340, 395)));
+        // 5 nm less, and only the 510 nm gap between the two contacts of A is left
+        assert_eq!(empty_column(&tech, &cols, &pitch, 475), Some((7, 340, 340)));
     }
 
     #[test]

@@ -119,6 +119,14 @@ pub struct Pair {
     pub joint: Option<usize>,
 }
 
+/// The nets a feature may carry before anything is routed.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Allowed {
+    Any,
+    Net(usize),
+    None,
+}
+
 pub struct Grid {
     pub xs: Vec<i64>,
     pub ys: Vec<i64>,
@@ -714,35 +722,45 @@ impl Grid {
         }
     }
 
+    /// The nets a feature may carry whatever else is drawn: none within half its space of
+    /// a cell edge, and on Metal1 within the wide space of a rail only the rail's net.
+    pub fn allowed(&self, tech: &Tech, f: &Feature) -> Allowed {
+        let space = Self::space(tech, f.space);
+        if f.rect.x0.min(self.width - f.rect.x1) < space / 2 {
+            return Allowed::None;
+        }
+        let mut only = None;
+        if f.space == Space::M1 {
+            let half = tech.template.rail_width / 2;
+            let rails = [(-half, half), (tech.template.height - half, tech.template.height + half)];
+            for (side, (y0, y1)) in rails.iter().enumerate() {
+                let gap = if f.rect.y0 >= *y1 { f.rect.y0 - y1 } else if f.rect.y1 <= *y0 { y0 - f.rect.y1 } else { -1 };
+                if gap < tech.m1_wide_space {
+                    match (self.rail_net[side], only) {
+                        (None, _) => return Allowed::None,
+                        (Some(net), Some(other)) if net != other => return Allowed::None,
+                        (Some(net), _) => only = Some(net),
+                    }
+                }
+            }
+        }
+        only.map_or(Allowed::Any, Allowed::Net)
+    }
+
     /// Spacing: features closer than the space must be one net and touch, or one net joined
     /// by a used wire that lets the gap be filled; cut layers keep their space across nets
     /// too. Every feature keeps half its space from the cell edges, and Metal1 near a rail
     /// carries the rail's net.
     fn spacing_terms(&self, m: &mut Model, tech: &Tech, features: &[Feature]) {
-        let rails = [
-            (-tech.template.rail_width / 2, tech.template.rail_width / 2),
-            (tech.template.height - tech.template.rail_width / 2, tech.template.height + tech.template.rail_width / 2),
-        ];
         for f in features {
             if matches!(f.what, What::Line | What::Access(_)) {
                 continue;
             }
             let term = self.present(f);
-            let space = Self::space(tech, f.space);
-            if f.rect.x0.min(self.width - f.rect.x1) < space / 2 {
-                m.assert(format!("(not {term})"));
-                continue;
-            }
-            if f.space == Space::M1 {
-                for (side, (y0, y1)) in rails.iter().enumerate() {
-                    let gap = if f.rect.y0 >= *y1 { f.rect.y0 - y1 } else if f.rect.y1 <= *y0 { y0 - f.rect.y1 } else { -1 };
-                    if gap < tech.m1_wide_space {
-                        match self.rail_net[side] {
-                            Some(net) => m.assert(format!("(=> {term} (= {} {net}))", nid(&f.node))),
-                            None => m.assert(format!("(not {term})")),
-                        }
-                    }
-                }
+            match self.allowed(tech, f) {
+                Allowed::Any => {}
+                Allowed::Net(net) => m.assert(format!("(=> {term} (= {} {net}))", nid(&f.node))),
+                Allowed::None => m.assert(format!("(not {term})")),
             }
         }
         let mut seen = BTreeSet::new();

@@ -1,6 +1,7 @@
 //! The search over placements: place, check the order, compact, route; exclude an order that
 //! does not route at its width, and widen the cell when the rounds at one width are used up.
 
+use crate::count;
 use crate::ladder;
 use crate::place::{Order, Placed, Problem};
 use crate::route::{Grid, Routed};
@@ -125,6 +126,16 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
 
         let placed = placement.placed;
         let grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
+        let short = count::shortfalls(&grid, tech);
+        if !short.is_empty() {
+            let reasons: Vec<String> = short.iter().map(|s| s.to_string()).collect();
+            attempts.push(Attempt { round, sites: order.sites, stage: "count".into(), status: "refuted".into(), stats: reasons.join("; ") });
+            exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
+            if min_sites > problem.max_sites {
+                return Ok(None);
+            }
+            continue;
+        }
         let route_tag = &tools.route_solver;
         let route_file = dir.join(format!("route.{round}.smt2"));
         let route_out = dir.join(format!("route.{round}.{route_tag}.txt"));
@@ -146,21 +157,27 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
                 attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
             }
         }
-        // fewer sites were infeasible with fewer exclusions, so the next ladder starts here
-        excluded.push(order.clone());
-        min_sites = min_sites.max(order.sites);
-        if order.sites != last_sites {
-            last_sites = order.sites;
-            at_width = 0;
-        }
-        at_width += 1;
-        if at_width >= rounds {
-            min_sites = order.sites + 1;
-            at_width = 0;
-            if min_sites > problem.max_sites {
-                return Ok(None);
-            }
+        exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
+        if min_sites > problem.max_sites {
+            return Ok(None);
         }
     }
     unreachable!()
+}
+
+/// Excludes an order that does not route; once the rounds at its width are used up the
+/// next ladder starts one site wider. Fewer sites were infeasible with fewer exclusions, so
+/// the ladder never starts below the order's width again.
+fn exclude(excluded: &mut Vec<Order>, order: &Order, min_sites: &mut u32, last_sites: &mut u32, at_width: &mut u32, rounds: u32) {
+    excluded.push(order.clone());
+    *min_sites = (*min_sites).max(order.sites);
+    if order.sites != *last_sites {
+        *last_sites = order.sites;
+        *at_width = 0;
+    }
+    *at_width += 1;
+    if *at_width >= rounds {
+        *min_sites = order.sites + 1;
+        *at_width = 0;
+    }
 }

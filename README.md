@@ -45,6 +45,10 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   all Metal1 and poly length and below missing strap contacts. With Metal2 in the model z3
   found no first routing of the ring stage within 30 million counts, while CP-SAT proved the
   optimum in 35 s (runs of 2026-12-22), so the build routes with CP-SAT.
+- Before a routing model is written, counts in `crates/stick/src/count.rs` reject an order
+  whose gate lines cannot reach a pad, whose pins find no slot, or whose columns must be
+  crossed by more nets than tracks. A cell widened by whole sites gets one empty routing
+  column for each, in the gaps with the largest crossing demand.
 - Shapes of one net closer than the layer's space are allowed only where a used wire joins
   them, and the gap is then filled, because the kit's space rules are blind to nets.
 - Solver versions are pinned in `requirements.txt` (z3-solver 5.5.0.0, ortools, networkx,
