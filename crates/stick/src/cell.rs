@@ -12,7 +12,19 @@ pub struct CellFile {
     #[serde(default)]
     pub mirror: Vec<MirrorPair>,
     #[serde(default)]
+    pub pairs: Option<PairsSection>,
+    #[serde(default)]
     pub expect: Option<toml::Value>,
+}
+
+/// Matching of the mirrored net pairs in routing.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairsSection {
+    /// largest difference of the two nets' wiring capacitance, fF
+    pub cap_limit_ff: f64,
+    /// half width of the window about the cell's centre line in which a pair need not mirror, um
+    pub centre_um: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -60,6 +72,13 @@ impl CellFile {
         }
         if cell.fold.nmos_max_width <= 0.0 || cell.fold.pmos_max_width <= 0.0 {
             bail!("{}: finger widths must be positive", path.display());
+        }
+        match &cell.pairs {
+            None if !cell.mirror.is_empty() => bail!("{}: a cell with mirror pairs needs [pairs] with cap_limit_ff and centre_um", path.display()),
+            Some(p) if !(p.cap_limit_ff > 0.0) || !(p.centre_um >= 0.0) => {
+                bail!("{}: cap_limit_ff must be positive and centre_um at least 0", path.display())
+            }
+            _ => {}
         }
         Ok(cell)
     }

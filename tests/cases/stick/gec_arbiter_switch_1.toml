@@ -18,6 +18,10 @@ source = "library cell gec_arbiter_switch_1"
 no_break = false
 routing = true
 
+[pairs]
+cap_limit_ff = 0.05
+centre_um = 0.6
+
 [[mirror]]
 devices = ["MP_TO_C", "MP_BO_C"]
 
