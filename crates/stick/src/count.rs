@@ -178,28 +178,31 @@ fn pads(grid: &Grid, features: &[Feature], dead: &[BarredNets]) -> Vec<Shortfall
     out
 }
 
-/// Every pin net takes its own Metal1 pair in its window, where the static rules let it.
+/// Every pin net takes a pin place of its own in its window, where the static rules let it.
 fn pins(grid: &Grid, features: &[Feature], dead: &[BarredNets]) -> Vec<Shortfall> {
-    let (node_ok, edge_ok) = by_node_and_edge(features);
-    let mut wire: BTreeMap<(Node, Node), usize> = BTreeMap::new();
-    for (i, e) in grid.edges.iter().enumerate() {
-        if e.kind == EdgeKind::Wire {
-            wire.insert((e.a, e.b), i);
-        }
-    }
-    let live = |list: Option<&Vec<usize>>, net: usize| list.is_none_or(|v| v.iter().all(|&i| dead[i].allows(net)));
-    let slots: Vec<(usize, &Feature)> = features.iter().enumerate().filter(|(_, f)| matches!(f.what, What::Pin | What::PinAlong)).collect();
-    // the pin, its wire and both its nodes carry the pin's net
+    // a pin lies between two rows and keeps the nodes under it to its own net, which no
+    // other shape fixes
     let open = |net: usize, i: usize, f: &Feature| {
-        in_window(grid, net, f.node.1)
-            && in_window(grid, net, f.other.1)
+        let (c0, c1) = (f.node.1, f.other.1);
+        in_window(grid, net, c0)
+            && in_window(grid, net, c1)
             && dead[i].allows(net)
-            && live(node_ok.get(&f.node), net)
-            && live(node_ok.get(&f.other), net)
-            && wire.get(&(f.node, f.other)).is_some_and(|e| live(edge_ok.get(e), net))
     };
-    let choices: Vec<Vec<usize>> =
-        grid.pin_nets.iter().map(|&net| slots.iter().enumerate().filter(|(_, (i, f))| open(net, *i, f)).map(|(k, _)| k).collect()).collect();
+    let mut slots: Vec<(usize, usize)> = vec![];
+    let mut choices: Vec<Vec<usize>> = vec![vec![]; grid.pin_nets.len()];
+    for (i, f) in features.iter().enumerate() {
+        let What::Pin(net) = f.what else { continue };
+        let Some(p) = grid.pin_nets.iter().position(|&n| n == net) else { continue };
+        if !open(net, i, f) {
+            continue;
+        }
+        let place = (f.node.1, f.node.2);
+        let slot = slots.iter().position(|&s| s == place).unwrap_or_else(|| {
+            slots.push(place);
+            slots.len() - 1
+        });
+        choices[p].push(slot);
+    }
 
     // a matching of pin nets to slots, grown one augmenting path at a time
     let mut owner: Vec<Option<usize>> = vec![None; slots.len()];
@@ -376,14 +379,29 @@ mod tests {
 
     #[test]
     fn pin_keeps_half_the_metal1_space_from_the_edge() {
-        // the Via1 landing up a column is 190 nm wide and keeps 90 nm from the edge
+        // a pin runs 420 nm along a row and its Via1 landings are 290 nm wide; a landing
+        // centred on the pin's end keeps 90 nm from the edge, so the first column lies
+        // 145 + 145 + 90 nm in
         let tech = rows();
         let pins = |x: i64| -> Vec<Shortfall> {
-            let g = grid(&tech, vec![line("A", x)], 2 * x, &["A"]);
+            let columns = vec![line("A", x), Column { x: x + 420, kind: ColumnKind::Empty }];
+            let g = grid(&tech, columns, x + 1000, &["A"]);
             shortfalls(&g, &tech).into_iter().filter(|s| matches!(s, Shortfall::Pins { .. })).collect()
         };
-        assert!(pins(185).is_empty());
-        assert_eq!(pins(180), vec![Shortfall::Pins { nets: vec!["A".into()] }]);
+        assert!(pins(380).is_empty());
+        assert_eq!(pins(375), vec![Shortfall::Pins { nets: vec!["A".into()] }]);
+    }
+
+    #[test]
+    fn pin_needs_a_run_of_420_nm() {
+        let tech = rows();
+        let pins = |run: i64| -> Vec<Shortfall> {
+            let columns = vec![line("A", 400), Column { x: 400 + run, kind: ColumnKind::Empty }];
+            let g = grid(&tech, columns, 400 + run + 400, &["A"]);
+            shortfalls(&g, &tech).into_iter().filter(|s| matches!(s, Shortfall::Pins { .. })).collect()
+        };
+        assert!(pins(420).is_empty());
+        assert_eq!(pins(415), vec![Shortfall::Pins { nets: vec!["A".into()] }]);
     }
 
     #[test]

@@ -123,7 +123,8 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
             Space::M2 => METAL2,
             _ => continue,
         };
-        let net = net_name(routed.nid[&a.node]);
+        let Some(id) = grid.net_in(a, routed) else { bail!("internal: joined shape at {:?} has no net", a.node) };
+        let net = net_name(id);
         let (ra, rb) = (a.rect, b.rect);
         let fill = if ra.x1 < rb.x0 || rb.x1 < ra.x0 {
             Rect::new(ra.x1.min(rb.x1), ra.y0.max(rb.y0), ra.x0.max(rb.x0), ra.y1.min(rb.y1))
@@ -164,7 +165,7 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
         }
     }
 
-    // pins: the Via1 landing of each pin net, and every Metal1 shape of that net
+    // pins: the run of Via1 landings of each pin net, and every Metal1 shape of that net
     let mut pin_list = vec![];
     for name in pins {
         let dir = netlist.pin_dirs.get(name).copied().unwrap_or(PinDir::Inout);
@@ -185,18 +186,22 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
         let mut label = None;
         if usage == Use::Signal {
             let id = grid.nets.iter().position(|n| n == name).map(|i| i + 1);
-            let Some(&(_, c, r, along)) = routed.pins.iter().find(|p| Some(p.0) == id) else {
+            let Some(&(_, c0, c1, r)) = routed.pins.iter().find(|p| Some(p.0) == id) else {
                 bail!("pin {name} has no landing in the routing");
             };
-            let (x, y, (w, h)) = if along {
-                (grid.along_x(c), grid.ys[r], tech.via1_m1_xx)
-            } else {
-                (grid.xs[c], (grid.ys[r] + grid.ys[r + 1]) / 2, tech.via1_m1_yx)
-            };
-            shape(&mut shapes, METAL1, Rect::new(x - w / 2, y - h / 2, x + w / 2, y + h / 2), name);
-            label = Some((x, y));
+            let rect = grid.pin_rect(tech, c0, c1, r);
+            shape(&mut shapes, METAL1, rect, name);
+            label = Some(((rect.x0 + rect.x1) / 2 / tech.grid * tech.grid, (rect.y0 + rect.y1) / 2 / tech.grid * tech.grid));
         }
-        let rects: Vec<Rect> = shapes.iter().filter(|s| s.layer == METAL1 && &s.net == name).map(|s| s.rect).collect();
+        // a router's Via1 may sit anywhere on a signal pin, so its Metal1 keeps a landing
+        // clear of the side edges; net metal nearer an edge is left to the obstructions
+        let clear = tech.pin_edge_clearance();
+        let rects: Vec<Rect> = shapes
+            .iter()
+            .filter(|s| s.layer == METAL1 && &s.net == name)
+            .map(|s| s.rect)
+            .filter(|r| usage != Use::Signal || (r.x0 >= clear && r.x1 <= width - clear))
+            .collect();
         let label = label.unwrap_or((width / 2, if usage == Use::Power { height } else { 0 }));
         let gate_area: f64 = problem.devices.iter().filter(|d| &d.gate == name).map(|d| (d.w * d.l) as f64 * 1e-6).sum();
         let diff_area: f64 = diffusion_area(problem, placed, name);

@@ -77,11 +77,14 @@ pub fn lef_text(cell: &Drawn) -> Result<String> {
                 shape.layer, shape.net, cell.name
             )
         };
+        // a signal pin is the access its pin rects give; the rest of its net is obstruction,
+        // so that the router puts no Via1 on metal near the cell's side edges
         let owner = cell.pins.iter().position(|pin| pin.name == shape.net);
         match owner {
-            Some(index) if ROUTING_LAYERS[layer] == PIN_LAYER => {
+            Some(index) if ROUTING_LAYERS[layer] == PIN_LAYER && cell.pins[index].usage != Use::Signal => {
                 push_new(&mut ports[index], shape.rect).with_context(context)?
             }
+            Some(index) if ROUTING_LAYERS[layer] == PIN_LAYER && cell.pins[index].rects.contains(&shape.rect) => {}
             _ => push_new(&mut obstructions[layer], shape.rect).with_context(context)?,
         }
     }
@@ -378,15 +381,18 @@ mod tests {
             [
                 lef_rect(Rect::new(855, 610, 1085, 1700)),
                 lef_rect(Rect::new(855, 1700, 1085, 3175)),
-                lef_rect(Rect::new(1085, 2400, 1300, 2600)),
             ]
         );
 
         let layers: Vec<&str> = cell.obs.iter().map(|l| l.layer_name.as_str()).collect();
         assert_eq!(layers, ["Metal1", "Via1", "Metal2"]);
+        // metal of a signal net off its pin rects is an obstruction
         assert_eq!(
             obstruction_rects(&cell, "Metal1"),
-            [lef_rect(Rect::new(160, 2400, 260, 3300))]
+            [
+                lef_rect(Rect::new(1085, 2400, 1300, 2600)),
+                lef_rect(Rect::new(160, 2400, 260, 3300))
+            ]
         );
         assert_eq!(
             obstruction_rects(&cell, "Via1"),
@@ -415,14 +421,14 @@ mod tests {
         });
         let cell = parsed(&drawn, &scratch);
         assert!(obstruction_rects(&cell, "Metal2").contains(&lef_rect(strap)));
-        assert_eq!(port_rects(&cell, "Y").len(), 3);
+        assert_eq!(port_rects(&cell, "Y").len(), 2);
         assert!(!obstruction_rects(&cell, "Metal1").contains(&lef_rect(strap)));
     }
 
     #[test]
     fn no_obstructions_leaves_out_obs() {
         let mut cell = sample();
-        cell.shapes.retain(|s| s.net != "n1");
+        cell.shapes.retain(|s| s.net != "n1" && s.rect != Rect::new(1085, 2400, 1300, 2600));
         let text = lef_text(&cell).unwrap();
         assert!(!text.contains("OBS"));
     }

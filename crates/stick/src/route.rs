@@ -90,8 +90,8 @@ pub enum What {
     Node,
     Pad(usize),
     Via(usize),
-    Pin,
-    PinAlong,
+    /// a pin of a net between two rows, from the feature's node to its other node
+    Pin(usize),
     Segment(usize),
     Line,
     /// keep-out on Metal2 for the Via1 that the router may put on a pin
@@ -144,14 +144,16 @@ pub struct Grid {
     pub snap: i64,
     /// columns each net may use
     pub window: BTreeMap<usize, (usize, usize)>,
+    /// net, first and last column and lower row of every pin the model may choose
+    pub pin_places: Vec<(usize, usize, usize, usize)>,
 }
 
 #[derive(Clone, Debug, Default)]
 pub struct Routed {
     pub nid: BTreeMap<Node, usize>,
     pub used: Vec<bool>,
-    /// net, column, row, and whether the pin runs along the row (else up the column)
-    pub pins: Vec<(usize, usize, usize, bool)>,
+    /// net, first and last column, and row of each pin
+    pub pins: Vec<(usize, usize, usize, usize)>,
     /// the run each strap takes
     pub runs: Vec<usize>,
     pub cost: i64,
@@ -161,6 +163,10 @@ const M2_COST: i64 = 100_000;
 const CONTACT_COST: i64 = 100_000_000;
 const POLY_FACTOR: i64 = 3;
 const GATE_CONTACT_COST: i64 = 20;
+
+/// The x run of Via1 centres that every pin holds: the flow's Metal2 track pitch, so that a
+/// vertical track meets the pin wherever a row puts the cell.
+pub const PIN_RUN: i64 = 420;
 
 fn nid(n: &Node) -> String {
     format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2)
@@ -174,12 +180,8 @@ fn strap_var(s: usize, r: usize) -> String {
     format!("strap_{s}_{r}")
 }
 
-fn pin_var(c: usize, r: usize, along: bool) -> String {
-    if along {
-        format!("pinh_{c}_{r}")
-    } else {
-        format!("pin_{c}_{r}")
-    }
+fn pin_var(c: usize, r: usize, net: usize) -> String {
+    format!("pin_{c}_{r}_{net}")
 }
 
 /// Gap between two rectangles along x and along y; negative where they overlap.
@@ -331,7 +333,9 @@ impl Grid {
             window.entry(net).or_insert((0, ncols - 1));
         }
 
-        Ok(Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width: placed.width, snap: tech.grid, window })
+        let mut grid = Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width: placed.width, snap: tech.grid, window, pin_places: vec![] };
+        grid.pin_places = grid.find_pin_places(tech);
+        Ok(grid)
     }
 
     /// The runs of routing rows that a strap may cover at each contact column. A run holds
@@ -382,9 +386,55 @@ impl Grid {
         Ok(straps)
     }
 
-    /// x of a pin that runs along a row between columns c and c + 1, on the drawing grid
-    pub fn along_x(&self, c: usize) -> i64 {
-        (self.xs[c] + self.xs[c + 1]) / 2 / self.snap * self.snap
+    /// Pins that may start at each column: along a row to the first column at least
+    /// [`PIN_RUN`] further on.
+    pub fn pin_runs(&self) -> Vec<(usize, usize)> {
+        (0..self.xs.len()).filter_map(|c0| (c0 + 1..self.xs.len()).find(|&c1| self.xs[c1] - self.xs[c0] >= PIN_RUN).map(|c1| (c0, c1))).collect()
+    }
+
+    /// The Metal1 of a pin: Via1 landings at every x of its run, halfway between rows r and
+    /// r + 1, where it blocks two rows instead of a row and both its neighbours.
+    pub fn pin_rect(&self, tech: &Tech, c0: usize, c1: usize, r: usize) -> Rect {
+        let (w, h) = tech.via1_m1_xx;
+        let y = (self.ys[r] + self.ys[r + 1]) / 2;
+        Rect::new(self.xs[c0] - w / 2, y - h / 2, self.xs[c1] + w / 2, y + h / 2)
+    }
+
+    /// Pin features of each pin net whose window holds the run, clear of the side edges.
+    fn find_pin_places(&self, tech: &Tech) -> Vec<(usize, usize, usize, usize)> {
+        let mut out = vec![];
+        let clear = tech.pin_edge_clearance();
+        for (c0, c1) in self.pin_runs() {
+            let rect = self.pin_rect(tech, c0, c1, 0);
+            if rect.x0 < clear || rect.x1 > self.width - clear {
+                continue;
+            }
+            for r in 0..self.ys.len() - 1 {
+                for &net in &self.pin_nets {
+                    if self.in_window(net, c0) && self.in_window(net, c1) {
+                        out.push((net, c0, c1, r));
+                    }
+                }
+            }
+        }
+        out
+    }
+
+    /// The net a feature carries: a pin's own, else its node's label.
+    fn net_term(f: &Feature) -> String {
+        match &f.what {
+            What::Pin(net) => net.to_string(),
+            What::Access(pin) if matches!(**pin, What::Pin(_)) => Self::net_term(&Feature { what: (**pin).clone(), ..f.clone() }),
+            _ => nid(&f.node),
+        }
+    }
+
+    /// The net of a feature in a routed result, if it is labelled.
+    pub fn net_in(&self, f: &Feature, routed: &Routed) -> Option<usize> {
+        match &f.what {
+            What::Pin(net) => Some(*net),
+            _ => routed.nid.get(&f.node).copied(),
+        }
     }
 
     pub fn nodes(&self) -> Vec<Node> {
@@ -455,33 +505,15 @@ impl Grid {
                 }
             }
         }
-        // pins: a Via1 landing up a column between two rows, or along a row between two columns
-        for c in 0..self.xs.len() {
-            for r in 0..self.ys.len() {
-                if r + 1 < self.ys.len() {
-                    let mid = (self.ys[r] + self.ys[r + 1]) / 2;
-                    let (w, h) = tech.via1_m1_yx;
-                    let rect = Rect::new(self.xs[c] - w / 2, mid - h / 2, self.xs[c] + w / 2, mid + h / 2);
-                    out.push(Feature { space: Space::M1, what: What::Pin, node: (Layer::M1, c, r), other: (Layer::M1, c, r + 1), rect });
-                }
-                if c + 1 < self.xs.len() {
-                    let mid = self.along_x(c);
-                    let (w, h) = tech.via1_m1_xx;
-                    let rect = Rect::new(mid - w / 2, self.ys[r] - h / 2, mid + w / 2, self.ys[r] + h / 2);
-                    out.push(Feature { space: Space::M1, what: What::PinAlong, node: (Layer::M1, c, r), other: (Layer::M1, c + 1, r), rect });
-                }
-            }
-        }
-        // room for the router's Via1 on each pin: the Metal2 landing at the pin's centre
+        // pins, and room for the router's Via1 anywhere on them: the Metal2 landings of the run
+        let (w1, h1) = tech.via1_m1_xx;
         let (w2, h2) = tech.via1_m2;
-        let pins: Vec<(What, Node, Node, i64, i64)> = out
-            .iter()
-            .filter(|f| matches!(f.what, What::Pin | What::PinAlong))
-            .map(|f| (f.what.clone(), f.node, f.other, (f.rect.x0 + f.rect.x1) / 2, (f.rect.y0 + f.rect.y1) / 2))
-            .collect();
-        for (what, node, other, x, y) in pins {
-            let rect = Rect::new(x - w2 / 2, y - h2 / 2, x + w2 / 2, y + h2 / 2);
-            out.push(Feature { space: Space::M2, what: What::Access(Box::new(what)), node, other, rect });
+        for (net, c0, c1, r) in self.pin_places.clone() {
+            let rect = self.pin_rect(tech, c0, c1, r);
+            let (node, other) = ((Layer::M1, c0, r), (Layer::M1, c1, r + 1));
+            out.push(Feature { space: Space::M1, what: What::Pin(net), node, other, rect });
+            let keep = Rect::new(rect.x0 + (w1 - w2) / 2, rect.y0 + (h1 - h2) / 2, rect.x1 - (w1 - w2) / 2, rect.y1 - (h1 - h2) / 2);
+            out.push(Feature { space: Space::M2, what: What::Access(Box::new(What::Pin(net))), node, other, rect: keep });
         }
         for &(c, _, rect) in &self.lines {
             let node = (Layer::Poly, c, self.band[0]);
@@ -505,6 +537,7 @@ impl Grid {
     fn ends(&self, f: &Feature) -> Vec<Node> {
         match f.what {
             What::Line => self.band.iter().map(|&r| (Layer::Poly, f.node.1, r)).collect(),
+            What::Pin(_) => (f.node.1..=f.other.1).flat_map(|c| (f.node.2..=f.other.2).map(move |r| (Layer::M1, c, r))).collect(),
             _ if f.node == f.other => vec![f.node],
             _ => vec![f.node, f.other],
         }
@@ -555,8 +588,10 @@ impl Grid {
                     }
                     continue;
                 }
-                // shapes on a common node are one net and one piece
-                if shared {
+                // shapes on a common node are one net and one piece; pins of two nets may
+                // share nodes that neither labels
+                let pins = matches!(a.what, What::Pin(_)) && matches!(b.what, What::Pin(_));
+                if shared && !pins {
                     continue;
                 }
                 // shapes the placement fixed are judged by the kit's deck, not by the router
@@ -677,30 +712,22 @@ impl Grid {
         }
     }
 
-    /// Pins: a Metal1 pair up a column or along a row with room for a Via1 landing; each pin
-    /// net has exactly one. Returns the pin variables by node.
-    fn pin_terms(&self, m: &mut Model) -> BTreeMap<Node, Vec<String>> {
-        let mut at: BTreeMap<Node, Vec<String>> = BTreeMap::new();
+    /// Pins: a Metal1 bar between two rows that holds a Via1 landing at every x over
+    /// [`PIN_RUN`]; each pin net has exactly one, and the nodes under it carry no other net.
+    /// Returns, for each pin net, the pin variables that cover each node.
+    fn pin_terms(&self, m: &mut Model) -> BTreeMap<usize, BTreeMap<Node, Vec<String>>> {
+        let mut at: BTreeMap<usize, BTreeMap<Node, Vec<String>>> = BTreeMap::new();
         let mut choices: BTreeMap<usize, Vec<String>> = BTreeMap::new();
-        for (i, e) in self.edges.iter().enumerate() {
-            if e.kind != EdgeKind::Wire || e.a.0 != Layer::M1 {
-                continue;
+        for (net, c0, c1, r) in self.pin_places.clone() {
+            let p = m.bool(&pin_var(c0, r, net));
+            for c in c0..=c1 {
+                for row in [r, r + 1] {
+                    let n = (Layer::M1, c, row);
+                    m.assert(format!("(=> {p} (or (= {v} 0) (= {v} {net})))", v = nid(&n)));
+                    at.entry(net).or_default().entry(n).or_default().push(p.clone());
+                }
             }
-            let (c, r) = (e.a.1.min(e.b.1), e.a.2.min(e.b.2));
-            let along = e.a.1 != e.b.1;
-            let nets: Vec<usize> = self.pin_nets.iter().copied().filter(|&net| self.in_window(net, e.a.1) && self.in_window(net, e.b.1)).collect();
-            let p = m.bool(&pin_var(c, r, along));
-            if nets.is_empty() {
-                m.assert(format!("(not {p})"));
-                continue;
-            }
-            m.assert(format!("(=> {p} u_{i})"));
-            let labels: Vec<String> = nets.iter().map(|net| format!("(= {} {net})", nid(&e.a))).collect();
-            m.assert(format!("(=> {p} {})", or(&labels)));
-            for net in nets {
-                choices.entry(net).or_default().push(format!("(and {p} (= {} {net}))", nid(&e.a)));
-            }
-            at.entry((Layer::M1, c, r)).or_default().push(p);
+            choices.entry(net).or_default().push(p);
         }
         for &net in &self.pin_nets {
             let list = choices.get(&net).cloned().unwrap_or_default();
@@ -715,8 +742,7 @@ impl Grid {
         match f.what {
             What::Node => format!("(not (= {} 0))", nid(&f.node)),
             What::Pad(i) | What::Via(i) | What::Segment(i) => format!("u_{i}"),
-            What::Pin => pin_var(f.node.1, f.node.2, false),
-            What::PinAlong => pin_var(f.node.1, f.node.2, true),
+            What::Pin(net) => pin_var(f.node.1, f.node.2, net),
             What::Line => "true".into(),
             What::Access(ref pin) => self.present(&Feature { what: (**pin).clone(), ..f.clone() }),
         }
@@ -770,7 +796,10 @@ impl Grid {
             let clause = if a.space.cut() || matches!(a.what, What::Access(_)) || matches!(b.what, What::Access(_)) {
                 format!("(or (not {ta}) (not {tb}))")
             } else {
-                let same = format!("(= {} {})", nid(&a.node), nid(&b.node));
+                let same = match (&a.what, &b.what) {
+                    (What::Pin(x), What::Pin(y)) => (if x == y { "true" } else { "false" }).to_string(),
+                    _ => format!("(= {} {})", Self::net_term(a), Self::net_term(b)),
+                };
                 match (p.touch, p.joint) {
                     (true, _) => format!("(or (not {ta}) (not {tb}) {same})"),
                     (false, Some(e)) => format!("(or (not {ta}) (not {tb}) (and {same} u_{e}))"),
@@ -843,7 +872,7 @@ impl Grid {
 
     /// One flow for each net with more than one terminal, inside the net's window. Every used
     /// edge that is not part of a poly line or a strap carries flow of its net.
-    fn flow_terms(&self, m: &mut Model, pins: &BTreeMap<Node, Vec<String>>) {
+    fn flow_terms(&self, m: &mut Model, pins: &BTreeMap<usize, BTreeMap<Node, Vec<String>>>) {
         let mut carried: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         for (net, terms) in self.terminals(pins) {
             if terms.len() < 2 {
@@ -922,7 +951,7 @@ impl Grid {
     /// Terminals of every net: its straps, its poly lines, its rail and its pin. Each member
     /// node may carry a literal that must hold for the flow to enter or leave there.
     #[allow(clippy::type_complexity)]
-    fn terminals(&self, pins: &BTreeMap<Node, Vec<String>>) -> BTreeMap<usize, Vec<Vec<(Node, Option<String>)>>> {
+    fn terminals(&self, pins: &BTreeMap<usize, BTreeMap<Node, Vec<String>>>) -> BTreeMap<usize, Vec<Vec<(Node, Option<String>)>>> {
         let mut out: BTreeMap<usize, Vec<Vec<(Node, Option<String>)>>> = BTreeMap::new();
         for (side, net) in self.rail_net.iter().enumerate() {
             let Some(net) = *net else { continue };
@@ -939,12 +968,7 @@ impl Grid {
             out.entry(net).or_default().push(self.band.iter().map(|&r| ((Layer::Poly, c, r), None)).collect());
         }
         for &net in &self.pin_nets {
-            let mut members = vec![];
-            for (n, vars) in pins {
-                if self.in_window(net, n.1) {
-                    members.push((*n, Some(or(vars))));
-                }
-            }
+            let members = pins.get(&net).map(|at| at.iter().map(|(n, vars)| (*n, Some(or(vars)))).collect()).unwrap_or_default();
             out.entry(net).or_default().push(members);
         }
         // a rail alone is no net to route
@@ -969,15 +993,9 @@ impl Grid {
             used.push(solution.flag(&format!("u_{i}"))?);
         }
         let mut pins = vec![];
-        for c in 0..self.xs.len() {
-            for r in 0..self.ys.len() {
-                for along in [false, true] {
-                    let name = pin_var(c, r, along);
-                    if solution.values.contains_key(&name) && solution.flag(&name)? {
-                        let net = *nid_map.get(&(Layer::M1, c, r)).unwrap_or(&0);
-                        pins.push((net, c, r, along));
-                    }
-                }
+        for (net, c0, c1, r) in self.pin_places.clone() {
+            if solution.flag(&pin_var(c0, r, net))? {
+                pins.push((net, c0, c1, r));
             }
         }
         let mut runs = vec![];
@@ -996,8 +1014,7 @@ impl Grid {
         match f.what {
             What::Node => routed.nid.contains_key(&f.node),
             What::Pad(i) | What::Via(i) | What::Segment(i) => routed.used[i],
-            What::Pin => routed.pins.iter().any(|p| (p.1, p.2, p.3) == (f.node.1, f.node.2, false)),
-            What::PinAlong => routed.pins.iter().any(|p| (p.1, p.2, p.3) == (f.node.1, f.node.2, true)),
+            What::Pin(net) => routed.pins.contains(&(net, f.node.1, f.other.1, f.node.2)),
             What::Line => true,
             What::Access(ref pin) => self.is_present(&Feature { what: (**pin).clone(), ..f.clone() }, routed),
         }

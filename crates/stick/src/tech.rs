@@ -186,9 +186,15 @@ impl Tech {
             .max(self.psd_activ_enclosure - t.psd_pmos.overhang)
             .max(self.nwell_activ_enclosure - t.nwell.overhang);
         let activ = self.contact_to_activ_end() + inset;
-        let metal = self.via1_m1_yx.0 / 2 + self.m1_space / 2;
+        let metal = self.via1_m1_xx.0.max(self.via1_m1_yx.0) / 2 + self.m1_space / 2;
         let poly = self.poly_pad_half() + self.poly_space / 2;
         snap_up(activ.max(metal).max(poly), self.grid)
+    }
+
+    /// Least distance of a signal pin's Metal1 from the cell's side edges: a Via1 landing
+    /// centred on the pin's edge keeps half the Metal1 space from the edge.
+    pub fn pin_edge_clearance(&self) -> i64 {
+        self.via1_m1_xx.0.max(self.via1_m1_yx.0) / 2 + self.m1_space / 2
     }
 
     /// Metal1 strap centre to strap centre, and contact to contact, of a split contact column
