@@ -2,13 +2,15 @@ CELLS := gec_ring_stage_1 gec_arbiter_latch_1 gec_puf_bit_1
 VENV := .venv
 PY := $(VENV)/bin/python
 GEC := target/release/gec
+# cells whose TOML has mirror pairs, for the pair-capacitance report
+PAIRED := $(strip $(foreach cell,$(CELLS),$(if $(shell grep -l '^\[\[mirror\]\]' cells/$(cell)/$(cell).toml),$(cell))))
 export CARGO_HOME ?= $(CURDIR)/build/cargo
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all views test cargo-test pytest signoff clean
+.PHONY: all views test cargo-test pytest pair-report signoff clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -43,7 +45,13 @@ pytest: $(VENV)/stamp $(GEC) views
 	awk 'NR == 1 || FNR > 1' build/solver_cases/*.table || echo "no solver table was written"; \
 	exit $$status
 
-test: cargo-test pytest
+# the wiring capacitance of both nets of each mirrored pair; a pair over its bound must stand on
+# signoff/pending. signoff extract empties its --out folder, so it gets one of its own.
+pair-report: $(VENV)/stamp views
+	signoff extract signoff/gec.toml $(PAIRED) --to build/extracted --out build/signoff/pair_extract
+	$(PY) tools/pair_cap.py --extracted build/extracted $(PAIRED)
+
+test: cargo-test pytest pair-report
 
 clean:
 	rm -rf build target

@@ -28,7 +28,7 @@ Needs `PDK_ROOT` (with ihp-sg13g2), `PYTHON_EXE` (a Python with the klayout modu
 python3 with venv, and the `signoff` command, which is the project's sign-off.
 
     make         # builds the generator and the views, then runs signoff run signoff/gec.toml
-    make test    # cargo tests and the Python tests, including the solver cases
+    make test    # cargo tests, the Python tests with the solver cases, and the pair report
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands on `signoff/pending`, each with its reason.
