@@ -35,12 +35,14 @@ signoff: views
 cargo-test:
 	cargo test --release --locked -q
 
-# the solver table is printed even when a test fails, so the run ends with it
+# the solver and pin access tables are printed even when a test fails, so the run ends with them
 pytest: $(VENV)/stamp $(GEC) views
-	rm -f build/solver_cases/*.table
+	rm -f build/solver_cases/*.table build/pin_access.txt
 	$(PY) -m pytest -q tests; status=$$?; \
 	echo "solver cases, z3 and CP-SAT on each stage:"; \
 	awk 'NR == 1 || FNR > 1' build/solver_cases/*.table || echo "no solver table was written"; \
+	echo "pin access of the committed LEF:"; \
+	cat build/pin_access.txt || echo "no pin access table was written"; \
 	exit $$status
 
 test: cargo-test pytest
