@@ -26,7 +26,7 @@ First review
      - A cross-coupling cut made in the generator's input changes the schematic and the layout together, so LVS matches, and no fault had a build step to remake its cell.
      - high
      - Every fault has a build that remakes its one cell. The cut is planted in the layout writer with the schematic unchanged, and the challenge and data swap is caught by the logic check.
-     - The faults check of ``signoff run`` with the ``cross_coupling_cut`` entry, whose build remakes gec_puf_bit_1. The swap comes with the switch stage (``plan:fault:challenge_data_swap``), and the Cnt.f fault is pending as ``plan:fault:no_cnt_f`` (see H5).
+     - The faults check of ``signoff run`` with the ``cross_coupling_cut`` entry, whose build remakes gec_puf_bit_1. The swap comes with the switch stage (``plan:fault:challenge_data_swap``). The Cnt.f fault is the ``no_cnt_f`` entry, caught by drc (see H5).
    * - R3
      - The template script compared device Activ rows across five kit cells, which differ (a22oi_1 has NMOS Activ from 0.48 to 1.22 um), so ``make`` stopped at its first step.
      - high
@@ -162,17 +162,22 @@ The findings below were made on the routing model of the ring stage (pins as flo
      - Routing costs every via and Metal2 edge alike, so one net of a crossing pair takes Metal2 and the other Metal1.
      - high
      - Mirror-matched routing with a bound on the pair's capacitance difference.
-     - Not covered yet. It is the subject of the next issue (``plan:review:routing_change``).
+     - ``crates/stick/src/mirror.rs`` and its unit tests, and the pair-capacitance report of ``make pair-report``, which reads the extracted netlists of the latch and the PUF bit and fails on a pair over its bound that is not on ``signoff/pending``.
    * - G4
      - Pin A of the ring stage holds a Via1 centre only over 50 nm, so the flow's Metal2 tracks reach it in one site phase of seven.
      - high
      - Every pin holds a legal Via1 centre over 0.42 um, with the cell's Metal2 clear of that run.
-     - Not covered yet. The model keeps the cell's Metal2 clear of a Via1 at each pin's centre (K1), but the 0.42 um run comes with the next issue (``plan:review:routing_change``).
+     - ``tests/test_pin_access.py``, which places each committed LEF at the seven site phases against the flow's Metal2 tracks, as placed and mirrored.
    * - G5
      - Spacing was judged in projection, so a via landing diagonal to a foreign strap was refused where the deck allows it.
      - medium
      - Euclidean distance worked out in Rust, and least area for lone pads and landings in the model.
      - ``signoff run`` drc on the three drawn cells and on the routed NAND2 case of ``tests/test_drc_cases.py``.
+   * - G6
+     - A router Via1 on pin TAP at x = 0.18 um had its Metal1 landing 0.035 um from the cell edge, 0.165 um from the Metal1 of a filler placed after routing.
+     - high
+     - A signal pin's LEF shapes keep 0.235 um (half a Via1 landing and half the Metal1 space) from the side edges, and the net's metal nearer the edge is obstruction.
+     - ``tests/test_pin_access.py``, which places a landing at every point of each pin. The routed check on a block is not run yet (``gec:routed``).
 
 Review of the routing redesign
 ------------------------------
@@ -200,7 +205,7 @@ Review of the routing redesign
      - The pair bound ignores sidewall coupling, which alone can differ by 0.08 to 0.21 fF.
      - medium
      - The estimate adds the coupling of parallel features on the next row or column.
-     - Not covered yet. It comes with mirror-matched routing (``plan:review:routing_change``).
+     - The sidewall term of ``crates/stick/src/mirror.rs``, compared by hand with the kit's extraction values in its unit tests (a 1 um Metal1 wire, 85 aF, and two such wires 0.18 um apart, 234 aF), and the pair-capacitance report, which judges the extracted netlist.
    * - H4
      - The deck's space rules are blind to nets, so same-net features closer than the space leave notches.
      - medium
@@ -265,7 +270,7 @@ The routing model of issue 6 and the move of the build's routing to CP-SAT were 
      - The PUF bit, the faults, the routed NAND2 case, the R6 test and this table were missing from the change.
      - medium
      - Deliver them or list them.
-     - Built in issue 6, except ``plan:fault:no_cnt_f``.
+     - Built in issue 6. The no_cnt_f fault was caught only once each new site became an empty routing column (see H5).
    * - K9
      - A block of rail-net metal under a long joined run on the rail row would be wide metal 180 nm from a wire on the next row, below M1.e (0.22 um).
      - low
@@ -277,3 +282,48 @@ The routing model of issue 6 and the move of the build's routing to CP-SAT were 
      - Allow them where a fill or the whole piece makes them legal.
      - Not changed. The model errs on the safe side, and the cells of CI route within it. Listed as ``plan:review:K10``.
 
+
+Review of mirror-matched routing and pin bars
+---------------------------------------------
+
+The change of issue 7 (mirror terms, pin bars, the LEF's pin shapes, the routing cache, ``min_sites`` and the centring of the compaction) was reviewed once after it was first built, from the plan, the issue and the change, with the kit's rule and extraction values and the first 12-site builds of the latch and the PUF bit. Nothing was solved or routed in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The compaction put both empty columns of a widened mirrored cell on one side of the axis, so the latch nodes' drains differed by 0.45 um2 of Activ in the PUF bit (about 0.39 fF of junction capacitance) and by 0.30 um2 in the latch. With more whole sites of slack no column would have a mirror image and the mirror terms would vanish without notice.
+     - high
+     - A mirrored cell takes empty columns on its axis or in mirrored pairs. An order whose columns outside the centre window have no mirror image is refuted, not routed without mirror terms.
+     - ``crates/stick/src/place.rs`` and ``crates/stick/src/search.rs``. In the rebuilt PUF bit the extracted drains of the two cross-coupled PMOS are equal (ad and as of 0.5152 um2 with 3.16 um of edge, build of 2026-12-23). The pair report reads wiring capacitance only, so a diffusion difference is not reported (``plan:review:L1``).
+   * - L2
+     - Nets that pair with themselves (R, VDD, VSS) were not mirrored. In the PUF bit R's pin bar and Metal2 lay on one side, and R, VDD and VSS made up most of the 0.072 fF between latch_a and latch_b.
+     - high
+     - Outside the centre window every net is mirrored, each net of a pair onto the other and every other net onto itself.
+     - ``crates/stick/src/mirror.rs``; the pair report on the rebuilt PUF bit, where latch_a and latch_b lie 0.039 fF apart (build of 2026-12-23; 0.072 fF before).
+   * - L3
+     - The capacitance estimate leaves out Metal2 over another net's Metal1, line ends, pin bars, gate pads, Via1 landings, the rails and neighbours beyond the next row, each up to tens of aF.
+     - medium
+     - Add them and calibrate the estimate against the extracted cells.
+     - Not done. Listed as ``plan:review:L3``; the pair report judges the extracted netlist.
+   * - L4
+     - The shortest pin run from each column looking right is not closed under mirroring where a short pitch is followed by a break pitch, and a bar across the window's edge was left free.
+     - medium
+     - Pin runs are taken looking right and looking left. A bar across the window's edge is refused, and one outside it has its mirror image.
+     - ``crates/stick/src/route.rs`` and ``crates/stick/src/mirror.rs``; the pin-access test.
+   * - L5
+     - ``min_sites`` skips widths that a recorded run refuted with eight orders each, and for the PUF bit one order at 11 sites ended at the count limit, which the plan counts as a build failure. Nothing ties the value to the model that made the record.
+     - medium
+     - Tie recorded refutations to a hash of the model's inputs, or raise the routing count limit so that narrower widths are refuted in the build.
+     - Not done. Listed as ``plan:review:L5``.
+   * - L6
+     - The routing cache key left out the solver versions.
+     - low
+     - The key holds ``requirements.txt`` too.
+     - ``crates/stick/src/search.rs``. A clean clone, as in CI, has no cache.

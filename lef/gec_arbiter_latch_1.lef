@@ -6,7 +6,7 @@ MACRO gec_arbiter_latch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN gec_arbiter_latch_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN T
@@ -16,14 +16,12 @@ MACRO gec_arbiter_latch_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.045 1.46 2.205 1.96 ;
-        RECT 1.75 1.8 2.205 1.96 ;
-        RECT 1.7 1.8 1.96 1.96 ;
-        RECT 1.96 1.8 2.02 1.855 ;
-        RECT 1.96 1.8 2.045 1.96 ;
-        RECT 1.91 1.8 2.02 1.855 ;
-        RECT 1.91 1.8 2.045 1.96 ;
-        RECT 2.02 1.565 2.23 1.855 ;
+        RECT 1.71 1.46 2.245 1.62 ;
+        RECT 2.035 1.46 2.295 1.62 ;
+        RECT 1.935 1.46 2.035 1.475 ;
+        RECT 1.935 1.46 2.085 1.475 ;
+        RECT 1.87 1.46 2.035 1.62 ;
+        RECT 0.895 1.265 1.935 1.475 ;
     END
   END T
   PIN B
@@ -33,14 +31,12 @@ MACRO gec_arbiter_latch_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.145 1.12 3.305 1.62 ;
-        RECT 2.85 1.46 3.305 1.62 ;
-        RECT 2.8 1.46 3.06 1.62 ;
-        RECT 3.06 1.46 3.12 1.515 ;
-        RECT 3.06 1.46 3.145 1.62 ;
-        RECT 3.01 1.46 3.12 1.515 ;
-        RECT 3.01 1.46 3.145 1.62 ;
-        RECT 3.12 1.225 3.33 1.515 ;
+        RECT 3.515 1.46 4.05 1.62 ;
+        RECT 3.465 1.46 3.725 1.62 ;
+        RECT 3.725 1.46 3.825 1.475 ;
+        RECT 3.725 1.46 3.89 1.62 ;
+        RECT 3.675 1.46 3.825 1.475 ;
+        RECT 3.825 1.265 4.865 1.475 ;
     END
   END B
   PIN Q
@@ -49,15 +45,12 @@ MACRO gec_arbiter_latch_1
     ANTENNADIFFAREA 0.8835 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.42 0.44 4.58 0.94 ;
-        RECT 4.42 0.78 4.58 1.28 ;
-        RECT 4.42 1.12 4.58 1.62 ;
-        RECT 4.42 1.46 4.58 1.96 ;
-        RECT 4.42 1.8 4.58 2.3 ;
-        RECT 4.42 2.14 4.58 2.64 ;
-        RECT 4.42 2.48 4.58 2.98 ;
-        RECT 4.42 2.82 4.58 3.32 ;
-        RECT 4.395 0.545 4.605 0.835 ;
+        RECT 5.015 2.14 5.175 2.64 ;
+        RECT 5.24 2.285 5.405 2.3 ;
+        RECT 5.24 2.48 5.405 2.495 ;
+        RECT 5.24 2.285 5.405 2.495 ;
+        RECT 5.175 2.3 5.24 2.48 ;
+        RECT 4.2 2.285 5.24 2.495 ;
     END
   END Q
   PIN QN
@@ -66,15 +59,12 @@ MACRO gec_arbiter_latch_1
     ANTENNADIFFAREA 0.8835 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.44 0.34 0.94 ;
-        RECT 0.18 0.78 0.34 1.28 ;
-        RECT 0.18 1.12 0.34 1.62 ;
-        RECT 0.18 1.46 0.34 1.96 ;
-        RECT 0.18 1.8 0.34 2.3 ;
-        RECT 0.18 2.14 0.34 2.64 ;
-        RECT 0.18 2.48 0.34 2.98 ;
-        RECT 0.18 2.82 0.34 3.32 ;
-        RECT 0.155 2.245 0.365 2.535 ;
+        RECT 0.585 2.14 0.745 2.64 ;
+        RECT 0.355 2.285 0.52 2.3 ;
+        RECT 0.355 2.48 0.52 2.495 ;
+        RECT 0.355 2.285 0.52 2.495 ;
+        RECT 0.52 2.3 0.585 2.48 ;
+        RECT 0.52 2.285 1.56 2.495 ;
     END
   END QN
   PIN VDD
@@ -83,17 +73,14 @@ MACRO gec_arbiter_latch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 3.735 2.14 3.895 2.64 ;
-        RECT 0.865 2.48 1.025 2.98 ;
-        RECT 2.045 2.48 2.205 2.98 ;
-        RECT 3.735 2.48 3.895 2.98 ;
-        RECT 0.865 2.82 1.025 3.32 ;
-        RECT 2.045 2.82 2.205 3.32 ;
-        RECT 3.735 2.82 3.895 3.32 ;
-        RECT 0.865 3.24 1.025 3.78 ;
-        RECT 2.045 3.24 2.205 3.78 ;
-        RECT 3.735 3.24 3.895 3.78 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 2.46 2.48 2.62 2.98 ;
+        RECT 0.96 2.82 1.12 3.32 ;
+        RECT 2.46 2.82 2.62 3.32 ;
+        RECT 4.64 2.82 4.8 3.32 ;
+        RECT 0.96 3.24 1.12 3.78 ;
+        RECT 2.46 3.24 2.62 3.78 ;
+        RECT 4.64 3.24 4.8 3.78 ;
     END
   END VDD
   PIN VSS
@@ -102,142 +89,140 @@ MACRO gec_arbiter_latch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.865 0.44 1.025 0.94 ;
-        RECT 3.735 0.44 3.895 0.94 ;
-        RECT 0.865 0.78 1.025 1.28 ;
-        RECT 3.735 0.78 3.895 1.28 ;
-        RECT 0.865 0 1.025 0.52 ;
-        RECT 3.735 0 3.895 0.52 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.96 0.44 1.12 0.94 ;
+        RECT 4.64 0.44 4.8 0.94 ;
+        RECT 0.96 0 1.12 0.52 ;
+        RECT 4.64 0 4.8 0.52 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.045 0.44 2.205 0.94 ;
-      RECT 2.555 0.44 2.715 0.94 ;
-      RECT 2.045 0.78 2.205 1.28 ;
-      RECT 2.555 0.78 2.715 1.28 ;
-      RECT 2.49 0.755 2.78 0.965 ;
-      RECT 1.455 1.12 1.91 1.28 ;
-      RECT 1.39 1.095 1.68 1.305 ;
-      RECT 1.75 1.12 2.205 1.28 ;
-      RECT 0.57 1.8 1.025 1.96 ;
-      RECT 0.52 1.8 0.78 1.96 ;
-      RECT 0.865 1.8 1.32 1.96 ;
-      RECT 0.8 1.775 1.09 1.985 ;
-      RECT 1.11 1.8 1.37 1.96 ;
-      RECT 2.555 1.8 3.01 1.96 ;
-      RECT 2.555 1.8 2.715 2.3 ;
-      RECT 2.85 1.8 3.305 1.96 ;
-      RECT 3.145 1.8 3.6 1.96 ;
-      RECT 3.44 1.8 3.895 1.96 ;
-      RECT 3.39 1.8 3.65 1.96 ;
-      RECT 3.735 1.8 4.19 1.96 ;
-      RECT 3.98 1.8 4.24 1.96 ;
-      RECT 1.455 2.14 1.91 2.3 ;
-      RECT 1.455 2.14 1.615 2.64 ;
-      RECT 1.75 2.14 2.205 2.3 ;
-      RECT 2.045 2.14 2.715 2.3 ;
-      RECT 3.145 2.14 3.305 2.64 ;
-      RECT 1.455 2.48 1.615 2.98 ;
-      RECT 3.145 2.48 3.305 2.98 ;
-      RECT 1.455 2.82 1.615 3.32 ;
-      RECT 1.39 2.795 1.68 3.005 ;
-      RECT 2.555 2.82 3.01 2.98 ;
-      RECT 2.49 2.795 2.78 3.005 ;
-      RECT 2.85 2.82 3.305 2.98 ;
-      RECT 3.145 2.82 3.305 3.32 ;
-      RECT 0.78 1.8 0.8 1.96 ;
-      RECT 0.78 1.8 0.865 1.96 ;
-      RECT 0.73 1.8 0.8 1.96 ;
-      RECT 0.73 1.8 0.865 1.96 ;
-      RECT 1.025 1.8 1.11 1.96 ;
-      RECT 1.025 1.8 1.16 1.96 ;
-      RECT 1.09 1.8 1.11 1.96 ;
-      RECT 1.09 1.8 1.16 1.96 ;
-      RECT 1.68 1.12 1.75 1.28 ;
-      RECT 1.455 2.64 1.615 2.795 ;
-      RECT 1.455 3.005 1.615 3.16 ;
-      RECT 1.615 1.12 1.75 1.28 ;
-      RECT 1.615 2.14 1.75 2.3 ;
-      RECT 1.91 1.12 2.045 1.28 ;
-      RECT 1.91 2.14 2.045 2.3 ;
-      RECT 2.555 0.6 2.715 0.755 ;
-      RECT 2.555 0.965 2.715 1.12 ;
-      RECT 2.78 2.82 2.85 2.98 ;
-      RECT 2.715 1.8 2.85 1.96 ;
-      RECT 2.715 2.82 2.85 2.98 ;
-      RECT 3.01 1.8 3.145 1.96 ;
-      RECT 3.01 2.82 3.145 2.98 ;
-      RECT 3.305 1.8 3.39 1.96 ;
-      RECT 3.305 1.8 3.44 1.96 ;
-      RECT 3.6 1.8 3.735 1.96 ;
-      RECT 3.65 1.8 3.735 1.96 ;
-      RECT 3.895 1.8 3.98 1.96 ;
-      RECT 3.895 1.8 4.03 1.96 ;
+      RECT 0.195 0.44 0.355 0.94 ;
+      RECT 2.46 0.44 2.62 0.94 ;
+      RECT 3.14 0.44 3.3 0.94 ;
+      RECT 5.405 0.44 5.565 0.94 ;
+      RECT 0.195 0.78 0.355 1.28 ;
+      RECT 2.46 0.78 2.62 1.28 ;
+      RECT 2.395 0.755 2.685 0.965 ;
+      RECT 3.14 0.78 3.3 1.28 ;
+      RECT 3.075 0.755 3.365 0.965 ;
+      RECT 5.405 0.78 5.565 1.28 ;
+      RECT 0.195 1.12 0.355 1.62 ;
+      RECT 2.46 1.12 2.96 1.28 ;
+      RECT 2.8 1.12 2.96 1.62 ;
+      RECT 5.405 1.12 5.565 1.62 ;
+      RECT 0.195 1.46 0.355 1.96 ;
+      RECT 2.8 1.46 2.96 1.96 ;
+      RECT 5.405 1.46 5.565 1.96 ;
+      RECT 0.195 1.8 0.355 2.3 ;
+      RECT 0.585 1.8 1.12 1.96 ;
+      RECT 0.535 1.8 0.795 1.96 ;
+      RECT 0.96 1.8 1.495 1.96 ;
+      RECT 1.335 1.8 1.87 1.96 ;
+      RECT 1.285 1.8 1.545 1.96 ;
+      RECT 1.71 1.8 2.245 1.96 ;
+      RECT 2.085 1.8 2.62 1.96 ;
+      RECT 2.46 1.8 2.62 2.3 ;
+      RECT 2.8 1.8 3.3 1.96 ;
+      RECT 3.14 1.8 3.675 1.96 ;
+      RECT 3.515 1.8 4.05 1.96 ;
+      RECT 3.89 1.8 4.425 1.96 ;
+      RECT 4.265 1.8 4.8 1.96 ;
+      RECT 4.215 1.8 4.475 1.96 ;
+      RECT 4.64 1.8 5.175 1.96 ;
+      RECT 4.965 1.8 5.225 1.96 ;
+      RECT 5.405 1.8 5.565 2.3 ;
+      RECT 0.195 2.14 0.745 2.3 ;
+      RECT 0.195 2.14 0.355 2.64 ;
+      RECT 2.46 2.14 2.96 2.3 ;
+      RECT 2.8 2.14 3.3 2.3 ;
+      RECT 3.14 2.14 3.3 2.64 ;
+      RECT 5.015 2.14 5.565 2.3 ;
+      RECT 5.405 2.14 5.565 2.64 ;
+      RECT 0.195 2.48 0.745 2.64 ;
+      RECT 0.195 2.48 0.355 2.98 ;
+      RECT 3.14 2.48 3.3 2.98 ;
+      RECT 5.015 2.48 5.565 2.64 ;
+      RECT 5.405 2.48 5.565 2.98 ;
+      RECT 0.195 2.82 0.355 3.32 ;
+      RECT 1.71 2.82 2.245 2.98 ;
+      RECT 1.71 2.82 1.87 3.32 ;
+      RECT 1.645 2.795 1.935 3.005 ;
+      RECT 2.085 2.82 2.245 3.32 ;
+      RECT 3.14 2.82 3.675 2.98 ;
+      RECT 3.515 2.82 4.05 2.98 ;
+      RECT 3.515 2.82 3.675 3.32 ;
+      RECT 3.89 2.82 4.05 3.32 ;
+      RECT 3.825 2.795 4.115 3.005 ;
+      RECT 5.405 2.82 5.565 3.32 ;
+      RECT 1.71 3.16 2.245 3.32 ;
+      RECT 3.515 3.16 4.05 3.32 ;
+      RECT 0.795 1.8 0.96 1.96 ;
+      RECT 1.12 1.8 1.285 1.96 ;
+      RECT 1.545 1.8 1.71 1.96 ;
+      RECT 1.71 3.005 1.87 3.16 ;
+      RECT 1.71 3.005 1.935 3.16 ;
+      RECT 1.935 2.82 2.085 2.98 ;
+      RECT 1.935 2.82 2.085 3.005 ;
+      RECT 2.46 0.6 2.62 0.755 ;
+      RECT 2.46 0.965 2.62 1.12 ;
+      RECT 2.46 0.965 2.685 1.12 ;
+      RECT 3.14 0.6 3.3 0.755 ;
+      RECT 3.14 0.965 3.3 1.12 ;
+      RECT 3.675 2.82 3.825 2.98 ;
+      RECT 4.05 1.8 4.215 1.96 ;
+      RECT 3.675 2.82 3.825 3.005 ;
+      RECT 3.825 3.005 4.05 3.16 ;
+      RECT 3.89 3.005 4.05 3.16 ;
+      RECT 4.475 1.8 4.64 1.96 ;
+      RECT 4.8 1.8 4.965 1.96 ;
+      RECT 3.675 3.005 3.825 3.16 ;
+      RECT 1.935 3.005 2.085 3.16 ;
     LAYER Via1 ;
-      RECT 2.54 0.765 2.73 0.955 ;
-      RECT 1.44 1.105 1.63 1.295 ;
-      RECT 0.85 1.785 1.04 1.975 ;
-      RECT 1.44 2.805 1.63 2.995 ;
-      RECT 2.54 2.805 2.73 2.995 ;
+      RECT 2.445 0.765 2.635 0.955 ;
+      RECT 3.125 0.765 3.315 0.955 ;
+      RECT 1.695 2.805 1.885 2.995 ;
+      RECT 3.875 2.805 4.065 2.995 ;
     LAYER Metal2 ;
-      RECT 0.16 0.42 0.75 0.62 ;
-      RECT 0.16 0.42 0.36 0.96 ;
-      RECT 0.55 0.42 1.045 0.62 ;
-      RECT 0.845 0.42 1.34 0.62 ;
-      RECT 1.14 0.42 1.635 0.62 ;
-      RECT 1.435 0.42 1.93 0.62 ;
-      RECT 1.73 0.42 2.225 0.62 ;
-      RECT 2.025 0.42 2.735 0.62 ;
-      RECT 2.535 0.42 2.735 0.96 ;
-      RECT 0.16 0.76 0.36 1.3 ;
-      RECT 2.535 0.76 2.735 1.3 ;
-      RECT 2.49 0.76 2.78 0.96 ;
-      RECT 0.16 1.1 0.36 1.64 ;
-      RECT 1.435 1.1 1.635 1.64 ;
-      RECT 1.39 1.1 1.68 1.3 ;
-      RECT 2.535 1.1 2.735 1.64 ;
-      RECT 0.16 1.44 0.36 1.98 ;
-      RECT 1.435 1.44 1.635 1.98 ;
-      RECT 2.535 1.44 2.735 1.98 ;
-      RECT 0.16 1.78 0.75 1.98 ;
-      RECT 0.55 1.78 1.045 1.98 ;
-      RECT 0.8 1.78 1.09 1.98 ;
-      RECT 1.435 1.78 1.635 2.32 ;
-      RECT 2.535 1.78 2.735 2.32 ;
-      RECT 1.435 2.12 1.635 2.66 ;
-      RECT 2.535 2.12 2.735 2.66 ;
-      RECT 1.435 2.46 1.635 3 ;
-      RECT 2.535 2.46 2.735 3 ;
-      RECT 1.39 2.8 1.68 3 ;
-      RECT 2.49 2.8 2.78 3 ;
-      RECT 0.16 0.62 0.36 0.76 ;
-      RECT 0.36 0.42 0.55 0.62 ;
-      RECT 0.16 0.96 0.36 1.1 ;
-      RECT 0.16 1.3 0.36 1.44 ;
-      RECT 0.16 1.64 0.36 1.78 ;
-      RECT 0.36 1.78 0.55 1.98 ;
-      RECT 0.75 0.42 0.845 0.62 ;
-      RECT 0.75 1.78 0.8 1.98 ;
-      RECT 0.75 1.78 0.845 1.98 ;
-      RECT 1.045 0.42 1.14 0.62 ;
-      RECT 1.34 0.42 1.435 0.62 ;
-      RECT 1.635 0.42 1.73 0.62 ;
-      RECT 1.435 1.3 1.635 1.44 ;
-      RECT 1.435 2.66 1.635 2.8 ;
-      RECT 1.435 1.64 1.635 1.78 ;
-      RECT 1.435 1.98 1.635 2.12 ;
-      RECT 1.435 2.32 1.635 2.46 ;
-      RECT 1.93 0.42 2.025 0.62 ;
-      RECT 2.49 0.62 2.735 0.76 ;
-      RECT 2.535 0.62 2.735 0.76 ;
-      RECT 2.535 0.96 2.735 1.1 ;
-      RECT 2.535 2.66 2.735 2.8 ;
-      RECT 2.535 1.3 2.735 1.44 ;
-      RECT 2.535 1.64 2.735 1.78 ;
-      RECT 2.535 1.98 2.735 2.12 ;
-      RECT 2.535 2.32 2.735 2.46 ;
+      RECT 2.44 0.76 2.64 1.3 ;
+      RECT 2.395 0.76 2.685 0.96 ;
+      RECT 3.12 0.76 3.32 1.3 ;
+      RECT 3.075 0.76 3.365 0.96 ;
+      RECT 2.44 1.1 2.64 1.64 ;
+      RECT 3.12 1.1 3.32 1.64 ;
+      RECT 2.44 1.44 2.64 1.98 ;
+      RECT 3.12 1.44 3.32 1.98 ;
+      RECT 2.44 1.78 2.64 2.32 ;
+      RECT 3.12 1.78 3.32 2.32 ;
+      RECT 2.44 2.12 2.64 2.66 ;
+      RECT 3.12 2.12 3.32 2.66 ;
+      RECT 2.44 2.46 2.64 3 ;
+      RECT 3.12 2.46 3.32 3 ;
+      RECT 1.69 2.8 2.265 3 ;
+      RECT 1.645 2.8 1.935 3 ;
+      RECT 2.065 2.8 2.64 3 ;
+      RECT 3.12 2.8 3.695 3 ;
+      RECT 3.495 2.8 4.07 3 ;
+      RECT 3.825 2.8 4.115 3 ;
+      RECT 1.935 2.8 2.065 3 ;
+      RECT 1.89 2.8 2.065 3 ;
+      RECT 2.265 2.8 2.44 3 ;
+      RECT 2.44 2.66 2.64 2.8 ;
+      RECT 2.44 0.96 2.64 1.1 ;
+      RECT 2.44 1.3 2.64 1.44 ;
+      RECT 2.44 1.64 2.64 1.78 ;
+      RECT 2.44 1.98 2.64 2.12 ;
+      RECT 2.44 2.32 2.64 2.46 ;
+      RECT 3.12 0.96 3.32 1.1 ;
+      RECT 3.12 1.3 3.32 1.44 ;
+      RECT 3.12 1.64 3.32 1.78 ;
+      RECT 3.12 1.98 3.32 2.12 ;
+      RECT 3.12 2.32 3.32 2.46 ;
+      RECT 3.12 2.66 3.32 2.8 ;
+      RECT 3.32 2.8 3.495 3 ;
+      RECT 3.695 2.8 3.825 3 ;
+      RECT 3.695 2.8 3.87 3 ;
   END
 END gec_arbiter_latch_1
 

@@ -6,7 +6,7 @@ MACRO gec_puf_bit_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN gec_puf_bit_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN R
@@ -16,32 +16,29 @@ MACRO gec_puf_bit_1
     ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.16 1.8 1.32 2.3 ;
-        RECT 1.11 1.8 1.37 1.96 ;
-        RECT 3.145 1.8 3.6 1.96 ;
-        RECT 3.145 1.8 3.305 2.3 ;
-        RECT 3.39 1.8 3.65 1.96 ;
-        RECT 1.16 2.14 1.615 2.3 ;
-        RECT 1.455 2.14 1.615 2.64 ;
-        RECT 3.145 2.14 3.305 2.64 ;
-        RECT 1.455 2.48 1.615 2.98 ;
-        RECT 3.145 2.48 3.305 2.98 ;
-        RECT 1.455 2.82 1.615 3.32 ;
-        RECT 3.145 2.82 3.305 3.32 ;
-        RECT 1.455 3.16 1.91 3.32 ;
-        RECT 1.75 3.16 2.205 3.32 ;
-        RECT 2.045 3.16 2.715 3.32 ;
-        RECT 2.555 3.16 3.01 3.32 ;
-        RECT 2.85 3.16 3.305 3.32 ;
-        RECT 1.345 2.14 1.455 2.195 ;
-        RECT 1.32 2.14 1.455 2.3 ;
-        RECT 1.615 3.16 1.75 3.32 ;
-        RECT 1.91 3.16 2.045 3.32 ;
-        RECT 2.715 3.16 2.85 3.32 ;
-        RECT 3.01 3.16 3.145 3.32 ;
-        RECT 3.305 1.8 3.39 1.96 ;
-        RECT 3.305 1.8 3.44 1.96 ;
-        RECT 1.135 1.905 1.345 2.195 ;
+        RECT 1.335 1.8 1.87 1.96 ;
+        RECT 1.285 1.8 1.545 1.96 ;
+        RECT 1.71 1.8 1.87 2.3 ;
+        RECT 3.89 1.8 4.425 1.96 ;
+        RECT 3.89 1.8 4.05 2.3 ;
+        RECT 4.215 1.8 4.475 1.96 ;
+        RECT 1.71 2.14 1.87 2.64 ;
+        RECT 3.89 2.14 4.05 2.64 ;
+        RECT 1.71 2.48 1.87 2.98 ;
+        RECT 3.89 2.48 4.05 2.98 ;
+        RECT 1.71 2.82 1.87 3.32 ;
+        RECT 3.89 2.82 4.05 3.32 ;
+        RECT 1.71 3.16 2.245 3.32 ;
+        RECT 2.085 3.16 2.62 3.32 ;
+        RECT 2.46 3.16 2.96 3.32 ;
+        RECT 2.8 3.16 3.3 3.32 ;
+        RECT 3.14 3.16 3.675 3.32 ;
+        RECT 3.515 3.16 4.05 3.32 ;
+        RECT 1.545 1.8 1.71 1.96 ;
+        RECT 2.245 3.16 2.395 3.175 ;
+        RECT 3.365 3.16 3.515 3.175 ;
+        RECT 4.05 1.8 4.215 1.96 ;
+        RECT 2.395 2.965 3.365 3.175 ;
     END
   END R
   PIN Q
@@ -50,15 +47,10 @@ MACRO gec_puf_bit_1
     ANTENNADIFFAREA 0.8835 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.42 0.44 4.58 0.94 ;
-        RECT 4.42 0.78 4.58 1.28 ;
-        RECT 4.42 1.12 4.58 1.62 ;
-        RECT 4.42 1.46 4.58 1.96 ;
-        RECT 4.42 1.8 4.58 2.3 ;
-        RECT 4.42 2.14 4.58 2.64 ;
-        RECT 4.42 2.48 4.58 2.98 ;
-        RECT 4.42 2.82 4.58 3.32 ;
-        RECT 4.395 0.545 4.605 0.835 ;
+        RECT 5.015 1.12 5.175 1.62 ;
+        RECT 5.24 1.265 5.405 1.28 ;
+        RECT 5.24 1.46 5.405 1.475 ;
+        RECT 4.2 1.265 5.24 1.475 ;
     END
   END Q
   PIN QN
@@ -67,15 +59,10 @@ MACRO gec_puf_bit_1
     ANTENNADIFFAREA 0.8835 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.44 0.34 0.94 ;
-        RECT 0.18 0.78 0.34 1.28 ;
-        RECT 0.18 1.12 0.34 1.62 ;
-        RECT 0.18 1.46 0.34 1.96 ;
-        RECT 0.18 1.8 0.34 2.3 ;
-        RECT 0.18 2.14 0.34 2.64 ;
-        RECT 0.18 2.48 0.34 2.98 ;
-        RECT 0.18 2.82 0.34 3.32 ;
-        RECT 0.155 2.925 0.365 3.215 ;
+        RECT 0.585 1.12 0.745 1.62 ;
+        RECT 0.355 1.265 0.52 1.28 ;
+        RECT 0.355 1.46 0.52 1.475 ;
+        RECT 0.52 1.265 1.56 1.475 ;
     END
   END QN
   PIN VDD
@@ -84,14 +71,11 @@ MACRO gec_puf_bit_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 3.735 2.14 3.895 2.64 ;
-        RECT 0.865 2.48 1.025 2.98 ;
-        RECT 3.735 2.48 3.895 2.98 ;
-        RECT 0.865 2.82 1.025 3.32 ;
-        RECT 3.735 2.82 3.895 3.32 ;
-        RECT 0.865 3.24 1.025 3.78 ;
-        RECT 3.735 3.24 3.895 3.78 ;
+        RECT 0 3.56 5.76 4 ;
+        RECT 0.96 2.82 1.12 3.32 ;
+        RECT 4.64 2.82 4.8 3.32 ;
+        RECT 0.96 3.24 1.12 3.78 ;
+        RECT 4.64 3.24 4.8 3.78 ;
     END
   END VDD
   PIN VSS
@@ -100,125 +84,157 @@ MACRO gec_puf_bit_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.865 0.44 1.025 0.94 ;
-        RECT 2.045 0.44 2.205 0.94 ;
-        RECT 3.735 0.44 3.895 0.94 ;
-        RECT 0.865 0.78 1.025 1.28 ;
-        RECT 2.045 0.78 2.205 1.28 ;
-        RECT 0.865 0 1.025 0.52 ;
-        RECT 2.045 0 2.205 0.52 ;
-        RECT 3.735 0 3.895 0.52 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.96 0.44 1.12 0.94 ;
+        RECT 2.46 0.44 2.62 0.94 ;
+        RECT 4.64 0.44 4.8 0.94 ;
+        RECT 2.46 0.78 2.62 1.28 ;
+        RECT 0.96 0 1.12 0.52 ;
+        RECT 2.46 0 2.62 0.52 ;
+        RECT 4.64 0 4.8 0.52 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.455 0.44 1.615 0.94 ;
-      RECT 3.145 0.44 3.305 0.94 ;
-      RECT 1.455 0.78 1.615 1.28 ;
-      RECT 1.39 0.755 1.68 0.965 ;
-      RECT 2.555 0.78 3.01 0.94 ;
-      RECT 2.49 0.755 2.78 0.965 ;
-      RECT 2.85 0.78 3.305 0.94 ;
-      RECT 3.145 0.78 3.305 1.28 ;
-      RECT 1.455 1.12 1.615 1.62 ;
-      RECT 3.145 1.12 3.6 1.28 ;
-      RECT 3.44 1.12 3.895 1.28 ;
-      RECT 3.735 1.12 4.19 1.28 ;
-      RECT 4.03 1.12 4.19 1.62 ;
-      RECT 0.57 1.46 1.025 1.62 ;
-      RECT 0.52 1.46 0.78 1.62 ;
-      RECT 0.865 1.46 1.32 1.62 ;
-      RECT 1.16 1.46 1.615 1.62 ;
-      RECT 1.455 1.46 1.91 1.62 ;
-      RECT 1.75 1.46 2.205 1.62 ;
-      RECT 2.045 1.46 2.715 1.62 ;
-      RECT 2.555 1.46 3.01 1.62 ;
-      RECT 2.8 1.46 3.06 1.62 ;
-      RECT 3.98 1.46 4.24 1.62 ;
-      RECT 1.75 1.8 2.205 1.96 ;
-      RECT 1.7 1.8 1.96 1.96 ;
-      RECT 2.045 1.8 2.715 1.96 ;
-      RECT 2.555 1.8 2.715 2.3 ;
-      RECT 2.045 2.14 2.205 2.64 ;
-      RECT 2.555 2.14 2.715 2.64 ;
-      RECT 2.49 2.115 2.78 2.325 ;
-      RECT 2.045 2.48 2.205 2.98 ;
-      RECT 1.98 2.455 2.27 2.665 ;
-      RECT 2.555 2.48 2.715 2.98 ;
-      RECT 0.78 1.46 0.865 1.62 ;
-      RECT 0.73 1.46 0.865 1.62 ;
-      RECT 1.025 1.46 1.16 1.62 ;
-      RECT 1.32 1.46 1.455 1.62 ;
-      RECT 1.615 1.46 1.75 1.62 ;
-      RECT 1.455 0.6 1.615 0.755 ;
-      RECT 1.455 0.965 1.615 1.12 ;
-      RECT 1.91 1.46 2.045 1.62 ;
-      RECT 1.96 1.8 2.045 1.96 ;
-      RECT 1.91 1.8 2.045 1.96 ;
-      RECT 2.045 2.3 2.205 2.455 ;
-      RECT 2.045 2.665 2.205 2.82 ;
-      RECT 2.715 1.46 2.8 1.62 ;
-      RECT 2.715 1.46 2.85 1.62 ;
-      RECT 2.49 1.96 2.715 2.115 ;
-      RECT 2.78 0.78 2.85 0.94 ;
-      RECT 2.555 1.96 2.715 2.115 ;
-      RECT 2.555 2.325 2.715 2.48 ;
-      RECT 2.715 0.78 2.85 0.94 ;
-      RECT 3.01 0.78 3.145 0.94 ;
-      RECT 3.305 1.12 3.44 1.28 ;
-      RECT 3.6 1.12 3.735 1.28 ;
-      RECT 3.895 1.12 4.03 1.28 ;
+      RECT 0.195 0.44 0.355 0.94 ;
+      RECT 1.71 0.44 2.245 0.6 ;
+      RECT 1.71 0.44 1.87 0.94 ;
+      RECT 2.085 0.44 2.245 0.94 ;
+      RECT 3.515 0.44 4.05 0.6 ;
+      RECT 3.515 0.44 3.675 0.94 ;
+      RECT 3.89 0.44 4.05 0.94 ;
+      RECT 5.405 0.44 5.565 0.94 ;
+      RECT 0.195 0.78 0.355 1.28 ;
+      RECT 1.71 0.78 2.245 0.94 ;
+      RECT 1.645 0.755 1.935 0.965 ;
+      RECT 3.14 0.78 3.675 0.94 ;
+      RECT 3.14 0.78 3.3 1.28 ;
+      RECT 3.515 0.78 4.05 0.94 ;
+      RECT 3.825 0.755 4.115 0.965 ;
+      RECT 5.405 0.78 5.565 1.28 ;
+      RECT 0.195 1.12 0.745 1.28 ;
+      RECT 2.8 1.12 3.3 1.28 ;
+      RECT 2.8 1.12 2.96 1.62 ;
+      RECT 5.015 1.12 5.565 1.28 ;
+      RECT 0.195 1.46 0.745 1.62 ;
+      RECT 0.195 1.46 0.355 1.96 ;
+      RECT 2.085 1.46 2.62 1.62 ;
+      RECT 2.035 1.46 2.295 1.62 ;
+      RECT 2.46 1.46 2.96 1.62 ;
+      RECT 3.14 1.46 3.675 1.62 ;
+      RECT 3.14 1.46 3.3 1.96 ;
+      RECT 3.465 1.46 3.725 1.62 ;
+      RECT 5.015 1.46 5.565 1.62 ;
+      RECT 5.405 1.46 5.565 1.96 ;
+      RECT 0.195 1.8 0.355 2.3 ;
+      RECT 0.585 1.8 0.745 2.3 ;
+      RECT 0.535 1.8 0.795 1.96 ;
+      RECT 2.46 1.8 2.96 1.96 ;
+      RECT 2.46 1.8 2.62 2.3 ;
+      RECT 2.8 1.8 3.3 1.96 ;
+      RECT 5.015 1.8 5.175 2.3 ;
+      RECT 4.965 1.8 5.225 1.96 ;
+      RECT 5.405 1.8 5.565 2.3 ;
+      RECT 0.195 2.14 0.355 2.64 ;
+      RECT 0.585 2.14 1.12 2.3 ;
+      RECT 0.895 2.115 1.185 2.325 ;
+      RECT 2.46 2.14 2.62 2.64 ;
+      RECT 3.14 2.14 3.3 2.64 ;
+      RECT 4.64 2.14 5.175 2.3 ;
+      RECT 4.575 2.115 4.865 2.325 ;
+      RECT 5.405 2.14 5.565 2.64 ;
+      RECT 0.195 2.48 0.355 2.98 ;
+      RECT 2.395 2.455 2.685 2.665 ;
+      RECT 3.075 2.455 3.365 2.665 ;
+      RECT 5.405 2.48 5.565 2.98 ;
+      RECT 0.195 2.82 0.355 3.32 ;
+      RECT 5.405 2.82 5.565 3.32 ;
+      RECT 0.745 2.14 0.895 2.3 ;
+      RECT 0.745 2.115 0.895 2.3 ;
+      RECT 1.71 0.6 1.87 0.755 ;
+      RECT 1.71 0.6 1.935 0.755 ;
+      RECT 1.935 0.78 2.085 0.94 ;
+      RECT 1.935 0.755 2.085 0.94 ;
+      RECT 2.295 1.46 2.46 1.62 ;
+      RECT 2.46 2.3 2.62 2.455 ;
+      RECT 3.14 2.3 3.3 2.455 ;
+      RECT 3.3 1.46 3.465 1.62 ;
+      RECT 3.675 0.78 3.825 0.94 ;
+      RECT 3.825 0.6 4.05 0.755 ;
+      RECT 3.675 0.755 3.825 0.94 ;
+      RECT 3.89 0.6 4.05 0.755 ;
+      RECT 4.865 2.14 5.015 2.3 ;
+      RECT 4.865 2.115 5.015 2.3 ;
+      RECT 1.935 0.6 2.085 0.755 ;
+      RECT 0.745 1.96 0.795 2.115 ;
+      RECT 3.675 0.6 3.825 0.755 ;
+      RECT 4.965 1.96 5.015 2.115 ;
     LAYER Via1 ;
-      RECT 1.44 0.765 1.63 0.955 ;
-      RECT 2.54 0.765 2.73 0.955 ;
-      RECT 2.54 2.125 2.73 2.315 ;
-      RECT 2.03 2.465 2.22 2.655 ;
+      RECT 1.695 0.765 1.885 0.955 ;
+      RECT 3.875 0.765 4.065 0.955 ;
+      RECT 0.945 2.125 1.135 2.315 ;
+      RECT 4.625 2.125 4.815 2.315 ;
+      RECT 2.445 2.465 2.635 2.655 ;
+      RECT 3.125 2.465 3.315 2.655 ;
     LAYER Metal2 ;
-      RECT 0.16 0.76 0.75 0.96 ;
-      RECT 0.16 0.76 0.36 1.3 ;
-      RECT 0.55 0.76 1.045 0.96 ;
-      RECT 0.845 0.76 1.34 0.96 ;
-      RECT 1.14 0.76 1.635 0.96 ;
-      RECT 1.39 0.76 1.68 0.96 ;
-      RECT 2.535 0.76 2.735 1.3 ;
-      RECT 2.49 0.76 2.78 0.96 ;
-      RECT 0.16 1.1 0.36 1.64 ;
-      RECT 2.535 1.1 2.735 1.64 ;
-      RECT 0.16 1.44 0.36 1.98 ;
-      RECT 2.535 1.44 2.735 1.98 ;
-      RECT 0.16 1.78 0.36 2.32 ;
-      RECT 2.535 1.78 2.735 2.32 ;
-      RECT 0.16 2.12 0.36 2.66 ;
-      RECT 2.49 2.12 2.78 2.32 ;
-      RECT 0.16 2.46 0.75 2.66 ;
-      RECT 0.55 2.46 1.045 2.66 ;
-      RECT 0.845 2.46 1.34 2.66 ;
-      RECT 1.14 2.46 1.635 2.66 ;
-      RECT 1.435 2.46 1.93 2.66 ;
-      RECT 1.73 2.46 2.225 2.66 ;
-      RECT 1.98 2.46 2.27 2.66 ;
-      RECT 0.16 0.96 0.36 1.1 ;
-      RECT 0.36 0.76 0.55 0.96 ;
-      RECT 0.16 1.3 0.36 1.44 ;
-      RECT 0.16 1.64 0.36 1.78 ;
-      RECT 0.16 1.98 0.36 2.12 ;
-      RECT 0.16 2.32 0.36 2.46 ;
-      RECT 0.36 2.46 0.55 2.66 ;
-      RECT 0.75 0.76 0.845 0.96 ;
-      RECT 0.75 2.46 0.845 2.66 ;
-      RECT 1.045 0.76 1.14 0.96 ;
-      RECT 1.045 2.46 1.14 2.66 ;
-      RECT 1.34 0.76 1.39 0.96 ;
-      RECT 1.34 0.76 1.435 0.96 ;
-      RECT 1.34 2.46 1.435 2.66 ;
-      RECT 1.635 2.46 1.73 2.66 ;
-      RECT 1.93 2.46 1.98 2.66 ;
-      RECT 1.93 2.46 2.025 2.66 ;
-      RECT 2.535 0.96 2.735 1.1 ;
-      RECT 2.535 1.98 2.735 2.12 ;
-      RECT 2.535 1.3 2.735 1.44 ;
-      RECT 2.535 1.64 2.735 1.78 ;
+      RECT 1.69 0.76 2.265 0.96 ;
+      RECT 1.645 0.76 1.935 0.96 ;
+      RECT 2.065 0.76 2.64 0.96 ;
+      RECT 2.44 0.76 2.64 1.3 ;
+      RECT 3.12 0.76 3.695 0.96 ;
+      RECT 3.12 0.76 3.32 1.3 ;
+      RECT 3.495 0.76 4.07 0.96 ;
+      RECT 3.825 0.76 4.115 0.96 ;
+      RECT 2.44 1.1 2.64 1.64 ;
+      RECT 3.12 1.1 3.32 1.64 ;
+      RECT 2.44 1.44 2.64 1.98 ;
+      RECT 3.12 1.44 3.32 1.98 ;
+      RECT 1.69 1.78 2.265 1.98 ;
+      RECT 1.69 1.78 1.89 2.32 ;
+      RECT 2.065 1.78 2.64 1.98 ;
+      RECT 2.44 1.78 2.64 2.32 ;
+      RECT 3.12 1.78 3.695 1.98 ;
+      RECT 3.12 1.78 3.32 2.32 ;
+      RECT 3.495 1.78 4.07 1.98 ;
+      RECT 3.87 1.78 4.07 2.32 ;
+      RECT 0.94 2.12 1.515 2.32 ;
+      RECT 0.895 2.12 1.185 2.32 ;
+      RECT 1.315 2.12 1.89 2.32 ;
+      RECT 2.44 2.12 2.64 2.66 ;
+      RECT 3.12 2.12 3.32 2.66 ;
+      RECT 3.87 2.12 4.445 2.32 ;
+      RECT 4.245 2.12 4.82 2.32 ;
+      RECT 4.575 2.12 4.865 2.32 ;
+      RECT 2.395 2.46 2.685 2.66 ;
+      RECT 3.075 2.46 3.365 2.66 ;
+      RECT 1.185 2.12 1.315 2.32 ;
+      RECT 1.14 2.12 1.315 2.32 ;
+      RECT 1.515 2.12 1.69 2.32 ;
+      RECT 1.69 1.98 1.89 2.12 ;
+      RECT 1.935 0.76 2.065 0.96 ;
+      RECT 1.89 0.76 2.065 0.96 ;
+      RECT 1.89 1.78 2.065 1.98 ;
+      RECT 2.265 0.76 2.44 0.96 ;
+      RECT 2.265 1.78 2.44 1.98 ;
+      RECT 2.44 0.96 2.64 1.1 ;
+      RECT 2.44 1.64 2.64 1.78 ;
+      RECT 2.44 1.98 2.64 2.12 ;
+      RECT 2.44 2.32 2.64 2.46 ;
+      RECT 2.44 1.3 2.64 1.44 ;
+      RECT 3.12 2.32 3.32 2.46 ;
+      RECT 3.12 0.96 3.32 1.1 ;
+      RECT 3.32 0.76 3.495 0.96 ;
+      RECT 3.12 1.3 3.32 1.44 ;
+      RECT 3.12 1.64 3.32 1.78 ;
+      RECT 3.12 1.98 3.32 2.12 ;
+      RECT 3.32 1.78 3.495 1.98 ;
+      RECT 3.695 0.76 3.825 0.96 ;
+      RECT 3.695 0.76 3.87 0.96 ;
+      RECT 3.695 1.78 3.87 1.98 ;
+      RECT 3.87 1.98 4.07 2.12 ;
+      RECT 4.07 2.12 4.245 2.32 ;
+      RECT 4.445 2.12 4.575 2.32 ;
+      RECT 4.445 2.12 4.62 2.32 ;
   END
 END gec_puf_bit_1
 

@@ -32,3 +32,9 @@ def test_routed_cases_pass_drc_and_lvs(routed):
     for check in ("drc", "lvs"):
         assert any(line.split()[:2] == ["PASS", check] for line in lines), "\n".join(lines[-20:])
     assert lines and lines[-1].startswith("SIGNOFF PARTIAL"), lines[-1:]
+
+
+def test_routed_nand2_widens_by_one_site(routed):
+    # R6 on a solver case: with pin bars the NAND2 places at 4 sites, where no order routes
+    from test_stick_cases import judge_widening, widening_misses
+    judge_widening("nand2", widening_misses(OUT / "cells" / "nand2" / "report.txt"))

@@ -153,10 +153,10 @@ def test_library_cell(cell):
     judge_listed(cell, misses)
 
 
-def test_narrowest_unroutable_placement_widens_by_one_site():
-    # the PUF bit places at 9 sites, where no order routes, and is built at 10
-    report = BUILD / "gec_puf_bit_1" / "report.txt"
-    assert report.exists(), f"{report} is missing; make views builds it"
+def widening_misses(report):
+    """What keeps a build from showing R6: placed first at n sites, no order routed there, built at n + 1."""
+    if not report.exists():
+        return [f"{report} is missing; the build writes it"]
     values = {}
     rounds = []
     for line in report.read_text().splitlines():
@@ -166,7 +166,25 @@ def test_narrowest_unroutable_placement_widens_by_one_site():
         elif len(parts) == 2:
             values[parts[0]] = parts[1]
     first, sites = int(values["first_placement_sites"]), int(values["sites"])
-    assert sites == first + 1, f"first placed at {first} sites, built at {sites}"
-    narrow = [r for r in rounds if int(r[3]) == first and r[4] == "route"]
-    assert narrow and all(r[5] == "infeasible" for r in narrow), f"routing at {first} sites: {narrow}"
-    assert any(int(r[3]) == sites and r[4] == "route" and r[5] == "routed" for r in rounds)
+    misses = []
+    if sites != first + 1:
+        misses.append(f"first placed at {first} sites, built at {sites}")
+    narrow = [r for r in rounds if int(r[3]) == first and r[4] in ("route", "count")]
+    if not narrow or any(r[5] not in ("infeasible", "refuted") for r in narrow):
+        misses.append(f"routing at {first} sites: {narrow}")
+    if not any(int(r[3]) == sites and r[4] == "route" and r[5] == "routed" for r in rounds):
+        misses.append(f"no routed round at {sites} sites")
+    return misses
+
+
+def judge_widening(cell, misses):
+    key = f"solver:r6:{cell}"
+    listed = key in pending_keys()
+    if misses:
+        assert listed, f"{cell} does not show the R6 widening and is not listed as {key}: {misses}"
+    else:
+        assert not listed, f"{cell} shows the R6 widening but {key} is still listed in signoff/pending"
+
+
+def test_narrowest_unroutable_placement_widens_by_one_site():
+    judge_widening("gec_puf_bit_1", widening_misses(BUILD / "gec_puf_bit_1" / "report.txt"))

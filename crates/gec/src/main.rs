@@ -64,7 +64,15 @@ fn layout(args: &Args) -> Result<()> {
     let (pull_up, pull_down) = stick::graph::build(&netlist, &cell.fold())?;
     let tech = Tech::new(&rules, &template, &pull_up, &pull_down)?;
     let mirrors: Vec<[String; 2]> = cell.mirror.iter().map(|m| m.devices.clone()).collect();
-    let problem = Problem::new(&netlist, &pull_up, &pull_down, &mirrors, cell.cell.max_sites)?;
+    let mut problem = Problem::new(&netlist, &pull_up, &pull_down, &mirrors, cell.cell.max_sites)?;
+    problem.min_sites = cell.cell.min_sites;
+    if let Some(pairs) = &cell.pairs {
+        problem.matching = Some(stick::mirror::Matching {
+            caps: stick::mirror::Caps::load(&pdk_root, &template.kit)?,
+            limit_af: (pairs.cap_limit_ff * 1000.0).round() as i64,
+            centre: (pairs.centre_um * 1000.0).round() as i64,
+        });
+    }
     for pin in &cell.cell.pins {
         if !netlist.ports.contains(pin) {
             bail!("{}: pin {pin} is no port of the schematic", args.toml.display());

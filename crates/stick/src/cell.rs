@@ -35,6 +35,9 @@ pub struct CellSection {
     #[serde(default)]
     pub nets: Vec<String>,
     pub max_sites: u32,
+    /// the site count the search starts from; narrower counts were refuted in a recorded run
+    #[serde(default = "default_min_sites")]
+    pub min_sites: u32,
     #[serde(default = "default_rounds")]
     pub rounds: u32,
     /// columns either side of a net's terminals that its wiring may use
@@ -44,6 +47,10 @@ pub struct CellSection {
 
 fn default_window() -> usize {
     3
+}
+
+fn default_min_sites() -> u32 {
+    1
 }
 
 fn default_rounds() -> u32 {
@@ -67,6 +74,9 @@ impl CellFile {
     pub fn read(path: &Path) -> Result<CellFile> {
         let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
         let cell: CellFile = toml::from_str(&text).with_context(|| format!("{}: not a cell description", path.display()))?;
+        if cell.cell.min_sites == 0 || cell.cell.min_sites > cell.cell.max_sites {
+            bail!("{}: min_sites must lie between 1 and max_sites", path.display());
+        }
         if cell.cell.rounds == 0 {
             bail!("{}: rounds must be at least 1", path.display());
         }

@@ -292,12 +292,12 @@ fn crossings(grid: &Grid, tech: &Tech) -> Vec<Shortfall> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::place::{Order, Placed, Problem};
     use crate::tech::tests::kit;
 
-    fn tech(rows: Vec<i64>, band: Vec<usize>) -> Tech {
+    pub(crate) fn tech(rows: Vec<i64>, band: Vec<usize>) -> Tech {
         let mut tech = kit();
         tech.rows = rows;
         tech.band = band;
@@ -305,15 +305,15 @@ mod tests {
     }
 
     // nine rows at the Metal1 pitch from the rails' inner edges, two of them in the band
-    fn rows() -> Tech {
+    pub(crate) fn rows() -> Tech {
         tech((0..9).map(|k| 520 + 340 * k).collect(), vec![3, 4])
     }
 
-    fn line(net: &str, x: i64) -> Column {
+    pub(crate) fn line(net: &str, x: i64) -> Column {
         Column { x, kind: ColumnKind::Poly { n: Some(net.into()), p: Some(net.into()) } }
     }
 
-    fn grid(tech: &Tech, columns: Vec<Column>, width: i64, pins: &[&str]) -> Grid {
+    pub(crate) fn grid(tech: &Tech, columns: Vec<Column>, width: i64, pins: &[&str]) -> Grid {
         let mut nets: Vec<String> = vec!["VDD".into(), "VSS".into()];
         for c in &columns {
             if let ColumnKind::Poly { n: Some(net), .. } = &c.kind {
@@ -330,6 +330,8 @@ mod tests {
             internal: BTreeMap::new(),
             mirrors: vec![],
             max_sites: 1,
+            min_sites: 1,
+            matching: None,
         };
         let placed = Placed { order: Order { sites: 1, ncol: 0, col: vec![], flip: vec![] }, width, columns, devices: vec![] };
         Grid::new(&problem, tech, &placed, "VDD", "VSS", 3).unwrap()

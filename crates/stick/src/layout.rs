@@ -6,7 +6,7 @@ use crate::place::{ColumnKind, Placed, Problem, Row};
 use crate::route::{EdgeKind, Grid, Layer, Routed, Space};
 use crate::tech::Tech;
 use anyhow::{bail, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 const ACTIV: &str = "Activ.drawing";
 const POLY: &str = "GatPoly.drawing";
@@ -133,6 +133,13 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
         };
         if fill.width() > 0 && fill.height() > 0 {
             shape(&mut shapes, layer, fill, &net);
+        }
+    }
+
+    // holes narrower than the space inside one net's metal, where joined shapes close a loop
+    for (layer, space) in [(METAL1, tech.m1_space), (METAL2, tech.m2_space)] {
+        for (net, rect) in small_holes(&shapes, layer, space, tech.grid) {
+            shape(&mut shapes, layer, rect, &net);
         }
     }
 
@@ -270,4 +277,152 @@ fn check_metal_area(shapes: &[Shape], layer: &str, least: i64) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Metal that closes the notches and holes of one net's shapes narrower than `space`, which
+/// the deck's space rule flags even within one net: a closing of the net's shapes with a
+/// square of the space's size, on the drawing grid. Nothing is added within the space of
+/// another net's shape.
+fn small_holes(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(String, Rect)> {
+    let mut nets: Vec<&str> = shapes.iter().filter(|s| s.layer == layer && !s.net.is_empty()).map(|s| s.net.as_str()).collect();
+    nets.sort();
+    nets.dedup();
+    // a square of space / grid pixels fits in no gap narrower than the space
+    let size = (space / grid) as usize;
+    let (ahead, behind) = (size / 2, size - 1 - size / 2);
+    let reach = size as i64;
+    let mut out = vec![];
+    for net in nets {
+        let own: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer && s.net == net).map(|s| s.rect).collect();
+        let others: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer && s.net != net).map(|s| s.rect).collect();
+        let x0 = own.iter().map(|r| r.x0).min().unwrap() - (reach + 1) * grid;
+        let y0 = own.iter().map(|r| r.y0).min().unwrap() - (reach + 1) * grid;
+        let nx = ((own.iter().map(|r| r.x1).max().unwrap() - x0) / grid + reach + 2) as usize;
+        let ny = ((own.iter().map(|r| r.y1).max().unwrap() - y0) / grid + reach + 2) as usize;
+        let paint = |rects: &[Rect], grow: i64| {
+            let mut map = vec![false; nx * ny];
+            for r in rects {
+                let (a0, a1) = (((r.x0 - grow - x0) / grid).max(0), ((r.x1 + grow - x0 + grid - 1) / grid).min(nx as i64));
+                let (b0, b1) = (((r.y0 - grow - y0) / grid).max(0), ((r.y1 + grow - y0 + grid - 1) / grid).min(ny as i64));
+                for b in b0..b1 {
+                    for a in a0..a1 {
+                        map[b as usize * nx + a as usize] = true;
+                    }
+                }
+            }
+            map
+        };
+        let metal = paint(&own, 0);
+        let keep_out = paint(&others, space - grid);
+        let closed = spread(&spread(&metal, nx, ny, behind, ahead, true), nx, ny, ahead, behind, false);
+
+        // added pixels, as runs along each row merged into rects over equal runs
+        let mut open: BTreeMap<(usize, usize), usize> = BTreeMap::new();
+        let flush = |a: usize, b: usize, from: usize, to: usize, out: &mut Vec<(String, Rect)>| {
+            out.push((net.to_string(), Rect::new(x0 + a as i64 * grid, y0 + from as i64 * grid, x0 + b as i64 * grid, y0 + to as i64 * grid)));
+        };
+        for row in 0..=ny {
+            let mut runs = BTreeSet::new();
+            if row < ny {
+                let mut a = 0;
+                while a < nx {
+                    let add = |a: usize| closed[row * nx + a] && !metal[row * nx + a] && !keep_out[row * nx + a];
+                    if add(a) {
+                        let start = a;
+                        while a < nx && add(a) {
+                            a += 1;
+                        }
+                        runs.insert((start, a));
+                    } else {
+                        a += 1;
+                    }
+                }
+            }
+            let ended: Vec<(usize, usize)> = open.keys().filter(|k| !runs.contains(k)).copied().collect();
+            for k in ended {
+                let from = open.remove(&k).unwrap();
+                flush(k.0, k.1, from, row, &mut out);
+            }
+            for k in runs {
+                open.entry(k).or_insert(row);
+            }
+        }
+    }
+    out
+}
+
+/// Dilation (or erosion) by a square from `before` pixels behind each pixel to `after` ahead,
+/// one axis after the other.
+fn spread(map: &[bool], nx: usize, ny: usize, before: usize, after: usize, grow: bool) -> Vec<bool> {
+    let pass = |src: &[bool], along_x: bool| -> Vec<bool> {
+        let mut dst = vec![!grow; nx * ny];
+        let (outer, inner) = if along_x { (ny, nx) } else { (nx, ny) };
+        for o in 0..outer {
+            let at = |i: usize| if along_x { o * nx + i } else { i * nx + o };
+            // count of set pixels in the window around each pixel
+            let mut prefix = vec![0usize; inner + 1];
+            for i in 0..inner {
+                prefix[i + 1] = prefix[i] + src[at(i)] as usize;
+            }
+            for i in 0..inner {
+                let lo = i.saturating_sub(before);
+                let hi = (i + after + 1).min(inner);
+                let set = prefix[hi] - prefix[lo];
+                dst[at(i)] = if grow { set > 0 } else { set == hi - lo && i >= before && i + after < inner };
+            }
+        }
+        dst
+    };
+    let first = pass(map, true);
+    pass(&first, false)
+}
+
+#[cfg(test)]
+mod hole_tests {
+    use super::*;
+
+    fn metal(net: &str, x0: i64, y0: i64, x1: i64, y1: i64) -> Shape {
+        Shape { layer: METAL1.to_string(), rect: Rect::new(x0, y0, x1, y1), net: net.to_string() }
+    }
+
+    // a square loop of 160 nm wires around a hole of w by 180 nm
+    fn ring(w: i64) -> Vec<Shape> {
+        vec![
+            metal("A", 0, 0, w + 320, 160),
+            metal("A", 0, 340, w + 320, 500),
+            metal("A", 0, 0, 160, 500),
+            metal("A", w + 160, 0, w + 320, 500),
+        ]
+    }
+
+    #[test]
+    fn a_hole_narrower_than_the_space_is_filled() {
+        let holes = small_holes(&ring(175), METAL1, 180, 5);
+        assert_eq!(holes, vec![("A".to_string(), Rect::new(160, 160, 335, 340))]);
+        // 180 nm each way is no notch
+        assert!(small_holes(&ring(180), METAL1, 180, 5).is_empty());
+    }
+
+    #[test]
+    fn a_hole_that_another_net_enters_is_left() {
+        let mut shapes = ring(175);
+        shapes.push(metal("B", 200, 200, 250, 250));
+        assert!(small_holes(&shapes, METAL1, 180, 5).iter().all(|(net, _)| net != "A"));
+    }
+
+    #[test]
+    fn an_open_notch_is_closed_and_a_wide_one_left() {
+        let mut shapes = ring(175);
+        shapes.remove(1);
+        assert_eq!(small_holes(&shapes, METAL1, 180, 5), vec![("A".to_string(), Rect::new(160, 160, 335, 500))]);
+        let mut wide = ring(180);
+        wide.remove(1);
+        assert!(small_holes(&wide, METAL1, 180, 5).is_empty());
+    }
+
+    #[test]
+    fn an_inner_corner_is_left() {
+        let shapes = vec![metal("A", 0, 0, 1000, 160), metal("A", 0, 0, 160, 1000)];
+        assert!(small_holes(&shapes, METAL1, 180, 5).is_empty());
+    }
 }

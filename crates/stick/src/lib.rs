@@ -4,6 +4,7 @@ pub mod drawn;
 pub mod gds;
 pub mod graph;
 pub mod ladder;
+pub mod mirror;
 pub mod layout;
 pub mod lef;
 pub mod netlist;

@@ -45,6 +45,10 @@ pub struct Problem {
     pub internal: BTreeMap<Row, BTreeSet<String>>,
     pub mirrors: Vec<(usize, usize)>,
     pub max_sites: u32,
+    /// the site count the search starts from
+    pub min_sites: u32,
+    /// routing of the mirrored nets, from the cell's TOML
+    pub matching: Option<crate::mirror::Matching>,
 }
 
 /// A placement found by the solver, as an order signature.
@@ -110,7 +114,7 @@ impl Problem {
             }
             pairs.push((ia, ib));
         }
-        Ok(Problem { name: netlist.name.clone(), devices, nets, ports, internal, mirrors: pairs, max_sites })
+        Ok(Problem { name: netlist.name.clone(), devices, nets, ports, internal, mirrors: pairs, max_sites, min_sites: 1, matching: None })
     }
 
     pub fn columns(&self) -> usize {
@@ -594,24 +598,46 @@ impl Problem {
         if least > width {
             bail!("order needs {least} nm, more than {} sites", order.sites);
         }
-        // each whole site of slack, which only a widened cell has, becomes an empty routing column
+        // each whole site of slack, which only a widened cell has, becomes an empty routing
+        // column; a mirrored cell takes them on its axis or in mirrored pairs, so that both
+        // halves keep the same pitches
         let mut slack = width - least;
-        for _ in 0..slack / site {
-            let Some((gap, left, right)) = empty_column(tech, &cols, &pitch, slack) else { break };
-            slack -= left + right - pitch[gap];
-            pitch[gap] = left;
-            pitch.insert(gap + 1, right);
-            cols.insert(gap, Column { x: 0, kind: ColumnKind::Empty });
-            widenable.retain(|&i| i != gap);
-            for i in widenable.iter_mut() {
-                if *i > gap {
-                    *i += 1;
+        let mirrored = !self.mirrors.is_empty();
+        let mut sites_left = slack / site;
+        while sites_left > 0 {
+            let n = cols.len();
+            let mut chosen = vec![];
+            if !mirrored {
+                chosen.extend(empty_column(tech, &cols, &pitch, slack, &|_| true));
+            } else if let Some(axis) = empty_column(tech, &cols, &pitch, slack, &|g| 2 * g == n) {
+                chosen.push(axis);
+            } else if sites_left >= 2 {
+                if let Some((gap, left, right)) = empty_column(tech, &cols, &pitch, slack / 2, &|g| 2 * g < n) {
+                    chosen.push((n - gap, right, left.max(pitch[n - gap] - right)));
+                    chosen.push((gap, left, right));
                 }
             }
-            for index in left_of.iter_mut().chain(right_of.iter_mut()).flatten().chain(poly_of.iter_mut()) {
-                if *index >= gap {
-                    *index += 1;
+            if chosen.is_empty() {
+                break;
+            }
+            // the higher gap first, so the lower one keeps its index
+            for (gap, left, right) in chosen {
+                slack -= left + right - pitch[gap];
+                pitch[gap] = left;
+                pitch.insert(gap + 1, right);
+                cols.insert(gap, Column { x: 0, kind: ColumnKind::Empty });
+                widenable.retain(|&i| i != gap);
+                for i in widenable.iter_mut() {
+                    if *i > gap {
+                        *i += 1;
+                    }
                 }
+                for index in left_of.iter_mut().chain(right_of.iter_mut()).flatten().chain(poly_of.iter_mut()) {
+                    if *index >= gap {
+                        *index += 1;
+                    }
+                }
+                sites_left -= 1;
             }
         }
         let step = tech.half_crossing() - tech.half_contacted();
@@ -621,7 +647,10 @@ impl Problem {
                 pitch[i] += each;
             }
         }
-        let mut x = 0;
+        // what is left is split between the two ends, so that a mirrored order lies
+        // symmetric about the cell's centre line
+        let rest = width - pitch.iter().sum::<i64>();
+        let mut x = rest / 2 / tech.grid * tech.grid;
         for (i, col) in cols.iter_mut().enumerate() {
             x += pitch[i];
             col.x = x;
@@ -648,14 +677,14 @@ impl Problem {
 /// crossing demand of the count, then the cheapest, then the nearest the middle. Returns the
 /// gap's pitch index and the pitches either side of the new column, which keep its Metal1
 /// clear of a gate pad or strap beside it and its band poly clear of a poly pad.
-fn empty_column(tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64) -> Option<(usize, i64, i64)> {
+fn empty_column(tech: &Tech, cols: &[Column], pitch: &[i64], slack: i64, allowed: &dyn Fn(usize) -> bool) -> Option<(usize, i64, i64)> {
     let beside_poly = (tech.m1_pad_half() + tech.m1_space + tech.m1_width / 2).max(tech.poly_pad_half() + tech.poly_space + tech.poly_width / 2);
     let beside_contact = tech.m1_width + tech.m1_space;
     let clear = |c: &Column| crate::tech::snap_up(if matches!(c.kind, ColumnKind::Poly { .. }) { beside_poly } else { beside_contact }, tech.grid);
     let span = crate::count::spans(cols);
     let middle = cols.len() as i64;
     let mut best: Option<(usize, i64, i64, (usize, i64, i64))> = None;
-    for gap in 1..cols.len() {
+    for gap in (1..cols.len()).filter(|&g| allowed(g)) {
         // a second column beside an empty one opens no new gap
         if matches!(cols[gap - 1].kind, ColumnKind::Empty) || matches!(cols[gap].kind, ColumnKind::Empty) {
             continue;
@@ -699,9 +728,9 @@ mod empty_column_tests {
         let tech = kit();
         let (cols, pitch) = row();
         // a poly line beside the column needs 395 nm, a contact column 340 nm; 255 nm are there
-        assert_eq!(empty_column(&tech, &cols, &pitch, 479), Some((4, 340, 340)));
-        assert_eq!(empty_column(&tech, &cols, &pitch, 169), None);
-        assert_eq!(empty_column(&tech, &cols, &pitch, 170), Some((4, 340, 340)));
+        assert_eq!(empty_column(&tech, &cols, &pitch, 479, &|_| true), Some((4, 340, 340)));
+        assert_eq!(empty_column(&tech, &cols, &pitch, 169, &|_| true), None);
+        assert_eq!(empty_column(&tech, &cols, &pitch, 170, &|_| true), Some((4, 340, 340)));
     }
 
     #[test]
@@ -710,12 +739,12 @@ mod empty_column_tests {
         // A spans the row, Y columns 1 to 3 and B columns 2 to 4, so three nets cross gap 3 only
         let cols = vec![poly("A"), contact("Y"), poly("B"), contact("Y"), poly("B"), contact("A"), contact("A")];
         let pitch = vec![300, 255, 255, 255, 255, 255, 510, 300];
-        assert_eq!(empty_column(&tech, &cols, &pitch, 480), Some((3, 395, 340)));
+        assert_eq!(empty_column(&tech, &cols, &pitch, 480, &|_| true), Some((3, 395, 340)));
         let mut reversed = cols.clone();
         reversed.reverse();
         let mut back = pitch.clone();
         back.reverse();
-        assert_eq!(empty_column(&tech, &reversed, &back, 480), Some((4, 340, 395)));
+        assert_eq!(empty_column(&tech, &reversed, &back, 480, &|_| true), Some((4, 340, 395)));
     }
 
     #[test]
@@ -725,15 +754,15 @@ mod empty_column_tests {
         // cost 480 nm each, and 5 is nearer the middle
         let cols = vec![poly("A"), contact("Y"), poly("B"), Column { x: 0, kind: ColumnKind::Empty }, contact("Y"), poly("B"), contact("A"), contact("A")];
         let pitch = vec![300, 255, 255, 395, 340, 255, 255, 510, 300];
-        assert_eq!(empty_column(&tech, &cols, &pitch, 480), Some((5, 340, 395)));
+        assert_eq!(empty_column(&tech, &cols, &pitch, 480, &|_| true), Some((5, 340, 395)));
         // 5 nm less, and only the 510 nm gap between the two contacts of A is left
-        assert_eq!(empty_column(&tech, &cols, &pitch, 475), Some((7, 340, 340)));
+        assert_eq!(empty_column(&tech, &cols, &pitch, 475, &|_| true), Some((7, 340, 340)));
     }
 
     #[test]
     fn leaves_a_wide_gap_as_wide() {
         let tech = kit();
         let cols = vec![contact("A"), contact("A")];
-        assert_eq!(empty_column(&tech, &cols, &[300, 900, 300], 480), Some((1, 340, 560)));
+        assert_eq!(empty_column(&tech, &cols, &[300, 900, 300], 480, &|_| true), Some((1, 340, 560)));
     }
 }

@@ -27,7 +27,7 @@ impl Layer {
 
 pub type Node = (Layer, usize, usize);
 
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum EdgeKind {
     Wire,
     GateContact,
@@ -146,6 +146,8 @@ pub struct Grid {
     pub window: BTreeMap<usize, (usize, usize)>,
     /// net, first and last column and lower row of every pin the model may choose
     pub pin_places: Vec<(usize, usize, usize, usize)>,
+    /// mirror of a cell with mirrored nets
+    pub mirror: Option<crate::mirror::Mirror>,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -168,6 +170,18 @@ const GATE_CONTACT_COST: i64 = 20;
 /// vertical track meets the pin wherever a row puts the cell.
 pub const PIN_RUN: i64 = 420;
 
+pub(crate) fn nid_of(n: &Node) -> String {
+    nid(n)
+}
+
+pub(crate) fn run_var_of(s: usize, k: usize) -> String {
+    run_var(s, k)
+}
+
+pub(crate) fn pin_var_of(c0: usize, c1: usize, r: usize, net: usize) -> String {
+    pin_var(c0, c1, r, net)
+}
+
 fn nid(n: &Node) -> String {
     format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2)
 }
@@ -180,8 +194,8 @@ fn strap_var(s: usize, r: usize) -> String {
     format!("strap_{s}_{r}")
 }
 
-fn pin_var(c: usize, r: usize, net: usize) -> String {
-    format!("pin_{c}_{r}_{net}")
+fn pin_var(c0: usize, c1: usize, r: usize, net: usize) -> String {
+    format!("pin_{c0}_{c1}_{r}_{net}")
 }
 
 /// Gap between two rectangles along x and along y; negative where they overlap.
@@ -333,7 +347,7 @@ impl Grid {
             window.entry(net).or_insert((0, ncols - 1));
         }
 
-        let mut grid = Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width: placed.width, snap: tech.grid, window, pin_places: vec![] };
+        let mut grid = Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width: placed.width, snap: tech.grid, window, pin_places: vec![], mirror: None };
         grid.pin_places = grid.find_pin_places(tech);
         Ok(grid)
     }
@@ -386,10 +400,14 @@ impl Grid {
         Ok(straps)
     }
 
-    /// Pins that may start at each column: along a row to the first column at least
-    /// [`PIN_RUN`] further on.
+    /// Column spans of the pin bars: at least [`PIN_RUN`] between the end columns.
     pub fn pin_runs(&self) -> Vec<(usize, usize)> {
-        (0..self.xs.len()).filter_map(|c0| (c0 + 1..self.xs.len()).find(|&c1| self.xs[c1] - self.xs[c0] >= PIN_RUN).map(|c1| (c0, c1))).collect()
+        // the shortest runs looking right from each column and looking left from each, so
+        // that the runs of a mirrored cell are mirror images
+        let n = self.xs.len();
+        let mut runs: BTreeSet<(usize, usize)> = (0..n).filter_map(|c0| (c0 + 1..n).find(|&c1| self.xs[c1] - self.xs[c0] >= PIN_RUN).map(|c1| (c0, c1))).collect();
+        runs.extend((0..n).filter_map(|c1| (0..c1).rev().find(|&c0| self.xs[c1] - self.xs[c0] >= PIN_RUN).map(|c0| (c0, c1))));
+        runs.into_iter().collect()
     }
 
     /// The Metal1 of a pin: Via1 landings at every x of its run, halfway between rows r and
@@ -623,6 +641,7 @@ impl Grid {
         self.spacing_terms(&mut m, tech, &features);
         self.area_terms(&mut m, tech);
         self.flow_terms(&mut m, &pins);
+        self.mirror_terms(&mut m, tech);
         let total = m.int("cost", 0, 1_000_000_000_000);
         m.assert(format!("(= {total} {})", sum(&cost)));
         m
@@ -719,7 +738,7 @@ impl Grid {
         let mut at: BTreeMap<usize, BTreeMap<Node, Vec<String>>> = BTreeMap::new();
         let mut choices: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         for (net, c0, c1, r) in self.pin_places.clone() {
-            let p = m.bool(&pin_var(c0, r, net));
+            let p = m.bool(&pin_var(c0, c1, r, net));
             for c in c0..=c1 {
                 for row in [r, r + 1] {
                     let n = (Layer::M1, c, row);
@@ -742,7 +761,7 @@ impl Grid {
         match f.what {
             What::Node => format!("(not (= {} 0))", nid(&f.node)),
             What::Pad(i) | What::Via(i) | What::Segment(i) => format!("u_{i}"),
-            What::Pin(net) => pin_var(f.node.1, f.node.2, net),
+            What::Pin(net) => pin_var(f.node.1, f.other.1, f.node.2, net),
             What::Line => "true".into(),
             What::Access(ref pin) => self.present(&Feature { what: (**pin).clone(), ..f.clone() }),
         }
@@ -994,7 +1013,7 @@ impl Grid {
         }
         let mut pins = vec![];
         for (net, c0, c1, r) in self.pin_places.clone() {
-            if solution.flag(&pin_var(c0, r, net))? {
+            if solution.flag(&pin_var(c0, c1, r, net))? {
                 pins.push((net, c0, c1, r));
             }
         }

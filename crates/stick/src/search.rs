@@ -8,6 +8,7 @@ use crate::route::{Grid, Routed};
 use crate::smt::Solution;
 use crate::tech::Tech;
 use anyhow::{bail, Context, Result};
+use std::hash::{Hash, Hasher};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -71,6 +72,35 @@ impl Tools {
         }
     }
 
+    /// Solves a routing model, or takes the result of an earlier build when the model, the
+    /// solver and the shim's files are all unchanged; the model is deterministic, so a
+    /// rebuild of a cell whose wiring did not change costs no solver time.
+    pub fn solve_cached(&self, solver: &str, text: &str, model: &Path, out: &Path, stats: &Path) -> Result<(Solved, bool)> {
+        let mut key = std::collections::hash_map::DefaultHasher::new();
+        text.hash(&mut key);
+        solver.hash(&mut key);
+        for file in ["solver/solve.py", "solver/solver.toml", "requirements.txt"] {
+            let path = self.root.join(file);
+            std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?.hash(&mut key);
+        }
+        let key = format!("{:016x}\n", key.finish());
+        let key_file = model.with_extension(format!("{solver}.key"));
+        if std::fs::read_to_string(&key_file).ok().as_deref() == Some(key.as_str()) && std::fs::read_to_string(model).ok().as_deref() == Some(text) {
+            if let Ok(done) = crate::ladder::Stats::read(stats) {
+                match done.status.as_str() {
+                    "infeasible" => return Ok((Solved::Infeasible, true)),
+                    "optimal" | "feasible" if out.exists() => return Ok((Solved::Found(Solution::read(out)?), true)),
+                    _ => {}
+                }
+            }
+        }
+        let _ = std::fs::remove_file(&key_file);
+        std::fs::write(model, text).with_context(|| format!("{}: cannot write", model.display()))?;
+        let solved = self.solve_with(solver, model, "tighten", false, out, stats)?;
+        std::fs::write(&key_file, key).with_context(|| format!("{}: cannot write", key_file.display()))?;
+        Ok((solved, false))
+    }
+
     pub fn check_order(&self, cdl: &Path, cell_toml: &Path, solution: &Path, report: &Path) -> Result<()> {
         let output = Command::new(&self.python)
             .arg(self.root.join("solver/check_order.py"))
@@ -108,7 +138,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     let tag = &tools.solver;
     let mut excluded: Vec<Order> = vec![];
-    let mut min_sites = 1;
+    let mut min_sites = problem.min_sites;
     let mut at_width = 0;
     let mut last_sites = 0;
     let mut attempts = vec![];
@@ -125,7 +155,20 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
         attempts.extend(placement.attempts);
 
         let placed = placement.placed;
-        let grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
+        let mut grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
+        if let Some(matching) = &problem.matching {
+            let mirror = crate::mirror::Mirror::new(problem, &placed, &grid, matching)?;
+            if !mirror.unmatched.is_empty() {
+                let stats = format!("columns {:?} outside the centre window have no mirror image", mirror.unmatched);
+                attempts.push(Attempt { round, sites: order.sites, stage: "mirror".into(), status: "refuted".into(), stats });
+                exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
+                if min_sites > problem.max_sites {
+                    return Ok(None);
+                }
+                continue;
+            }
+            grid.mirror = Some(mirror);
+        }
         let short = count::shortfalls(&grid, tech);
         if !short.is_empty() {
             let reasons: Vec<String> = short.iter().map(|s| s.to_string()).collect();
@@ -140,8 +183,10 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
         let route_file = dir.join(format!("route.{round}.smt2"));
         let route_out = dir.join(format!("route.{round}.{route_tag}.txt"));
         let route_stats = dir.join(format!("route.{round}.{route_tag}.json"));
-        grid.model(tech).write(&route_file, &format!("routing of {}, round {round}", problem.name))?;
-        match tools.solve_with(route_tag, &route_file, "tighten", false, &route_out, &route_stats)? {
+        let text = grid.model(tech).render(&format!("routing of {}, round {round}", problem.name));
+        let (solved, reused) = tools.solve_cached(route_tag, &text, &route_file, &route_out, &route_stats)?;
+        let stats_line = |path: &Path| if reused { format!("{} (reused)", stats_line(path)) } else { stats_line(path) };
+        match solved {
             Solved::Found(s) => {
                 attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
                 let routed = grid.read(&s)?;

@@ -42,6 +42,10 @@ impl Model {
     }
 
     pub fn write(&self, path: &Path, title: &str) -> Result<()> {
+        std::fs::write(path, self.render(title)).with_context(|| format!("{}: cannot write", path.display()))
+    }
+
+    pub fn render(&self, title: &str) -> String {
         let mut text = String::new();
         writeln!(text, "; {title}").unwrap();
         writeln!(text, "(set-logic QF_LIA)").unwrap();
@@ -53,7 +57,7 @@ impl Model {
             writeln!(text, "(assert {a})").unwrap();
         }
         text.push_str("(check-sat)\n");
-        std::fs::write(path, text).with_context(|| format!("{}: cannot write", path.display()))
+        text
     }
 }
 

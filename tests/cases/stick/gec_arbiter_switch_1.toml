@@ -2,9 +2,9 @@
 name = "gec_arbiter_switch_1"
 pins = ["C", "TI", "BI", "TO", "BO", "VDD", "VSS"]
 nets = ["CN", "to_pullup", "to_crossed", "to_straight", "bo_pullup", "bo_crossed", "bo_straight"]
-# one round at 12 sites keeps the case within CI's time: a run of 2026-12-22 with max_sites
-# 28 and 8 rounds refuted one order at 12 sites, eight at 13, eight at 14 and three at 15,
-# at up to 334 s of CP-SAT an order, before it was stopped
+# one round at 12 sites keeps the case within CI's time: with pin bars and mirror-matched
+# routing, a run of 2026-12-23 with two rounds a width refuted seven orders from 12 to 15 sites
+# at up to 859 s of CP-SAT an order before it was stopped
 max_sites = 12
 rounds = 1
 

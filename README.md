@@ -15,11 +15,12 @@ placement against the CDL. The generator writes GDS (gds21) and LEF.
 
 | Cell | Function | Sites | Area |
 |---|---|---|---|
-| gec_ring_stage_1 | Y = !(A & EN), TAP = A & EN | 5 | 9.072 um2 |
-| gec_arbiter_latch_1 | NAND arbiter, Q rises if T rose first | 10 | 18.144 um2 |
-| gec_puf_bit_1 | cross-coupled NOR latch PUF bit with reset R | 10 | 18.144 um2 |
+| gec_ring_stage_1 | Y = !(A & EN), TAP = A & EN | 7 | 12.701 um2 |
+| gec_arbiter_latch_1 | NAND arbiter, Q rises if T rose first | 12 | 21.773 um2 |
+| gec_puf_bit_1 | cross-coupled NOR latch PUF bit with reset R | 12 | 21.773 um2 |
 
-Sites and areas are from the builds of 2026-12-22 on this machine. The cells still to be
+Sites and areas are from the builds of 2026-12-23 on this machine, with pin bars and, for the
+latch and the PUF bit, mirror-matched routing. The cells still to be
 built are listed in `doc/planned_cells.rst` and on `signoff/pending`.
 
 ## Set-up
@@ -39,8 +40,19 @@ that everything that failed stands on `signoff/pending`, each with its reason.
 - The LEF is written as text by `crates/stick/src/lef.rs`, not with the lef21 crate:
   lef21's writer puts the macro name after `MACRO` with a trailing `;`, which OpenROAD's
   LEF reader rejects.
-- Pins are Metal1 pairs with room for a Via1 landing: Via1_YX up a column, Via1_XX along a
-  row. The cell's own Metal2 keeps clear of a Via1 at each pin's centre.
+- A signal pin is a Metal1 bar halfway between two routing rows that holds a Via1_XX landing
+  at every x over 0.42 um, so a Metal2 track of the flow (0.42 um apart, sites 0.48 um) meets
+  it wherever a row puts the cell. Its ends keep a landing half the Metal1 space inside the
+  cell edge, and the cell's own Metal2 keeps clear of the whole run. The LEF gives the bar
+  and the pin net's other Metal1 that lies as far in; the rest of the net is under OBS.
+  `tests/test_pin_access.py` checks every committed LEF at the seven site phases, placed and
+  mirrored.
+- Cells with mirror pairs are compacted symmetrically (empty routing columns on the axis or in
+  mirrored pairs) and routed as mirror images outside a centre window (`[pairs] centre_um` in
+  the cell's TOML), each net of a pair onto the other and every other net onto itself. Both nets of a pair have equal Via1 counts and
+  Metal2 length, and the model bounds the difference of their capacitance estimates (area,
+  edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`.
+  `make pair-report` reads the same difference from the netlist of `signoff extract`.
 - Metal2 is part of the one routing model, along rows and up contact columns, costed above
   all Metal1 and poly length and below missing strap contacts. With Metal2 in the model z3
   found no first routing of the ring stage within 30 million counts, while CP-SAT proved the
@@ -50,7 +62,13 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   crossed by more nets than tracks. A cell widened by whole sites gets one empty routing
   column for each, in the gaps with the largest crossing demand.
 - Shapes of one net closer than the layer's space are allowed only where a used wire joins
-  them, and the gap is then filled, because the kit's space rules are blind to nets.
+  them, and the gap is then filled, because the kit's space rules are blind to nets. Notches
+  and holes narrower than the space that joined shapes still leave are closed on the drawing
+  grid.
+- A routing model that is unchanged since the last build, with the same solver files, takes
+  the earlier result (marked "reused" in the cell's report); a clean build solves everything.
+  `min_sites` in a cell's TOML starts the search at a width below which a recorded run found
+  no routable order.
 - Solver versions are pinned in `requirements.txt` (z3-solver 5.5.0.0, ortools, networkx,
   pytest). Count limits are in `solver/solver.toml`.
 - `tests/cases/drc/cases.toml` lets `signoff run --only drc,lvs` judge routed solver cases
