@@ -165,10 +165,10 @@ MACRO gec_puf_bit_1
       RECT 3.89 0.6 4.05 0.755 ;
       RECT 4.865 2.14 5.015 2.3 ;
       RECT 4.865 2.115 5.015 2.3 ;
-      RECT 1.935 0.6 2.085 0.755 ;
       RECT 0.745 1.96 0.795 2.115 ;
-      RECT 3.675 0.6 3.825 0.755 ;
+      RECT 1.935 0.6 2.085 0.755 ;
       RECT 4.965 1.96 5.015 2.115 ;
+      RECT 3.675 0.6 3.825 0.755 ;
     LAYER Via1 ;
       RECT 1.695 0.765 1.885 0.955 ;
       RECT 3.875 0.765 4.065 0.955 ;

@@ -116,8 +116,8 @@ def compare_misses(command, case, table):
     return []
 
 
-def judge_listed(case, misses):
-    key = f"solver:{case}"
+def judge_listed(case, misses, key=None):
+    key = key or f"solver:{case}"
     listed = key in pending_keys()
     if misses:
         assert listed, f"{case} missed and is not listed as {key} in signoff/pending: {misses}"
@@ -178,12 +178,7 @@ def widening_misses(report):
 
 
 def judge_widening(cell, misses):
-    key = f"solver:r6:{cell}"
-    listed = key in pending_keys()
-    if misses:
-        assert listed, f"{cell} does not show the R6 widening and is not listed as {key}: {misses}"
-    else:
-        assert not listed, f"{cell} shows the R6 widening but {key} is still listed in signoff/pending"
+    judge_listed(cell, misses, key=f"solver:r6:{cell}")
 
 
 def test_narrowest_unroutable_placement_widens_by_one_site():

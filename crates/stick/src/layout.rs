@@ -279,10 +279,11 @@ fn check_metal_area(shapes: &[Shape], layer: &str, least: i64) -> Result<()> {
     Ok(())
 }
 
-/// Metal that closes the notches and holes of one net's shapes narrower than `space`, which
-/// the deck's space rule flags even within one net: a closing of the net's shapes with a
-/// square of the space's size, on the drawing grid. Nothing is added within the space of
-/// another net's shape.
+/// Metal that closes the notches and holes of one connected piece of a net narrower than
+/// `space`, which the deck's space rule flags even within one net: a closing of the piece with
+/// a square of the space's size, on the drawing grid. Nothing is added within the space of
+/// another net's shape, and nothing touches another piece of the same net, so a piece that the
+/// wiring left apart stays apart.
 fn small_holes(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(String, Rect)> {
     let mut nets: Vec<&str> = shapes.iter().filter(|s| s.layer == layer && !s.net.is_empty()).map(|s| s.net.as_str()).collect();
     nets.sort();
@@ -292,9 +293,15 @@ fn small_holes(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(Str
     let (ahead, behind) = (size / 2, size - 1 - size / 2);
     let reach = size as i64;
     let mut out = vec![];
-    for net in nets {
-        let own: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer && s.net == net).map(|s| s.rect).collect();
+    let pieces: Vec<(&str, Vec<Rect>)> = nets
+        .iter()
+        .flat_map(|&net| connected(shapes.iter().filter(|s| s.layer == layer && s.net == net).map(|s| s.rect).collect()).into_iter().map(move |p| (net, p)))
+        .collect();
+    for (index, (net, own)) in pieces.iter().enumerate() {
+        let net = *net;
+        let own = own.clone();
         let others: Vec<Rect> = shapes.iter().filter(|s| s.layer == layer && s.net != net).map(|s| s.rect).collect();
+        let siblings: Vec<Rect> = pieces.iter().enumerate().filter(|(j, p)| *j != index && p.0 == net).flat_map(|(_, p)| p.1.clone()).collect();
         let x0 = own.iter().map(|r| r.x0).min().unwrap() - (reach + 1) * grid;
         let y0 = own.iter().map(|r| r.y0).min().unwrap() - (reach + 1) * grid;
         let nx = ((own.iter().map(|r| r.x1).max().unwrap() - x0) / grid + reach + 2) as usize;
@@ -313,7 +320,10 @@ fn small_holes(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(Str
             map
         };
         let metal = paint(&own, 0);
-        let keep_out = paint(&others, space - grid);
+        let mut keep_out = paint(&others, space - grid);
+        for (cell, near) in keep_out.iter_mut().zip(paint(&siblings, grid)) {
+            *cell |= near;
+        }
         let closed = spread(&spread(&metal, nx, ny, behind, ahead, true), nx, ny, ahead, behind, false);
 
         // added pixels, as runs along each row merged into rects over equal runs
@@ -349,6 +359,34 @@ fn small_holes(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(Str
         }
     }
     out
+}
+
+/// Groups of rects that overlap or touch, each one connected piece of metal.
+fn connected(rects: Vec<Rect>) -> Vec<Vec<Rect>> {
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    fn root(g: &mut [usize], i: usize) -> usize {
+        let mut i = i;
+        while g[i] != i {
+            g[i] = g[g[i]];
+            i = g[i];
+        }
+        i
+    }
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            let (a, b) = (rects[i], rects[j]);
+            if a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1 {
+                let (ri, rj) = (root(&mut group, i), root(&mut group, j));
+                group[ri] = rj;
+            }
+        }
+    }
+    let mut pieces: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for (i, r) in rects.iter().enumerate() {
+        let key = root(&mut group, i);
+        pieces.entry(key).or_default().push(*r);
+    }
+    pieces.into_values().collect()
 }
 
 /// Dilation (or erosion) by a square from `before` pixels behind each pixel to `after` ahead,
@@ -418,6 +456,12 @@ mod hole_tests {
         let mut wide = ring(180);
         wide.remove(1);
         assert!(small_holes(&wide, METAL1, 180, 5).is_empty());
+    }
+
+    #[test]
+    fn two_pieces_of_one_net_stay_apart() {
+        let shapes = vec![metal("A", 0, 0, 500, 160), metal("A", 600, 0, 1100, 160)];
+        assert!(small_holes(&shapes, METAL1, 180, 5).is_empty());
     }
 
     #[test]

@@ -311,6 +311,26 @@ impl Problem {
             }
         }
 
+        // a cell routed as mirror images keeps its unpaired devices on the axis, k of them in
+        // a row within k - 1 columns of it, so that both halves can be mirror images
+        if self.matching.is_some() {
+            for row in [Row::N, Row::P] {
+                let lone: Vec<&Dev> = self
+                    .devices
+                    .iter()
+                    .enumerate()
+                    .filter(|(i, d)| d.row == row && !self.mirrors.iter().any(|&(a, b)| a == *i || b == *i))
+                    .map(|(_, d)| d)
+                    .collect();
+                let k = lone.len() as i64;
+                for d in lone {
+                    let off = format!("(- (* 2 col_{}) (- ncol 1))", d.name);
+                    m.assert(format!("(< {off} {k})"));
+                    m.assert(format!("(> {off} (- {k}))"));
+                }
+            }
+        }
+
         // orders that did not route, at any width
         for order in excluded {
             let mut alternatives = vec![];

@@ -160,7 +160,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
             let mirror = crate::mirror::Mirror::new(problem, &placed, &grid, matching)?;
             if !mirror.unmatched.is_empty() {
                 let stats = format!("columns {:?} outside the centre window have no mirror image", mirror.unmatched);
-                attempts.push(Attempt { round, sites: order.sites, stage: "mirror".into(), status: "refuted".into(), stats });
+                note(&mut attempts, Attempt { round, sites: order.sites, stage: "mirror".into(), status: "refuted".into(), stats });
                 exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
                 if min_sites > problem.max_sites {
                     return Ok(None);
@@ -172,7 +172,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
         let short = count::shortfalls(&grid, tech);
         if !short.is_empty() {
             let reasons: Vec<String> = short.iter().map(|s| s.to_string()).collect();
-            attempts.push(Attempt { round, sites: order.sites, stage: "count".into(), status: "refuted".into(), stats: reasons.join("; ") });
+            note(&mut attempts, Attempt { round, sites: order.sites, stage: "count".into(), status: "refuted".into(), stats: reasons.join("; ") });
             exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
             if min_sites > problem.max_sites {
                 return Ok(None);
@@ -188,7 +188,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
         let stats_line = |path: &Path| if reused { format!("{} (reused)", stats_line(path)) } else { stats_line(path) };
         match solved {
             Solved::Found(s) => {
-                attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
+                note(&mut attempts, Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
                 let routed = grid.read(&s)?;
                 std::fs::copy(&place_file, dir.join("place.smt2"))?;
                 std::fs::copy(&route_file, dir.join("route.smt2"))?;
@@ -199,7 +199,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
                 return Ok(Some(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() }));
             }
             Solved::Infeasible => {
-                attempts.push(Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
+                note(&mut attempts, Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
             }
         }
         exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
@@ -225,4 +225,10 @@ fn exclude(excluded: &mut Vec<Order>, order: &Order, min_sites: &mut u32, last_s
         *min_sites = order.sites + 1;
         *at_width = 0;
     }
+}
+
+/// Records an attempt and prints it, so that a long search shows where it is.
+fn note(attempts: &mut Vec<Attempt>, attempt: Attempt) {
+    eprintln!("gec: round {} sites {} {} {} {}", attempt.round, attempt.sites, attempt.stage, attempt.status, attempt.stats);
+    attempts.push(attempt);
 }
