@@ -2,10 +2,11 @@
 name = "gec_arbiter_switch_1"
 pins = ["C", "TI", "BI", "TO", "BO", "VDD", "VSS"]
 nets = ["CN", "to_pullup", "to_crossed", "to_straight", "bo_pullup", "bo_crossed", "bo_straight"]
-# one round at 12 sites keeps the case within CI's time: with pin bars and mirror-matched
-# routing, a run of 2026-12-23 with two rounds a width refuted seven orders from 12 to 15 sites
-# at up to 859 s of CP-SAT an order before it was stopped
-max_sites = 12
+# one round at 13 sites keeps the case within CI's time; with the inverter on the axis no order
+# places at 12. A run of 2026-12-23 with two rounds a width, the inverter on the axis and a
+# centre window of 0.6 um routed no order from 13 to 20 sites (five refuted by CP-SAT at 75 to
+# 331 s, eleven without a mirror image outside the window)
+max_sites = 13
 rounds = 1
 
 [fold]

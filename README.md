@@ -49,7 +49,8 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   mirrored.
 - Cells with mirror pairs are compacted symmetrically (empty routing columns on the axis or in
   mirrored pairs) and routed as mirror images outside a centre window (`[pairs] centre_um` in
-  the cell's TOML), each net of a pair onto the other and every other net onto itself. Both nets of a pair have equal Via1 counts and
+  the cell's TOML), each net of a pair onto the other and every other net onto itself.
+  Devices without a mirror partner (the switch stage's inverter) are placed on the axis. Both nets of a pair have equal Via1 counts and
   Metal2 length, and the model bounds the difference of their capacitance estimates (area,
   edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`.
   `make pair-report` reads the same difference from the netlist of `signoff extract`.
@@ -64,7 +65,7 @@ that everything that failed stands on `signoff/pending`, each with its reason.
 - Shapes of one net closer than the layer's space are allowed only where a used wire joins
   them, and the gap is then filled, because the kit's space rules are blind to nets. Notches
   and holes narrower than the space that joined shapes still leave are closed on the drawing
-  grid.
+  grid, within each connected piece of metal only, so that an open in the wiring stays open.
 - A routing model that is unchanged since the last build, with the same solver files, takes
   the earlier result (marked "reused" in the cell's report); a clean build solves everything.
   `min_sites` in a cell's TOML starts the search at a width below which a recorded run found
