@@ -246,31 +246,8 @@ fn diffusion_area(problem: &Problem, placed: &Placed, net: &str) -> f64 {
 
 /// Every connected piece of one metal must meet the kit's least area.
 fn check_metal_area(shapes: &[Shape], layer: &str, least: i64) -> Result<()> {
-    let metal: Vec<&Shape> = shapes.iter().filter(|s| s.layer == layer).collect();
-    let mut group: Vec<usize> = (0..metal.len()).collect();
-    fn root(g: &mut [usize], i: usize) -> usize {
-        let mut i = i;
-        while g[i] != i {
-            g[i] = g[g[i]];
-            i = g[i];
-        }
-        i
-    }
-    for i in 0..metal.len() {
-        for j in i + 1..metal.len() {
-            let (a, b) = (metal[i].rect, metal[j].rect);
-            if a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1 {
-                let (ri, rj) = (root(&mut group, i), root(&mut group, j));
-                group[ri] = rj;
-            }
-        }
-    }
-    let mut pieces: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
-    for i in 0..metal.len() {
-        let r = root(&mut group, i);
-        pieces.entry(r).or_default().push(metal[i].rect);
-    }
-    for rects in pieces.values() {
+    let pieces = connected(shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect());
+    for rects in &pieces {
         let area = crate::route::metal_area(rects);
         if area < least {
             bail!("a {layer} piece at {:?} has {} nm2, below the least area {} nm2", rects[0], area, least);
