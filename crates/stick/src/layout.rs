@@ -138,7 +138,7 @@ pub fn draw(problem: &Problem, netlist: &Netlist, tech: &Tech, placed: &Placed, 
 
     // holes narrower than the space inside one net's metal, where joined shapes close a loop
     for (layer, space) in [(METAL1, tech.m1_space), (METAL2, tech.m2_space)] {
-        for (net, rect) in small_holes(&shapes, layer, space, tech.grid) {
+        for (net, rect) in notch_fills(&shapes, layer, space, tech.grid) {
             shape(&mut shapes, layer, rect, &net);
         }
     }
@@ -261,7 +261,7 @@ fn check_metal_area(shapes: &[Shape], layer: &str, least: i64) -> Result<()> {
 /// a square of the space's size, on the drawing grid. Nothing is added within the space of
 /// another net's shape, and nothing touches another piece of the same net, so a piece that the
 /// wiring left apart stays apart.
-fn small_holes(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(String, Rect)> {
+fn notch_fills(shapes: &[Shape], layer: &str, space: i64, grid: i64) -> Vec<(String, Rect)> {
     let mut nets: Vec<&str> = shapes.iter().filter(|s| s.layer == layer && !s.net.is_empty()).map(|s| s.net.as_str()).collect();
     nets.sort();
     nets.dedup();
@@ -412,38 +412,38 @@ mod hole_tests {
 
     #[test]
     fn a_hole_narrower_than_the_space_is_filled() {
-        let holes = small_holes(&ring(175), METAL1, 180, 5);
+        let holes = notch_fills(&ring(175), METAL1, 180, 5);
         assert_eq!(holes, vec![("A".to_string(), Rect::new(160, 160, 335, 340))]);
         // 180 nm each way is no notch
-        assert!(small_holes(&ring(180), METAL1, 180, 5).is_empty());
+        assert!(notch_fills(&ring(180), METAL1, 180, 5).is_empty());
     }
 
     #[test]
     fn a_hole_that_another_net_enters_is_left() {
         let mut shapes = ring(175);
         shapes.push(metal("B", 200, 200, 250, 250));
-        assert!(small_holes(&shapes, METAL1, 180, 5).iter().all(|(net, _)| net != "A"));
+        assert!(notch_fills(&shapes, METAL1, 180, 5).iter().all(|(net, _)| net != "A"));
     }
 
     #[test]
     fn an_open_notch_is_closed_and_a_wide_one_left() {
         let mut shapes = ring(175);
         shapes.remove(1);
-        assert_eq!(small_holes(&shapes, METAL1, 180, 5), vec![("A".to_string(), Rect::new(160, 160, 335, 500))]);
+        assert_eq!(notch_fills(&shapes, METAL1, 180, 5), vec![("A".to_string(), Rect::new(160, 160, 335, 500))]);
         let mut wide = ring(180);
         wide.remove(1);
-        assert!(small_holes(&wide, METAL1, 180, 5).is_empty());
+        assert!(notch_fills(&wide, METAL1, 180, 5).is_empty());
     }
 
     #[test]
     fn two_pieces_of_one_net_stay_apart() {
         let shapes = vec![metal("A", 0, 0, 500, 160), metal("A", 600, 0, 1100, 160)];
-        assert!(small_holes(&shapes, METAL1, 180, 5).is_empty());
+        assert!(notch_fills(&shapes, METAL1, 180, 5).is_empty());
     }
 
     #[test]
     fn an_inner_corner_is_left() {
         let shapes = vec![metal("A", 0, 0, 1000, 160), metal("A", 0, 0, 160, 1000)];
-        assert!(small_holes(&shapes, METAL1, 180, 5).is_empty());
+        assert!(notch_fills(&shapes, METAL1, 180, 5).is_empty());
     }
 }

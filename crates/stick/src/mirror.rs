@@ -1,7 +1,7 @@
 //! Mirror-matched routing of the net pairs that follow from the cell's mirrored devices.
 
 use crate::place::{ColumnKind, Placed, Problem};
-use crate::route::{EdgeKind, Grid, Layer, Node};
+use crate::route::{nid, pin_var, run_var, EdgeKind, Grid, Layer, Node};
 use crate::smt::{b2i, sum, Model};
 use crate::tech::Tech;
 use anyhow::{bail, Context, Result};
@@ -189,7 +189,6 @@ impl Grid {
     /// than the cell's limit.
     pub fn mirror_terms(&self, m: &mut Model, tech: &Tech) {
         let Some(mirror) = &self.mirror else { return };
-        let nid = crate::route::nid_of;
         // every net maps to its partner, or to itself where it pairs with none
         let swaps: Vec<(usize, usize)> = (1..mirror.net.len()).map(|k| (k, mirror.net[k])).collect();
 
@@ -227,7 +226,7 @@ impl Grid {
             }
             for k in 0..strap.runs.len() {
                 if (strap.runs[k].r0, strap.runs[k].r1) == (other.runs[k].r0, other.runs[k].r1) {
-                    m.assert(format!("(= {} {})", crate::route::run_var_of(s, k), crate::route::run_var_of(t, k)));
+                    m.assert(format!("(= {} {})", run_var(s, k), run_var(t, k)));
                 }
             }
         }
@@ -235,13 +234,13 @@ impl Grid {
         // pins: a bar lies inside the window or has its mirror image; one that reaches across
         // the window's edge has none
         for &(net, c0, c1, r) in &self.pin_places {
-            let pin = crate::route::pin_var_of(c0, c1, r, net);
+            let pin = pin_var(c0, c1, r, net);
             match (mirror.column[c0], mirror.column[c1]) {
                 (None, None) => {}
                 (Some(m1), Some(m0)) => {
                     let partner = mirror.net[net];
                     if self.pin_places.contains(&(partner, m0, m1, r)) {
-                        m.assert(format!("(= {pin} {})", crate::route::pin_var_of(m0, m1, r, partner)));
+                        m.assert(format!("(= {pin} {})", pin_var(m0, m1, r, partner)));
                     } else {
                         m.assert(format!("(not {pin})"));
                     }
@@ -251,8 +250,10 @@ impl Grid {
         }
 
         // pairs: vias, Metal2 length and the capacitance estimate
+        let in_window = |i: usize| mirror.column[self.edges[i].a.1].is_none() || mirror.column[self.edges[i].b.1].is_none();
+        let couplings: Vec<(usize, usize, i64)> = self.couplings(tech, &mirror.matching.caps).into_iter().filter(|&(i, j, _)| in_window(i) || in_window(j)).collect();
         for &(a, b) in &mirror.pairs {
-            let on = |i: usize, net: usize| format!("(and u_{i} (= {} {net}))", crate::route::nid_of(&self.edges[i].a));
+            let on = |i: usize, net: usize| format!("(and u_{i} (= {} {net}))", nid(&self.edges[i].a));
             let mut vias = [vec![], vec![]];
             let mut metal2 = [vec![], vec![]];
             let mut cap = [vec![], vec![]];
@@ -261,26 +262,21 @@ impl Grid {
                     if e.fixed {
                         continue;
                     }
-                    let inside = mirror.column[e.a.1].is_none() || mirror.column[e.b.1].is_none();
                     match e.kind {
                         EdgeKind::Via => vias[side].push(b2i(&on(i, net))),
-                        EdgeKind::Wire if e.a.0 == Layer::M2 => metal2[side].push(format!("(* {} {})", self.length(e.a, e.b), b2i(&on(i, net)))),
+                        EdgeKind::Wire if e.a.0 == Layer::M2 => metal2[side].push(format!("(* {} {})", self.length(e.a, e.b) / self.snap, b2i(&on(i, net)))),
                         _ => {}
                     }
-                    if inside && e.kind == EdgeKind::Wire {
+                    if in_window(i) && e.kind == EdgeKind::Wire {
                         let c = self.wire_cap(tech, &mirror.matching.caps, e.a, e.b);
                         if c > 0 {
                             cap[side].push(format!("(* {c} {})", b2i(&on(i, net))));
                         }
                     }
                 }
-                for (i, j, c) in self.couplings(tech, &mirror.matching.caps) {
-                    let near = [i, j].iter().any(|&k| mirror.column[self.edges[k].a.1].is_none() || mirror.column[self.edges[k].b.1].is_none());
-                    if !near {
-                        continue;
-                    }
+                for &(i, j, c) in &couplings {
                     for (x, y) in [(i, j), (j, i)] {
-                        let other = crate::route::nid_of(&self.edges[y].a);
+                        let other = nid(&self.edges[y].a);
                         cap[side].push(format!("(* {c} {})", b2i(&format!("(and {} u_{y} (not (= {other} {net})))", on(x, net)))));
                     }
                 }
@@ -294,20 +290,16 @@ impl Grid {
         }
     }
 
+    /// Centre to centre length of a wire, nm.
     fn length(&self, a: Node, b: Node) -> i64 {
-        ((self.xs[a.1] - self.xs[b.1]).abs() + (self.ys[a.2] - self.ys[b.2]).abs()) / self.snap
+        (self.xs[a.1] - self.xs[b.1]).abs() + (self.ys[a.2] - self.ys[b.2]).abs()
     }
 
     /// Area and edge capacitance of a wire from centre to centre, aF.
     fn wire_cap(&self, tech: &Tech, caps: &Caps, a: Node, b: Node) -> i64 {
         let c = caps.of(a.0);
-        let width = match a.0 {
-            Layer::Poly => tech.poly_width,
-            Layer::M1 => tech.m1_width,
-            Layer::M2 => tech.m2_width,
-        } as f64
-            / 1000.0;
-        let length = ((self.xs[a.1] - self.xs[b.1]).abs() + (self.ys[a.2] - self.ys[b.2]).abs()) as f64 / 1000.0;
+        let width = wire_width(tech, a.0) as f64 / 1000.0;
+        let length = self.length(a, b) as f64 / 1000.0;
         (c.area * length * width + c.edge * 2.0 * length).round() as i64
     }
 
@@ -327,11 +319,7 @@ impl Grid {
         for (&(layer, along, c, r), &i) in &at {
             let next = if along { (layer, true, c, r + 1) } else { (layer, false, c + 1, r) };
             let Some(&j) = at.get(&next) else { continue };
-            let width = match layer {
-                Layer::Poly => tech.poly_width,
-                Layer::M1 => tech.m1_width,
-                Layer::M2 => tech.m2_width,
-            };
+            let width = wire_width(tech, layer);
             let (overlap, pitch) = if along { (self.xs[c + 1] - self.xs[c], self.ys[r + 1] - self.ys[r]) } else { (self.ys[r + 1] - self.ys[r], self.xs[c + 1] - self.xs[c]) };
             let space = (pitch - width) as f64 / 1000.0;
             let l = caps.of(layer);
@@ -344,6 +332,14 @@ impl Grid {
             }
         }
         out
+    }
+}
+
+fn wire_width(tech: &Tech, layer: Layer) -> i64 {
+    match layer {
+        Layer::Poly => tech.poly_width,
+        Layer::M1 => tech.m1_width,
+        Layer::M2 => tech.m2_width,
     }
 }
 

@@ -170,23 +170,11 @@ const GATE_CONTACT_COST: i64 = 20;
 /// vertical track meets the pin wherever a row puts the cell.
 pub const PIN_RUN: i64 = 420;
 
-pub(crate) fn nid_of(n: &Node) -> String {
-    nid(n)
-}
-
-pub(crate) fn run_var_of(s: usize, k: usize) -> String {
-    run_var(s, k)
-}
-
-pub(crate) fn pin_var_of(c0: usize, c1: usize, r: usize, net: usize) -> String {
-    pin_var(c0, c1, r, net)
-}
-
-fn nid(n: &Node) -> String {
+pub(crate) fn nid(n: &Node) -> String {
     format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2)
 }
 
-fn run_var(s: usize, k: usize) -> String {
+pub(crate) fn run_var(s: usize, k: usize) -> String {
     format!("run_{s}_{k}")
 }
 
@@ -194,7 +182,7 @@ fn strap_var(s: usize, r: usize) -> String {
     format!("strap_{s}_{r}")
 }
 
-fn pin_var(c0: usize, c1: usize, r: usize, net: usize) -> String {
+pub(crate) fn pin_var(c0: usize, c1: usize, r: usize, net: usize) -> String {
     format!("pin_{c0}_{c1}_{r}_{net}")
 }
 

@@ -156,25 +156,24 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
 
         let placed = placement.placed;
         let mut grid = Grid::new(problem, tech, &placed, power, ground, margin)?;
+        // refutations settled in Rust: no mirror image where the cell needs one, or a count
+        let mut refuted = None;
         if let Some(matching) = &problem.matching {
             let mirror = crate::mirror::Mirror::new(problem, &placed, &grid, matching)?;
             if !mirror.unmatched.is_empty() {
-                let stats = format!("columns {:?} outside the centre window have no mirror image", mirror.unmatched);
-                note(&mut attempts, Attempt { round, sites: order.sites, stage: "mirror".into(), status: "refuted".into(), stats });
-                exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
-                if min_sites > problem.max_sites {
-                    return Ok(None);
-                }
-                continue;
+                refuted = Some(("mirror", format!("columns {:?} outside the centre window have no mirror image", mirror.unmatched)));
             }
             grid.mirror = Some(mirror);
         }
-        let short = count::shortfalls(&grid, tech);
-        if !short.is_empty() {
-            let reasons: Vec<String> = short.iter().map(|s| s.to_string()).collect();
-            note(&mut attempts, Attempt { round, sites: order.sites, stage: "count".into(), status: "refuted".into(), stats: reasons.join("; ") });
-            exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
-            if min_sites > problem.max_sites {
+        if refuted.is_none() {
+            let short: Vec<String> = count::shortfalls(&grid, tech).iter().map(|s| s.to_string()).collect();
+            if !short.is_empty() {
+                refuted = Some(("count", short.join("; ")));
+            }
+        }
+        if let Some((stage, stats)) = refuted {
+            note(&mut attempts, Attempt { round, sites: order.sites, stage: stage.into(), status: "refuted".into(), stats });
+            if exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds) > problem.max_sites {
                 return Ok(None);
             }
             continue;
@@ -202,8 +201,7 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
                 note(&mut attempts, Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
             }
         }
-        exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds);
-        if min_sites > problem.max_sites {
+        if exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds) > problem.max_sites {
             return Ok(None);
         }
     }
@@ -212,8 +210,8 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
 
 /// Excludes an order that does not route; once the rounds at its width are used up the
 /// next ladder starts one site wider. Fewer sites were infeasible with fewer exclusions, so
-/// the ladder never starts below the order's width again.
-fn exclude(excluded: &mut Vec<Order>, order: &Order, min_sites: &mut u32, last_sites: &mut u32, at_width: &mut u32, rounds: u32) {
+/// the ladder never starts below the order's width again. Returns where the next ladder starts.
+fn exclude(excluded: &mut Vec<Order>, order: &Order, min_sites: &mut u32, last_sites: &mut u32, at_width: &mut u32, rounds: u32) -> u32 {
     excluded.push(order.clone());
     *min_sites = (*min_sites).max(order.sites);
     if order.sites != *last_sites {
@@ -225,6 +223,7 @@ fn exclude(excluded: &mut Vec<Order>, order: &Order, min_sites: &mut u32, last_s
         *min_sites = order.sites + 1;
         *at_width = 0;
     }
+    *min_sites
 }
 
 /// Records an attempt and prints it, so that a long search shows where it is.
