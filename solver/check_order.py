@@ -118,6 +118,24 @@ def read_fold_widths(path):
     return widths
 
 
+def read_mirrors(path):
+    """The mirrored device pairs of the cell's TOML, as pairs of CDL names."""
+    try:
+        with open(path, "rb") as handle:
+            cell = tomllib.load(handle)
+    except FileNotFoundError:
+        raise InputError(f"missing-file {path}")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"bad-toml {path} ({error})")
+    pairs = []
+    for entry in cell.get("mirror", []):
+        names = entry.get("devices") if isinstance(entry, dict) else None
+        if not isinstance(names, list) or len(names) != 2 or not all(isinstance(n, str) for n in names):
+            raise InputError(f"bad-toml {path} [[mirror]] devices must name two devices")
+        pairs.append(tuple(names))
+    return pairs
+
+
 def read_devices(cdl_path, fold_widths):
     devices = []
     names = {}
@@ -263,8 +281,9 @@ def typed(values, lines, path, name, kind, required=True):
 # checks
 
 class Checker:
-    def __init__(self, devices, graphs, values, lines, path):
+    def __init__(self, devices, graphs, values, lines, path, mirrors=()):
         self.devices = devices
+        self.mirrors = list(mirrors)
         self.graphs = graphs
         self.values = values
         self.lines = lines
@@ -292,6 +311,7 @@ class Checker:
             if claimed_breaks[row] != self.breaks[row]:
                 self.failures.append(f"break-count {row} claimed {claimed_breaks[row]} counted {self.breaks[row]}")
         self.check_columns()
+        self.check_sides()
 
     def place(self):
         known = {device.smt for device in self.devices}
@@ -383,13 +403,44 @@ class Checker:
             if upper and lower and pair[0] != pair[1] and pair[0] in gates["n"] and pair[1] in gates["p"]:
                 self.failures.append(f"gate-mismatch column {column} ({pair[0]} vs {pair[1]})")
 
+    def check_sides(self):
+        """Each diffusion net that one device of a mirrored pair has and its partner has not
+        keeps all its devices on one side of the axis; a device on the axis counts for both."""
+        fingers = {}
+        for device in self.devices:
+            base = re.sub(r"_f\d+\Z", "", device.name)
+            fingers.setdefault(device.name, []).append(device)
+            if base != device.name:
+                fingers.setdefault(base, []).append(device)
+        paired = set()
+        for pair in self.mirrors:
+            found = [fingers.get(name) for name in pair]
+            for name, devices in zip(pair, found):
+                if not devices:
+                    self.failures.append(f"unknown-mirror-device {name}")
+            if not all(found):
+                continue
+            nets = [{net for d in devices for net in (d.drain, d.source)} for devices in found]
+            paired |= (nets[0] - nets[1]) | (nets[1] - nets[0])
+        columns = {placed.device.name: placed.column for row in ROWS for placed in self.slots[row].values()}
+        for net in sorted(paired):
+            sides = {}
+            for device in self.devices:
+                if net in (device.drain, device.source) and device.name in columns:
+                    side = (2 * columns[device.name] > self.ncol - 1) - (2 * columns[device.name] < self.ncol - 1)
+                    if side:
+                        sides.setdefault(side, device.name)
+            if len(sides) == 2:
+                self.failures.append(f"mirror-side {net} reaches both sides of the axis ({sides[-1]} and {sides[1]})")
+
 
 def check(cdl_path, toml_path, solution_path):
     fold_widths = read_fold_widths(toml_path)
     devices = read_devices(cdl_path, fold_widths)
+    mirrors = read_mirrors(toml_path)
     graphs = build_graphs(devices)
     values, lines, failures = read_solution(solution_path)
-    checker = Checker(devices, graphs, values, lines, solution_path)
+    checker = Checker(devices, graphs, values, lines, solution_path, mirrors)
     checker.failures.extend(failures)
     checker.run()
     return checker

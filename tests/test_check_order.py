@@ -226,3 +226,27 @@ def test_trail_over_whole_network_is_euler_path():
     info = checker.check_trail("p", checker.graphs["p"], run)
     assert checker.failures == []
     assert info == {"devices": ["MP0", "MP1"], "nets": ["VDD", "Y", "VDD"], "euler_of_part": True}
+
+
+def test_paired_net_with_a_device_on_the_axis_passes(tmp_path):
+    result, verdict = check(tmp_path, "mirror_side_axis_ok.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
+    assert result.returncode == 0, result.stderr
+
+
+def test_paired_net_on_both_sides_of_the_axis_fails(tmp_path):
+    # one column further than the passing case: MN_C leaves the axis for the right half
+    result, verdict = check(tmp_path, "mirror_side_across.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
+    assert result.returncode == 1
+    assert verdict["failures"] == ["mirror-side Y1 reaches both sides of the axis (MN_A and MN_C)"]
+
+
+def test_mirror_pair_naming_no_device_fails(tmp_path):
+    result, verdict = check(tmp_path, "mirror_side_axis_ok.txt", cdl="mirror_side.cdl", toml="mirror_side_unknown.toml")
+    assert result.returncode == 1
+    assert verdict["failures"] == ["unknown-mirror-device MN_X"]
+
+
+def test_mirror_pair_of_one_device_fails(tmp_path):
+    result, verdict = check(tmp_path, "mirror_side_axis_ok.txt", cdl="mirror_side.cdl", toml="mirror_side_garbled.toml")
+    assert result.returncode == 1
+    assert verdict["failures"][0].startswith("bad-toml")

@@ -60,7 +60,7 @@ pub fn place(
         let place_file = dir.join(format!("{stem}.smt2"));
         let solution = dir.join(format!("{stem}.{tag}.txt"));
         let stats_file = dir.join(format!("{stem}.{tag}.json"));
-        let model = problem.model(tech, excluded, sites);
+        let model = problem.model(tech, excluded, sites)?;
         model.write(&place_file, &format!("placement of {}, round {round}, {sites} sites", problem.name))?;
         let solved = tools.solve(&place_file, "tighten", true, &solution, &stats_file)?;
         let stats = Stats::read(&stats_file)?;

@@ -130,7 +130,7 @@ impl Problem {
     }
 
     /// The placement model at a fixed site count, without the orders excluded so far.
-    pub fn model(&self, tech: &Tech, excluded: &[Order], sites: u32) -> Model {
+    pub fn model(&self, tech: &Tech, excluded: &[Order], sites: u32) -> Result<Model> {
         let mut m = Model::new();
         let k = self.columns();
         let g = |nm: i64| tech.to_grid(nm);
@@ -331,6 +331,26 @@ impl Problem {
             }
         }
 
+        // each net of a pair keeps its diffusion on one side of the axis: one that reached
+        // across would take its partner across too, and the two would have to cross each
+        // other inside the centre window
+        if self.matching.is_some() {
+            let partner = crate::mirror::net_pairs(self)?;
+            for (net, other) in &partner {
+                if net == other {
+                    continue;
+                }
+                let touching: Vec<&Dev> = self.devices.iter().filter(|d| &d.drain == net || &d.source == net).collect();
+                for (i, a) in touching.iter().enumerate() {
+                    for b in &touching[i + 1..] {
+                        let (oa, ob) = (format!("(- (* 2 col_{}) (- ncol 1))", a.name), format!("(- (* 2 col_{}) (- ncol 1))", b.name));
+                        m.assert(format!("(not (and (< {oa} 0) (> {ob} 0)))"));
+                        m.assert(format!("(not (and (> {oa} 0) (< {ob} 0)))"));
+                    }
+                }
+            }
+        }
+
         // orders that did not route, at any width
         for order in excluded {
             let mut alternatives = vec![];
@@ -350,7 +370,7 @@ impl Problem {
         let base = weight * sites_value;
         let cost = m.int("cost", base, base + 2 * k as i64);
         m.assert(format!("(= {cost} (+ (* {weight} sites) breaks_n breaks_p))"));
-        m
+        Ok(m)
     }
 
     /// A site count below which no order fits: per row, the edge gaps, then between

@@ -50,8 +50,11 @@ that everything that failed stands on `signoff/pending`, each with its reason.
 - Cells with mirror pairs are compacted symmetrically (empty routing columns on the axis or in
   mirrored pairs) and routed as mirror images outside a centre window (`[pairs] centre_um` in
   the cell's TOML), each net of a pair onto the other and every other net onto itself.
-  Devices without a mirror partner (the switch stage's inverter) are placed on the axis. Both nets of a pair have equal Via1 counts and
-  Metal2 length, and the model bounds the difference of their capacitance estimates (area,
+  Devices without a mirror partner (the switch stage's inverter) are placed on the axis.
+  Each diffusion net of a pair keeps all its devices on one side of the axis (a device on the
+  axis may touch it), so that no pair has to cross itself inside the window; the placement
+  model holds this and `solver/check_order.py` checks it. Both nets of a pair have equal Via1
+  counts and Metal2 length, and the model bounds the difference of their capacitance estimates (area,
   edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`.
   `make pair-report` reads the same difference from the netlist of `signoff extract`.
 - Metal2 is part of the one routing model, along rows and up contact columns, costed above
