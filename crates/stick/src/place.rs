@@ -522,6 +522,7 @@ impl Problem {
             if order.flip[i] { (d.source.clone(), d.drain.clone()) } else { (d.drain.clone(), d.source.clone()) }
         };
         let cae = tech.contact_to_activ_end();
+        let mirrored = !self.mirrors.is_empty();
 
         let mut cols: Vec<Column> = vec![];
         let mut pitch: Vec<i64> = vec![];
@@ -552,20 +553,45 @@ impl Problem {
                 });
             }
             let broken = sides.iter().any(|s| matches!(s, Side::Split(..)));
-            let lefts: Vec<Option<Terminal>> = sides
-                .iter()
-                .map(|s| match s {
-                    Side::Shared(t) if t.contacted => Some(t.clone()),
-                    Side::Split(l, _) => l.clone(),
-                    _ => None,
-                })
-                .collect();
-            let rights: Vec<Option<Terminal>> = sides.iter().map(|s| if let Side::Split(_, r) = s { r.clone() } else { None }).collect();
+            // a broken gap right of a mirrored cell's axis is laid as the mirror image of one on
+            // the left, with a shared contacted node in its right contact column, where that
+            // takes the same width as the model charges for the gap
+            let shared = |s: &Side| match s {
+                Side::Shared(t) if t.contacted => Some(t.clone()),
+                _ => None,
+            };
+            let grouping = |flip: bool| -> (Vec<Option<Terminal>>, Vec<Option<Terminal>>) {
+                let lefts = sides
+                    .iter()
+                    .map(|s| match s {
+                        Side::Split(l, _) => l.clone(),
+                        _ if flip => None,
+                        _ => shared(s),
+                    })
+                    .collect();
+                let rights = sides
+                    .iter()
+                    .map(|s| match s {
+                        Side::Split(_, r) => r.clone(),
+                        _ if flip => shared(s),
+                        _ => None,
+                    })
+                    .collect();
+                (lefts, rights)
+            };
             let left_dev = |row: Row| if c > 0 { at.get(&(row, c - 1)).copied() } else { None };
             let right_dev = |row: Row| if c < ncol { at.get(&(row, c)).copied() } else { None };
             let states = [sides[0].state(), sides[1].state()];
             let gap_at = if c == 0 { GapAt::Start } else if c == ncol { GapAt::End } else { GapAt::Inner };
-            let gap = tech.gap_pitches(states, crossing(&lefts[0], &lefts[1]), crossing(&rights[0], &rights[1]), gap_at);
+            let (mut lefts, mut rights) = grouping(false);
+            let mut gap = tech.gap_pitches(states, crossing(&lefts[0], &lefts[1]), crossing(&rights[0], &rights[1]), gap_at);
+            if mirrored && broken && gap_at == GapAt::Inner && 2 * c > ncol {
+                let (l, r) = grouping(true);
+                let image = tech.mirrored_gap_pitches(states, crossing(&l[0], &l[1]), crossing(&r[0], &r[1]));
+                if image.iter().map(|p| p.nm).sum::<i64>() == gap.iter().map(|p| p.nm).sum::<i64>() {
+                    (lefts, rights, gap) = (l, r, image);
+                }
+            }
             let has_left = lefts.iter().any(|t| t.is_some());
             let has_right = broken && rights.iter().any(|t| t.is_some());
             let contact_columns = has_left as usize + has_right as usize;
@@ -602,7 +628,13 @@ impl Problem {
                 }
                 match &sides[r] {
                     Side::Shared(_) => {
-                        let col = if lefts[r].is_some() { left_col } else { None };
+                        let col = if lefts[r].is_some() {
+                            left_col
+                        } else if rights[r].is_some() {
+                            right_col
+                        } else {
+                            None
+                        };
                         right_of[left_dev(row).unwrap()] = col;
                         left_of[right_dev(row).unwrap()] = col;
                     }
@@ -642,7 +674,6 @@ impl Problem {
         // column; a mirrored cell takes them on its axis or in mirrored pairs, so that both
         // halves keep the same pitches
         let mut slack = width - least;
-        let mirrored = !self.mirrors.is_empty();
         let mut sites_left = slack / site;
         while sites_left > 0 {
             let n = cols.len();
@@ -804,5 +835,80 @@ mod empty_column_tests {
         let tech = kit();
         let cols = vec![contact("A"), contact("A")];
         assert_eq!(empty_column(&tech, &cols, &[300, 900, 300], 480, &|_| true), Some((1, 340, 560)));
+    }
+}
+
+#[cfg(test)]
+mod mirrored_compaction_tests {
+    use super::*;
+    use crate::tech::tests::kit;
+
+    fn dev(name: &str, row: Row, gate: &str, drain: &str, source: &str) -> Dev {
+        let w = if row == Row::N { 740 } else { 1120 };
+        Dev { name: name.into(), parent: name.into(), row, gate: gate.into(), drain: drain.into(), source: source.into(), w, l: 130 }
+    }
+
+    // gates A C C B; the P row shares VDD across gaps 1 and 3 and Z across gap 2, while the N
+    // row breaks at gaps 1 and 3: a broken gap with a shared contacted node on each side
+    fn case(mirrored: bool) -> (Problem, Order) {
+        let devices = vec![
+            dev("MN_A", Row::N, "A", "Y1", "n1"),
+            dev("MN_C1", Row::N, "C", "Z", "VSS"),
+            dev("MN_C2", Row::N, "C", "Z", "VSS"),
+            dev("MN_B", Row::N, "B", "Y2", "n2"),
+            dev("MP_A", Row::P, "A", "Y1", "VDD"),
+            dev("MP_C1", Row::P, "C", "Z", "VDD"),
+            dev("MP_C2", Row::P, "C", "Z", "VDD"),
+            dev("MP_B", Row::P, "B", "Y2", "VDD"),
+        ];
+        let internal = BTreeMap::from([(Row::N, BTreeSet::new()), (Row::P, BTreeSet::new())]);
+        let mirrors = if mirrored { vec![(0, 3), (1, 2), (4, 7), (5, 6)] } else { vec![] };
+        let problem = Problem { name: "case".into(), devices, nets: vec![], ports: Default::default(), internal, mirrors, max_sites: 20, min_sites: 1, matching: None };
+        let order = Order { sites: 0, ncol: 4, col: vec![0, 1, 2, 3, 0, 1, 2, 3], flip: vec![false, false, true, true, false, true, false, true] };
+        (problem, order)
+    }
+
+    fn compacted(mirrored: bool) -> Placed {
+        let tech = kit();
+        let (problem, mut order) = case(mirrored);
+        for sites in 1..20 {
+            order.sites = sites;
+            if let Ok(placed) = problem.compact(&tech, &order) {
+                return placed;
+            }
+        }
+        panic!("the case does not compact within 20 sites");
+    }
+
+    /// The rows of each contact column, and whether each column's mirror image lies at the mirrored x.
+    fn rows_and_images(placed: &Placed) -> (Vec<String>, bool) {
+        let rows: Vec<String> = placed
+            .columns
+            .iter()
+            .map(|c| match &c.kind {
+                ColumnKind::Contact { n, p } => format!("{}{}", if n.is_some() { "n" } else { "" }, if p.is_some() { "p" } else { "" }),
+                ColumnKind::Poly { .. } => "poly".into(),
+                ColumnKind::Empty => "empty".into(),
+            })
+            .collect();
+        let n = placed.columns.len();
+        let images = (0..n).all(|c| (placed.columns[c].x + placed.columns[n - 1 - c].x - placed.width).abs() <= 5 && rows[c] == rows[n - 1 - c]);
+        (rows, images)
+    }
+
+    #[test]
+    fn a_mirrored_order_compacts_to_its_mirror_image() {
+        let (rows, images) = rows_and_images(&compacted(true));
+        // right of the axis the shared VDD takes the right contact column of the broken gap
+        assert_eq!(rows[2..5], ["np", "n", "poly"]);
+        assert_eq!(rows[rows.len() - 5..rows.len() - 2], ["poly", "n", "np"]);
+        assert!(images, "{rows:?}");
+    }
+
+    #[test]
+    fn without_mirror_pairs_the_shared_node_stays_left() {
+        let (rows, images) = rows_and_images(&compacted(false));
+        assert_eq!(rows[rows.len() - 5..rows.len() - 2], ["poly", "np", "n"]);
+        assert!(!images, "{rows:?}");
     }
 }

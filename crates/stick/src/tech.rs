@@ -249,6 +249,16 @@ impl Tech {
         pitches
     }
 
+    /// The pitches of a gap in the right half of a mirrored cell: those of its mirror image,
+    /// read from right to left, so that both halves of a mirrored order get the same columns.
+    /// A shared contacted node then takes the right contact column of a broken gap, and
+    /// `cross_left` and `cross_right` are the crossings of the gap's own left and right columns.
+    pub fn mirrored_gap_pitches(&self, rows: [RowGap; 2], cross_left: bool, cross_right: bool) -> Vec<Pitch> {
+        let mut pitches = self.gap_pitches([rows[0].mirrored(), rows[1].mirrored()], cross_right, cross_left, GapAt::Inner);
+        pitches.reverse();
+        pitches
+    }
+
     /// the least sum of [`Tech::gap_pitches`] over every gap where one row is in `state`
     pub fn least_gap(&self, state: RowGap, at: GapAt) -> i64 {
         let mut least = i64::MAX;
@@ -299,6 +309,15 @@ impl RowGap {
 
     pub fn one_sided(self) -> bool {
         matches!(self, RowGap::LeftOnly | RowGap::RightOnly)
+    }
+
+    /// the state that the mirror image of the gap shows
+    pub fn mirrored(self) -> RowGap {
+        match self {
+            RowGap::LeftOnly => RowGap::RightOnly,
+            RowGap::RightOnly => RowGap::LeftOnly,
+            other => other,
+        }
     }
 
     pub fn tag(self) -> &'static str {
@@ -410,6 +429,18 @@ pub(crate) mod tests {
         assert_eq!(nm(&gap), vec![255, 340, 255]);
         assert_eq!(gap.iter().map(|p| p.nm).sum::<i64>(), 850);
         assert_eq!(gap.iter().map(|p| p.widenable).collect::<Vec<_>>(), vec![true, false, true]);
+    }
+
+    #[test]
+    fn mirrored_gap_reads_its_image_backwards() {
+        let tech = kit();
+        // a row that begins beside a shared node lays, right of the axis, as the image of one
+        // that ends: one column, the clearance of the one-sided Activ (150 + 70 + 65 = 285) first
+        assert_eq!(nm(&tech.gap_pitches([RowGap::Contacted, RowGap::LeftOnly], false, false, GapAt::Inner)), vec![255, 285]);
+        assert_eq!(nm(&tech.mirrored_gap_pitches([RowGap::Contacted, RowGap::RightOnly], false, false)), vec![285, 255]);
+        // a crossing in the gap's own right column takes the pad pitch on the right
+        assert_eq!(nm(&tech.gap_pitches([RowGap::Split, RowGap::Contacted], true, false, GapAt::Inner)), vec![390, 510, 255]);
+        assert_eq!(nm(&tech.mirrored_gap_pitches([RowGap::Split, RowGap::Contacted], false, true)), vec![255, 510, 390]);
     }
 
     #[test]

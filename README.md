@@ -47,8 +47,13 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   and the pin net's other Metal1 that lies as far in; the rest of the net is under OBS.
   `tests/test_pin_access.py` checks every committed LEF at the seven site phases, placed and
   mirrored.
-- Cells with mirror pairs are compacted symmetrically (empty routing columns on the axis or in
-  mirrored pairs) and routed as mirror images outside a centre window (`[pairs] centre_um` in
+- Cells with mirror pairs are compacted symmetrically: empty routing columns go on the axis or
+  in mirrored pairs, and a broken gap right of the axis is laid as the mirror image of a gap on
+  the left (a shared contacted node beside a break takes the right contact column, not the left)
+  wherever that keeps the width that the placement model charges for the gap. Where it does not
+  (a strap crossing the band in one column but not in its image), the gap keeps the left-hand
+  layout, and an order with such a gap outside the centre window is refuted by the mirror
+  check before routing. Such cells are routed as mirror images outside a centre window (`[pairs] centre_um` in
   the cell's TOML), each net of a pair onto the other and every other net onto itself.
   Devices without a mirror partner (the switch stage's inverter) are placed on the axis.
   Each diffusion net of a pair keeps all its devices on one side of the axis (a device on the
