@@ -327,3 +327,54 @@ The change of issue 7 (mirror terms, pin bars, the LEF's pin shapes, the routing
      - low
      - The key holds ``requirements.txt`` too.
      - ``crates/stick/src/search.rs``. A clean clone, as in CI, has no cache.
+
+
+Review of the side rule and the mirrored gap layout
+---------------------------------------------------
+
+Two placement changes of issue 7 were reviewed once after they were built, from the plan, the issue and the change: each diffusion net of a mirrored pair keeps its devices on one side of the axis, and a broken gap right of the axis is laid as the mirror image of one on the left where the width is the same. The review ran the unit tests, compacted hand-made orders with the kit's rule values, solved the placement models of small test netlists with z3 and ran ``solver/check_order.py`` on hand-made solutions. Nothing was routed in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A row that ends beside a shared contacted node is charged one contact column (540 nm), and a row that begins there two (850 nm). The image of the first never has the width the model charged, so it keeps the left-hand layout, and every column beyond it loses its image. Rounds 1 and 2 of the latch at 12 sites are refuted this way.
+     - medium
+     - Charge the cheaper of the two groupings for every broken gap, and lay the cheaper one, with ties going to the left column left of the axis and to the right column right of it.
+     - Not done. It changes the placement model, and with it the orders of every cell. Listed as ``plan:review:M1``.
+   * - M2
+     - A gap whose left column holds a strap that crosses the band is charged 1155 nm, while its image is charged 1020 nm, so it is not mirrored. A switch order with gates CN TI BI C, C, C BI TI CN is refuted this way wherever the window lies.
+     - medium
+     - The same as M1.
+     - Not done. Listed as ``plan:review:M2``.
+   * - M3
+     - The README said that only a crossing strap keeps a gap from being mirrored, and a unit test showed an image that the compaction never lays.
+     - low
+     - The README names the gaps that keep the left-hand layout, and the test says that the image is not laid.
+     - ``README.md``; ``mirrored_gap_reads_its_image_backwards`` in ``crates/stick/src/tech.rs``.
+   * - M4
+     - The gap on the axis of an even column count keeps the left-hand layout. In the PUF bit VSS shares its column with latch_a, and in the latch VDD shares its column with latch_t, so the other latch node's column leaves a routing row free. Both columns lie in the centre window, and the capacitance bound covers the wires but not the straps.
+     - low
+     - Contact the shared node in both columns of the axis gap and treat both straps as one terminal.
+     - Not done. Listed as ``plan:review:M4``; the pair report judges the extracted wiring.
+   * - M5
+     - The order checker took the nets that one device of a pair has and its partner lacks, which leaves out nets paired through gates, and it grouped fingers by stripping ``_f`` and a number from the name, so a device of its own named like a finger was taken for one.
+     - low
+     - The checker reads the net pairs as the generator does and groups fingers by the device they came from.
+     - ``tests/test_check_order.py``: the net pairs of the latch and the PUF bit against the same table as the generator's unit test, and a folded pair beside a device named MA_f2.
+   * - M6
+     - A mirrored equaliser between latch_a and latch_b touches both nets, so no placement kept both nets on one side and the cell had no placement at any width.
+     - low
+     - A device whose drain and source pair with each other is left out of the rule.
+     - ``an_equaliser_between_paired_nets_keeps_no_side`` in ``crates/stick/src/place.rs`` and the equaliser case of ``tests/test_check_order.py``.
+   * - M7
+     - A test solution put the mirrored pair at columns 0 and 1 of 3, which the model never returns, and a top-level ``mirror = 3`` in a TOML crashed the checker.
+     - low
+     - The cases place the pair at mirrored columns, and a ``mirror`` that is not a list of tables is a bad-toml failure.
+     - ``tests/test_check_order.py``.

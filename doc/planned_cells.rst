@@ -61,7 +61,7 @@ Eight cells of the first release and the block that uses them are not built yet.
 gec_arbiter_switch_1 and the PUF column of the block
 ----------------------------------------------------
 
-The switch stage is two AOI22 gates that are mirror images about the cell's vertical centre line, and one inverter for the complement of C. The straight and the crossed path of each challenge value see the same devices, and the generator bounds the capacitance difference of the mirrored nets that must cross the centre line.
+The switch stage is two AOI22 gates that are mirror images about the cell's vertical centre line, and one inverter for the complement of C. The straight and the crossed path of each challenge value see the same devices, and the generator bounds the capacitance difference of the mirrored nets that must cross the centre line. Drawn as two equal fingers, one on each side of the axis, the inverter makes the cell its own mirror image, and both rows can then run without a break. TI and BI each have gates in both halves, so their wires must cross each other inside the centre window.
 
 In the block, the 16 stages of the arbiter PUF are stacked in one column, one stage per row, with every stage's centre line on the same vertical axis. Row flips about the horizontal axis keep the pins' x positions, so the column can use the block's alternating rows. The wires from TO to the next stage's TI and from BO to the next stage's BI are drawn by the floorplan script as fixed shapes that are mirror images about the axis. Signal nets other than C are kept off the column by a routing blockage, so that no other net couples to one path only. The arbiter latch sits at the foot of the column with its centre line on the same axis, and the last stage reaches T and B through a mirrored pair of wires as well.
 

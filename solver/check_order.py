@@ -41,6 +41,7 @@ class Device:
     gate: str
     source: str
     line: int
+    parent: str = ""
 
 
 @dataclass
@@ -127,13 +128,49 @@ def read_mirrors(path):
         raise InputError(f"missing-file {path}")
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"bad-toml {path} ({error})")
+    entries = cell.get("mirror", [])
+    if not isinstance(entries, list):
+        raise InputError(f"bad-toml {path} mirror must be a list of [[mirror]] tables")
     pairs = []
-    for entry in cell.get("mirror", []):
+    for entry in entries:
         names = entry.get("devices") if isinstance(entry, dict) else None
         if not isinstance(names, list) or len(names) != 2 or not all(isinstance(n, str) for n in names):
             raise InputError(f"bad-toml {path} [[mirror]] devices must name two devices")
         pairs.append(tuple(names))
     return pairs
+
+
+def net_pairs(pairs):
+    """Partner of every net that a mirrored pair implies: gate with gate, then on the
+    diffusion the two nets left once a shared net or a known pair is set aside."""
+    partner = {}
+
+    def join(a, b):
+        for x, y in ((a, b), (b, a)):
+            if partner.get(x, y) != y:
+                raise InputError(f"mirror-nets {x} pairs with both {partner[x]} and {y}")
+            partner[x] = y
+
+    for a, b in pairs:
+        join(a.gate, b.gate)
+    waiting = list(pairs)
+    while waiting:
+        left = []
+        for a, b in waiting:
+            ours, theirs = (a.drain, a.source), (b.drain, b.source)
+            settled = next(((i, j) for i in range(2) for j in range(2)
+                            if ours[i] == theirs[j] or partner.get(ours[i]) == theirs[j]), None)
+            if settled is None:
+                left.append((a, b))
+                continue
+            i, j = settled
+            join(ours[i], theirs[j])
+            join(ours[1 - i], theirs[1 - j])
+        if len(left) == len(waiting):
+            a, b = left[0]
+            raise InputError(f"mirror-nets the diffusion nets of {a.parent} and {b.parent} do not pair")
+        waiting = left
+    return partner
 
 
 def read_devices(cdl_path, fold_widths):
@@ -223,7 +260,7 @@ def read_device(tokens, path, line, fold_widths):
         names = [name]
     else:
         names = [f"{name}_f{index}" for index in range(fingers)]
-    return [Device(finger, smt_name(finger), row, drain, gate, source, line) for finger in names]
+    return [Device(finger, smt_name(finger), row, drain, gate, source, line, name) for finger in names]
 
 
 def build_graphs(devices):
@@ -404,35 +441,37 @@ class Checker:
                 self.failures.append(f"gate-mismatch column {column} ({pair[0]} vs {pair[1]})")
 
     def check_sides(self):
-        """Each diffusion net that one device of a mirrored pair has and its partner has not
-        keeps all its devices on one side of the axis; a device on the axis counts for both."""
-        fingers = {}
+        """Each net that pairs with another net keeps every device that touches it on its
+        diffusion on one side of the axis. A device on the axis counts for both sides, and one
+        whose drain and source pair with each other is left out."""
+        by_parent = {}
         for device in self.devices:
-            base = re.sub(r"_f\d+\Z", "", device.name)
-            fingers.setdefault(device.name, []).append(device)
-            if base != device.name:
-                fingers.setdefault(base, []).append(device)
-        paired = set()
-        for pair in self.mirrors:
-            found = [fingers.get(name) for name in pair]
-            for name, devices in zip(pair, found):
+            by_parent.setdefault(device.parent, []).append(device)
+        pairs = []
+        for names in self.mirrors:
+            found = [by_parent.get(name) for name in names]
+            for name, devices in zip(names, found):
                 if not devices:
                     self.failures.append(f"unknown-mirror-device {name}")
-            if not all(found):
-                continue
-            nets = [{net for d in devices for net in (d.drain, d.source)} for devices in found]
-            paired |= (nets[0] - nets[1]) | (nets[1] - nets[0])
+            if all(found):
+                pairs.append((found[0][0], found[1][0]))
+        if len(pairs) != len(self.mirrors):
+            return
+        partner = net_pairs(pairs)
         columns = {placed.device.name: placed.column for row in ROWS for placed in self.slots[row].values()}
-        for net in sorted(paired):
+        for net in sorted(n for n, other in partner.items() if n != other):
             sides = {}
             for device in self.devices:
-                if net in (device.drain, device.source) and device.name in columns:
-                    side = (2 * columns[device.name] > self.ncol - 1) - (2 * columns[device.name] < self.ncol - 1)
-                    if side:
-                        sides.setdefault(side, device.name)
+                if net not in (device.drain, device.source) or partner.get(device.drain) == device.source:
+                    continue
+                column = columns.get(device.name)
+                if column is None:
+                    continue
+                side = (2 * column > self.ncol - 1) - (2 * column < self.ncol - 1)
+                if side:
+                    sides.setdefault(side, device.name)
             if len(sides) == 2:
                 self.failures.append(f"mirror-side {net} reaches both sides of the axis ({sides[-1]} and {sides[1]})")
-
 
 def check(cdl_path, toml_path, solution_path):
     fold_widths = read_fold_widths(toml_path)

@@ -233,11 +233,27 @@ def test_paired_net_with_a_device_on_the_axis_passes(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
+def test_paired_net_left_of_the_axis_passes(tmp_path):
+    result, verdict = check(tmp_path, "mirror_side_left_ok.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
+    assert result.returncode == 0, result.stderr
+
+
 def test_paired_net_on_both_sides_of_the_axis_fails(tmp_path):
-    # one column further than the passing case: MN_C leaves the axis for the right half
+    # one column past the axis case: MN_C leaves the axis for the right half
     result, verdict = check(tmp_path, "mirror_side_across.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
     assert result.returncode == 1
     assert verdict["failures"] == ["mirror-side Y1 reaches both sides of the axis (MN_A and MN_C)"]
+
+
+def test_equaliser_between_the_nets_of_a_pair_is_left_out(tmp_path):
+    result, verdict = check(tmp_path, "mirror_bridge_ok.txt", cdl="mirror_bridge.cdl", toml="mirror_bridge.toml")
+    assert result.returncode == 0, result.stderr
+
+
+def test_fingers_are_grouped_by_their_device(tmp_path):
+    # MA_f2 and MW are devices of their own on W, which pairs with no other net
+    result, verdict = check(tmp_path, "mirror_folded_ok.txt", cdl="mirror_folded.cdl", toml="mirror_folded.toml")
+    assert result.returncode == 0, result.stderr
 
 
 def test_mirror_pair_naming_no_device_fails(tmp_path):
@@ -246,7 +262,24 @@ def test_mirror_pair_naming_no_device_fails(tmp_path):
     assert verdict["failures"] == ["unknown-mirror-device MN_X"]
 
 
-def test_mirror_pair_of_one_device_fails(tmp_path):
-    result, verdict = check(tmp_path, "mirror_side_axis_ok.txt", cdl="mirror_side.cdl", toml="mirror_side_garbled.toml")
+@pytest.mark.parametrize("toml", ["mirror_side_garbled.toml", "mirror_side_not_a_list.toml"])
+def test_garbled_mirror_pairs_fail(tmp_path, toml):
+    result, verdict = check(tmp_path, "mirror_side_axis_ok.txt", cdl="mirror_side.cdl", toml=toml)
     assert result.returncode == 1
     assert verdict["failures"][0].startswith("bad-toml")
+
+
+def test_net_pairs_match_the_generator_on_the_library_cells():
+    expected = {
+        "gec_puf_bit_1": {("Q", "QN"), ("latch_a", "latch_b"), ("pull_a", "pull_b")},
+        "gec_arbiter_latch_1": {("B", "T"), ("Q", "QN"), ("latch_b", "latch_t"), ("stack_b", "stack_t")},
+    }
+    for cell, pairs in expected.items():
+        folder = ROOT / "cells" / cell
+        toml = folder / f"{cell}.toml"
+        devices = check_module.read_devices(folder / f"{cell}.cdl", check_module.read_fold_widths(toml))
+        first = {}
+        for device in devices:
+            first.setdefault(device.parent, device)
+        partner = check_module.net_pairs([(first[a], first[b]) for a, b in check_module.read_mirrors(toml)])
+        assert {(a, b) for a, b in partner.items() if a < b} == pairs

@@ -333,14 +333,16 @@ impl Problem {
 
         // each net of a pair keeps its diffusion on one side of the axis: one that reached
         // across would take its partner across too, and the two would have to cross each
-        // other inside the centre window
+        // other inside the centre window. A device between the two nets of a pair (an
+        // equaliser) is left out, since its image touches both nets as well.
         if self.matching.is_some() {
             let partner = crate::mirror::net_pairs(self)?;
+            let bridge = |d: &Dev| partner.get(&d.drain) == Some(&d.source);
             for (net, other) in &partner {
                 if net == other {
                     continue;
                 }
-                let touching: Vec<&Dev> = self.devices.iter().filter(|d| &d.drain == net || &d.source == net).collect();
+                let touching: Vec<&Dev> = self.devices.iter().filter(|d| (&d.drain == net || &d.source == net) && !bridge(d)).collect();
                 for (i, a) in touching.iter().enumerate() {
                     for b in &touching[i + 1..] {
                         let (oa, ob) = (format!("(- (* 2 col_{}) (- ncol 1))", a.name), format!("(- (* 2 col_{}) (- ncol 1))", b.name));
@@ -910,5 +912,35 @@ mod mirrored_compaction_tests {
         let (rows, images) = rows_and_images(&compacted(false));
         assert_eq!(rows[rows.len() - 5..rows.len() - 2], ["poly", "np", "n"]);
         assert!(!images, "{rows:?}");
+    }
+}
+
+#[cfg(test)]
+mod side_tests {
+    use super::*;
+    use crate::tech::tests::kit;
+
+    fn dev(name: &str, gate: &str, drain: &str, source: &str) -> Dev {
+        Dev { name: name.into(), parent: name.into(), row: Row::N, gate: gate.into(), drain: drain.into(), source: source.into(), w: 740, l: 130 }
+    }
+
+    #[test]
+    fn an_equaliser_between_paired_nets_keeps_no_side() {
+        // cross-coupled MN_A and MN_B, a mirrored equaliser between latch_a and latch_b, and MN_C on latch_a
+        let devices = vec![
+            dev("MN_A", "latch_b", "latch_a", "VSS"),
+            dev("MN_B", "latch_a", "latch_b", "VSS"),
+            dev("MN_EQ_A", "EQ", "latch_a", "latch_b"),
+            dev("MN_EQ_B", "EQ", "latch_b", "latch_a"),
+            dev("MN_C", "C", "latch_a", "VSS"),
+        ];
+        let nets = ["latch_a", "latch_b", "EQ", "C", "VSS"].iter().map(|n| n.to_string()).collect();
+        let internal = BTreeMap::from([(Row::N, BTreeSet::new()), (Row::P, BTreeSet::new())]);
+        let matching = crate::mirror::Matching { caps: Default::default(), limit_af: 50, centre: 600 };
+        let problem = Problem { name: "case".into(), devices, nets, ports: Default::default(), internal, mirrors: vec![(0, 1), (2, 3)], max_sites: 8, min_sites: 1, matching: Some(matching) };
+        let text = problem.model(&kit(), &[], 8).unwrap().render("case");
+        let side = |a: &str, b: &str| text.contains(&format!("(not (and (< (- (* 2 col_{a}) (- ncol 1)) 0) (> (- (* 2 col_{b}) (- ncol 1)) 0)))"));
+        assert!(side("MN_A", "MN_C"));
+        assert!(!side("MN_A", "MN_EQ_A") && !side("MN_A", "MN_EQ_B") && !side("MN_EQ_A", "MN_C"));
     }
 }

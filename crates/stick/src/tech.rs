@@ -434,10 +434,12 @@ pub(crate) mod tests {
     #[test]
     fn mirrored_gap_reads_its_image_backwards() {
         let tech = kit();
-        // a row that begins beside a shared node lays, right of the axis, as the image of one
-        // that ends: one column, the clearance of the one-sided Activ (150 + 70 + 65 = 285) first
+        // the image of a row that ends beside a shared node would be one column, the clearance of
+        // the one-sided Activ (150 + 70 + 65 = 285) first; the model charges two columns (850)
+        // for a row that begins, so the compaction never lays this image
         assert_eq!(nm(&tech.gap_pitches([RowGap::Contacted, RowGap::LeftOnly], false, false, GapAt::Inner)), vec![255, 285]);
         assert_eq!(nm(&tech.mirrored_gap_pitches([RowGap::Contacted, RowGap::RightOnly], false, false)), vec![285, 255]);
+        assert_eq!(tech.gap_pitches([RowGap::Contacted, RowGap::RightOnly], false, false, GapAt::Inner).iter().map(|p| p.nm).sum::<i64>(), 850);
         // a crossing in the gap's own right column takes the pad pitch on the right
         assert_eq!(nm(&tech.gap_pitches([RowGap::Split, RowGap::Contacted], true, false, GapAt::Inner)), vec![390, 510, 255]);
         assert_eq!(nm(&tech.mirrored_gap_pitches([RowGap::Split, RowGap::Contacted], false, true)), vec![255, 510, 390]);

@@ -1,0 +1,5 @@
+mirror = 3
+
+[fold]
+nmos_max_width = 0.74
+pmos_max_width = 1.12

@@ -49,16 +49,22 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   mirrored.
 - Cells with mirror pairs are compacted symmetrically: empty routing columns go on the axis or
   in mirrored pairs, and a broken gap right of the axis is laid as the mirror image of a gap on
-  the left (a shared contacted node beside a break takes the right contact column, not the left)
-  wherever that keeps the width that the placement model charges for the gap. Where it does not
-  (a strap crossing the band in one column but not in its image), the gap keeps the left-hand
-  layout, and an order with such a gap outside the centre window is refuted by the mirror
-  check before routing. Such cells are routed as mirror images outside a centre window (`[pairs] centre_um` in
-  the cell's TOML), each net of a pair onto the other and every other net onto itself.
+  the left wherever both layouts take the width that the placement model charges. That holds
+  for a shared contacted node beside a break in the other row where no strap crosses the band,
+  and the shared node then takes the right contact column. A row that ends or begins beside a
+  shared node is charged one contact column when it ends and two when it begins, and a strap
+  that crosses the band in one column of a gap does not cross in its image, so such gaps keep
+  the left-hand layout. An order with one of them has no mirror image beyond it, and the
+  mirror check refutes it before routing unless the gap and its partner both lie in the
+  centre window. The gap on the axis of an even column count is not mirrored either, so one of
+  its two contact columns holds the shared node.
+  Such cells are routed as mirror images outside a centre window (`[pairs] centre_um` in the
+  cell's TOML), each net of a pair onto the other and every other net onto itself.
   Devices without a mirror partner (the switch stage's inverter) are placed on the axis.
-  Each diffusion net of a pair keeps all its devices on one side of the axis (a device on the
-  axis may touch it), so that no pair has to cross itself inside the window; the placement
-  model holds this and `solver/check_order.py` checks it. Both nets of a pair have equal Via1
+  Each diffusion net of a pair keeps all its devices on one side of the axis, so that no pair
+  has to cross itself inside the window. A device on the axis may touch it, and a device
+  between the two nets of a pair (an equaliser) is left out. The placement model holds this
+  and `solver/check_order.py` checks it with its own reading of the net pairs. Both nets of a pair have equal Via1
   counts and Metal2 length, and the model bounds the difference of their capacitance estimates (area,
   edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`.
   `make pair-report` reads the same difference from the netlist of `signoff extract`.
