@@ -98,16 +98,18 @@ def logical_lines(path):
     return statements
 
 
-def read_fold_widths(path):
+def read_cell_toml(path):
     try:
         with open(path, "rb") as handle:
-            cell = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise InputError(f"missing-file {path}")
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"bad-toml {path} ({error})")
 
-    fold = cell.get("fold")
+
+def read_fold_widths(path):
+    fold = read_cell_toml(path).get("fold")
     widths = {}
     for row, key in FOLD_KEY.items():
         value = fold.get(key) if isinstance(fold, dict) else None
@@ -121,14 +123,7 @@ def read_fold_widths(path):
 
 def read_mirrors(path):
     """The mirrored device pairs of the cell's TOML, as pairs of CDL names."""
-    try:
-        with open(path, "rb") as handle:
-            cell = tomllib.load(handle)
-    except FileNotFoundError:
-        raise InputError(f"missing-file {path}")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"bad-toml {path} ({error})")
-    entries = cell.get("mirror", [])
+    entries = read_cell_toml(path).get("mirror", [])
     if not isinstance(entries, list):
         raise InputError(f"bad-toml {path} mirror must be a list of [[mirror]] tables")
     pairs = []

@@ -228,13 +228,13 @@ def test_trail_over_whole_network_is_euler_path():
     assert info == {"devices": ["MP0", "MP1"], "nets": ["VDD", "Y", "VDD"], "euler_of_part": True}
 
 
-def test_paired_net_with_a_device_on_the_axis_passes(tmp_path):
-    result, verdict = check(tmp_path, "mirror_side_axis_ok.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
-    assert result.returncode == 0, result.stderr
-
-
-def test_paired_net_left_of_the_axis_passes(tmp_path):
-    result, verdict = check(tmp_path, "mirror_side_left_ok.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
+# MN_C on the axis or left of it; MA_f2 and MW are devices of their own on W, which pairs with
+# no other net; the equaliser lies between the two nets of a pair
+@pytest.mark.parametrize("case", [("mirror_side_axis_ok", "mirror_side"), ("mirror_side_left_ok", "mirror_side"),
+                                  ("mirror_bridge_ok", "mirror_bridge"), ("mirror_folded_ok", "mirror_folded")])
+def test_paired_nets_on_one_side_pass(tmp_path, case):
+    solution, cell = case
+    result, verdict = check(tmp_path, f"{solution}.txt", cdl=f"{cell}.cdl", toml=f"{cell}.toml")
     assert result.returncode == 0, result.stderr
 
 
@@ -243,17 +243,6 @@ def test_paired_net_on_both_sides_of_the_axis_fails(tmp_path):
     result, verdict = check(tmp_path, "mirror_side_across.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
     assert result.returncode == 1
     assert verdict["failures"] == ["mirror-side Y1 reaches both sides of the axis (MN_A and MN_C)"]
-
-
-def test_equaliser_between_the_nets_of_a_pair_is_left_out(tmp_path):
-    result, verdict = check(tmp_path, "mirror_bridge_ok.txt", cdl="mirror_bridge.cdl", toml="mirror_bridge.toml")
-    assert result.returncode == 0, result.stderr
-
-
-def test_fingers_are_grouped_by_their_device(tmp_path):
-    # MA_f2 and MW are devices of their own on W, which pairs with no other net
-    result, verdict = check(tmp_path, "mirror_folded_ok.txt", cdl="mirror_folded.cdl", toml="mirror_folded.toml")
-    assert result.returncode == 0, result.stderr
 
 
 def test_mirror_pair_naming_no_device_fails(tmp_path):
