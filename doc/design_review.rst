@@ -347,7 +347,7 @@ Two placement changes of issue 7 were reviewed once after they were built, from 
      - A row that ends beside a shared contacted node is charged one contact column (540 nm), and a row that begins there two (850 nm). The image of the first never has the width the model charged, so it keeps the left-hand layout, and every column beyond it loses its image. Rounds 1 and 2 of the latch at 12 sites are refuted this way.
      - medium
      - Charge the cheaper of the two groupings for every broken gap, and lay the cheaper one, with ties going to the left column left of the axis and to the right column right of it.
-     - Not done. It changes the placement model, and with it the orders of every cell. Listed as ``plan:review:M1``.
+     - Not done. A trial build that charged and laid the cheaper grouping in every cell (2026-12-23, this machine) left the PUF bit as committed, but the ring stage took 13 rounds to route at 7 sites with a new layout, because the one-column gaps took the contact column that its routing had used, and the latch's first order at 12 sites did not route (the trial was stopped while its second was being solved). Listed as ``plan:review:M1``.
    * - M2
      - A gap whose left column holds a strap that crosses the band is charged 1155 nm, while its image is charged 1020 nm, so it is not mirrored. A switch order with gates CN TI BI C, C, C BI TI CN is refuted this way wherever the window lies.
      - medium
