@@ -841,7 +841,7 @@ mod empty_column_tests {
 }
 
 #[cfg(test)]
-mod mirrored_compaction_tests {
+mod mirror_tests {
     use super::*;
     use crate::tech::tests::kit;
 
@@ -913,26 +913,16 @@ mod mirrored_compaction_tests {
         assert_eq!(rows[rows.len() - 5..rows.len() - 2], ["poly", "np", "n"]);
         assert!(!images, "{rows:?}");
     }
-}
-
-#[cfg(test)]
-mod side_tests {
-    use super::*;
-    use crate::tech::tests::kit;
-
-    fn dev(name: &str, gate: &str, drain: &str, source: &str) -> Dev {
-        Dev { name: name.into(), parent: name.into(), row: Row::N, gate: gate.into(), drain: drain.into(), source: source.into(), w: 740, l: 130 }
-    }
 
     #[test]
     fn an_equaliser_between_paired_nets_keeps_no_side() {
         // cross-coupled MN_A and MN_B, a mirrored equaliser between latch_a and latch_b, and MN_C on latch_a
         let devices = vec![
-            dev("MN_A", "latch_b", "latch_a", "VSS"),
-            dev("MN_B", "latch_a", "latch_b", "VSS"),
-            dev("MN_EQ_A", "EQ", "latch_a", "latch_b"),
-            dev("MN_EQ_B", "EQ", "latch_b", "latch_a"),
-            dev("MN_C", "C", "latch_a", "VSS"),
+            dev("MN_A", Row::N, "latch_b", "latch_a", "VSS"),
+            dev("MN_B", Row::N, "latch_a", "latch_b", "VSS"),
+            dev("MN_EQ_A", Row::N, "EQ", "latch_a", "latch_b"),
+            dev("MN_EQ_B", Row::N, "EQ", "latch_b", "latch_a"),
+            dev("MN_C", Row::N, "C", "latch_a", "VSS"),
         ];
         let nets = ["latch_a", "latch_b", "EQ", "C", "VSS"].iter().map(|n| n.to_string()).collect();
         let internal = BTreeMap::from([(Row::N, BTreeSet::new()), (Row::P, BTreeSet::new())]);
