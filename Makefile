@@ -34,7 +34,7 @@ views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
 signoff: views
 	signoff run signoff/gec.toml
 
-cargo-test:
+cargo-test: $(VENV)/stamp
 	cargo test --release --locked -q
 
 # the solver and pin access tables are printed even when a test fails, so the run ends with them

@@ -46,7 +46,7 @@ First review
      - Excluding one placement after a routing failure let the next round return the same order shifted by 5 nm, so all 8 rounds stayed at one width and a cell that routes one site wider failed the build.
      - high
      - A deterministic compaction fixes the x positions, exclusion is by order signature, and n sites are excluded once their rounds are used up. An infeasible routing is a cut.
-     - ``tests/test_stick_cases.py``, test_narrowest_unroutable_placement_widens_by_one_site, on the build of gec_puf_bit_1: four orders at 9 sites are refuted and the cell is built at 10.
+     - ``tests/test_drc_cases.py``, test_routed_nand2_widens_by_one_site, on the routed NAND2 case: both orders at 4 sites are refuted and the case is built at 5 (run of 2026-12-23). The latch and the PUF bit start their search at ``min_sites`` (12), so they show no widening, and ``tests/test_stick_cases.py`` checks that each is placed first and built at that count.
    * - R7
      - Raising T and B of the arbiter latch together from T = B = 0 leaves one output high as layout asymmetry decides, which Liberty and Verilog cannot predict.
      - medium

@@ -85,21 +85,19 @@ def check_solution(python, cdl, cell_toml, solution, report):
     return run.stderr.strip().splitlines()[0] if run.stderr.strip() else f"check_order.py ended with code {run.returncode}"
 
 
-def placement_miss(z3, cpsat):
+def stage_miss(z3, cpsat):
     if "unknown" in (z3.status, cpsat.status):
         return "undecided"
     if (z3.status == "infeasible") != (cpsat.status == "infeasible"):
         return f"satisfiability differs (z3 {z3.status}, cpsat {cpsat.status})"
     if z3.proven and cpsat.proven and z3.cost != cpsat.cost:
         return f"optimal cost differs (z3 {z3.cost}, cpsat {cpsat.cost})"
-    return ""
 
-
-def routing_miss(z3, cpsat):
-    if "unknown" in (z3.status, cpsat.status):
-        return "undecided"
-    if (z3.status == "infeasible") != (cpsat.status == "infeasible"):
-        return f"satisfiability differs (z3 {z3.status}, cpsat {cpsat.status})"
+    # a solution cheaper than the other solver's proof means that one of the two is wrong
+    for found, optimum in ((z3, cpsat), (cpsat, z3)):
+        if optimum.proven and found.status in FOUND and found.cost < optimum.cost:
+            return (f"found cost below the proven optimum (z3 {z3.status} {z3.cost}, "
+                    f"cpsat {cpsat.status} {cpsat.cost})")
     return ""
 
 
@@ -125,7 +123,7 @@ def compare(folder, cdl, cell_toml, python, config, route_required):
         solution = folder / f"{stage}.cpsat.txt"
         cpsat = run_solver(python, "cpsat", model, "tighten", True, config, solution, folder / f"{stage}.cpsat.json",
                            stage)
-        miss = placement_miss(z3, cpsat)
+        miss = stage_miss(z3, cpsat)
         if cpsat.status in FOUND:
             failure = check_solution(python, cdl, cell_toml, solution, folder / f"{stage}.cpsat.order.json")
             if failure:
@@ -151,7 +149,7 @@ def compare(folder, cdl, cell_toml, python, config, route_required):
                                        stats, "route")
     z3, cpsat = found["z3"], found["cpsat"]
     rows += [z3, cpsat]
-    miss = routing_miss(z3, cpsat)
+    miss = stage_miss(z3, cpsat)
     if miss:
         misses.append(f"route: {miss}")
     return rows, misses

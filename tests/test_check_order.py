@@ -231,7 +231,8 @@ def test_trail_over_whole_network_is_euler_path():
 # MN_C on the axis or left of it; MA_f2 and MW are devices of their own on W, which pairs with
 # no other net; the equaliser lies between the two nets of a pair
 @pytest.mark.parametrize("case", [("mirror_side_axis_ok", "mirror_side"), ("mirror_side_left_ok", "mirror_side"),
-                                  ("mirror_bridge_ok", "mirror_bridge"), ("mirror_folded_ok", "mirror_folded")])
+                                  ("mirror_bridge_ok", "mirror_bridge"), ("mirror_folded_ok", "mirror_folded"),
+                                  ("mirror_even_ok", "mirror_even")])
 def test_paired_nets_on_one_side_pass(tmp_path, case):
     solution, cell = case
     result, verdict = check(tmp_path, f"{solution}.txt", cdl=f"{cell}.cdl", toml=f"{cell}.toml")
@@ -243,6 +244,19 @@ def test_paired_net_on_both_sides_of_the_axis_fails(tmp_path):
     result, verdict = check(tmp_path, "mirror_side_across.txt", cdl="mirror_side.cdl", toml="mirror_side.toml")
     assert result.returncode == 1
     assert verdict["failures"] == ["mirror-side Y1 reaches both sides of the axis (MN_A and MN_C)"]
+
+
+# six columns, so the axis lies between columns 2 and 3 and no device is on it. Y1 at columns 0
+# and 2 and Y2 at 3 and 5 pass only with the axis there; each net stepping one column over it
+# fails only with the axis there
+@pytest.mark.parametrize("solution, failure", [
+    ("mirror_even_past_right", "mirror-side Y1 reaches both sides of the axis (MN_A and MN_C)"),
+    ("mirror_even_past_left", "mirror-side Y2 reaches both sides of the axis (MN_D and MN_B)"),
+])
+def test_paired_net_one_column_over_an_even_axis_fails(tmp_path, solution, failure):
+    result, verdict = check(tmp_path, f"{solution}.txt", cdl="mirror_even.cdl", toml="mirror_even.toml")
+    assert result.returncode == 1
+    assert verdict["failures"] == [failure]
 
 
 def test_mirror_pair_naming_no_device_fails(tmp_path):

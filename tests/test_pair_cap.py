@@ -128,6 +128,72 @@ def test_main_exit_status():
     assert pair_cap.main([*arguments, "--extracted", str(NETLISTS / "garbled_value")]) == 1
 
 
+# the bound in the cell's TOML, with the cases that the generator's cell.rs reads too
+
+LIMITS = CASES / "limits"
+
+
+def limit_verdicts():
+    rows = []
+    for line in (LIMITS / "verdicts").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            case, verdict, expected = line.split(None, 2)
+            rows.append((case, verdict, expected))
+    return rows
+
+
+def test_limit_cases_are_all_listed():
+    listed = [case for case, _, _ in limit_verdicts()]
+    assert sorted(listed) == sorted(path.name for path in LIMITS.glob("*.toml"))
+    assert len(set(listed)) == len(listed)
+
+
+@pytest.mark.parametrize("case, verdict, expected", limit_verdicts())
+def test_limit_case(case, verdict, expected):
+    path = LIMITS / case
+    config = pair_cap.read_toml(path)
+    if verdict == "accept":
+        limit = pair_cap.cap_limit_ff(config, path)
+        assert limit == (None if expected == "none" else Decimal(expected))
+    else:
+        assert verdict == "refuse"
+        with pytest.raises(pair_cap.ReportError) as error:
+            pair_cap.cap_limit_ff(config, path)
+        assert str(error.value) == f"{path}: {expected}"
+
+
+def test_committed_cells_give_the_bound_of_0_05_ff():
+    cells = pair_cap.cells_with_pairs(ROOT / "cells")
+    assert cells
+    for cell in cells:
+        path = ROOT / "cells" / cell / f"{cell}.toml"
+        assert pair_cap.cap_limit_ff(pair_cap.read_toml(path), path) == Decimal("0.05")
+
+
+def demo_with_limit(tmp_path, case):
+    cells = tmp_path / "cells"
+    shutil.copytree(DEMO_CELLS, cells)
+    shutil.copy(LIMITS / case, cells / "pair_demo" / "pair_demo.toml")
+    return cells
+
+
+def test_report_fails_on_a_zero_bound(tmp_path):
+    cells = demo_with_limit(tmp_path, "zero.toml")
+    status, text = run(NETLISTS / "just_inside", cells_dir=cells)
+    assert status == 1
+    assert "[pairs] cap_limit_ff must be a number of at least 0.001 fF" in text
+    assert "pair-capacitance report: FAIL" in text
+
+
+def test_report_judges_against_the_least_bound(tmp_path):
+    cells = demo_with_limit(tmp_path, "least.toml")
+    status, text = run(NETLISTS / "just_inside", cells_dir=cells)  # 0.049 fF apart
+    assert status == 1
+    assert row_of(text, "OA/OB").split()[5:] == ["0.001", "0.0200", "MISS"]
+    assert "pairs:pair_demo:OA/OB: 0.0490 fF apart, over the bound of 0.001 fF" in text
+    assert "cap_limit_ff" not in text
+
+
 # net pairs from device pairs
 
 def test_net_pairs_of_the_puf_bit():
@@ -180,6 +246,13 @@ def test_net_paired_with_two_nets_fails(tmp_path):
 def test_mirror_device_missing_from_the_schematic_fails(tmp_path):
     paths = write_cell(tmp_path, ["M1 x a VSS VSS sg13_lv_nmos w=1u l=0.13u"], [("M1", "M9")])
     with pytest.raises(pair_cap.ReportError, match="mirror device M9 is not a MOS device"):
+        pair_cap.net_pairs(*paths)
+
+
+def test_mirror_entries_that_are_not_a_list_fail(tmp_path):
+    paths = write_cell(tmp_path, ["M1 x a VSS VSS sg13_lv_nmos w=1u l=0.13u"], [])
+    paths[1].write_text("mirror = 3\n" + paths[1].read_text())
+    with pytest.raises(pair_cap.ReportError, match="mirror must be a list of \\[\\[mirror\\]\\] tables"):
         pair_cap.net_pairs(*paths)
 
 

@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import math
 import re
 import sys
 import tomllib
@@ -16,6 +17,7 @@ SUFFIXES = [("meg", Decimal("1e6")), ("t", Decimal("1e12")), ("g", Decimal("1e9"
             ("n", Decimal("1e-9")), ("p", Decimal("1e-12")), ("f", Decimal("1e-15")),
             ("a", Decimal("1e-18"))]
 FEMTO = Decimal("1e-15")
+LEAST_LIMIT_FF = 0.001
 
 
 class ReportError(Exception):
@@ -116,8 +118,11 @@ def read_toml(path):
 
 
 def mirror_devices(config, path):
+    entries = config.get("mirror", [])
+    if not isinstance(entries, list):
+        raise ReportError(f"{path}: mirror must be a list of [[mirror]] tables")
     pairs = []
-    for index, entry in enumerate(config.get("mirror", []), 1):
+    for index, entry in enumerate(entries, 1):
         devices = entry.get("devices") if isinstance(entry, dict) else None
         if not isinstance(devices, list) or len(devices) != 2 or not all(isinstance(name, str) for name in devices):
             raise ReportError(f"{path}: [[mirror]] number {index} must give devices = [FIRST, SECOND]")
@@ -126,9 +131,23 @@ def mirror_devices(config, path):
 
 
 def cap_limit_ff(config, path):
-    value = config.get("pairs", {}).get("cap_limit_ff")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
-        raise ReportError(f"{path}: [pairs] needs cap_limit_ff, a number of fF not below 0")
+    """The bound of a pair's capacitance difference in fF, or None for a cell without [pairs]
+    and mirror pairs. crates/stick/src/cell.rs reads it by the same rules and messages."""
+    pairs = config.get("pairs")
+    mirrors = config.get("mirror")
+    if pairs is None:
+        if isinstance(mirrors, list) and mirrors:
+            raise ReportError(f"{path}: a cell with mirror pairs needs a [pairs] table")
+        return None
+    if not isinstance(pairs, dict):
+        raise ReportError(f"{path}: pairs must be a [pairs] table")
+    if "cap_limit_ff" not in pairs:
+        raise ReportError(f"{path}: [pairs] gives no cap_limit_ff")
+    # the generator bounds the difference in whole aF, so 1 aF is the least bound it can hold
+    value = pairs["cap_limit_ff"]
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or value < LEAST_LIMIT_FF):
+        raise ReportError(f"{path}: [pairs] cap_limit_ff must be a number of at least {LEAST_LIMIT_FF} fF")
     return Decimal(str(value))
 
 

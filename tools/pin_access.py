@@ -8,12 +8,16 @@ Metal2 landing keeps the Metal2 space (Mn.b, Euclidean) from every Metal2 OBS re
 The edge check is wider than the legal centres. The detailed router puts a Via1 centre
 anywhere on a pin's Metal1, on a track at the very edge of a pin rect too, and lets the
 landing hang over the pin, so the closest landing is taken over every centre on the pin.
+
+The signal pins of a cell's LEF must be the ports listed for the cell in the sign-off
+configuration, less the supply ports VDD and VSS, whose pins are left to their USE.
 """
 
 import json
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -25,6 +29,7 @@ PLATFORM = "ihp-sg13g2"
 KIT = "ihp-sg13g2"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 POWER_USES = ("POWER", "GROUND")
+POWER_PORTS = ("VDD", "VSS")
 
 
 class LefError(Exception):
@@ -656,24 +661,69 @@ def table_line(access):
     return f"{access.cell:<22} {access.pin:<5} {run:>7} {met:<13} {closest:>7}"
 
 
+# ports
+
+def read_ports(path):
+    """The signal ports of every [[cell]] in the sign-off configuration, by cell name."""
+    try:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{path}: {error}") from None
+    entries = config.get("cell")
+    if not isinstance(entries, list) or not entries:
+        raise LefError(f"{path}: no [[cell]] tables")
+    ports = {}
+    for entry in entries:
+        name = entry.get("name") if isinstance(entry, dict) else None
+        listed = entry.get("ports") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not isinstance(listed, str) or not listed.split():
+            raise LefError(f"{path}: a [[cell]] without a name and a ports string")
+        if name in ports:
+            raise LefError(f"{path}: cell {name} is listed twice")
+        words = listed.split()
+        if len(set(words)) != len(words):
+            raise LefError(f"{path}: cell {name} lists a port twice")
+        ports[name] = {word for word in words if word not in POWER_PORTS}
+    return ports
+
+
+def port_problems(macro, ports, config):
+    signals = {pin.name for pin in macro.pins.values() if pin.use not in POWER_USES}
+    problems = [f"port {name} in {config} has no signal pin" for name in sorted(ports - signals)]
+    problems += [f"signal pin {name} is not a port in {config}" for name in sorted(signals - ports)]
+    return problems
+
+
 TABLE_HEAD = f"{'cell':<22} {'pin':<5} {'run um':>7} {'phases met':<13} {'edge um':>7}  verdict"
 PENDING = "signoff/pending"
+CONFIG = "signoff/gec.toml"
 
 
-def judge_library(folder, cells, listed, kit):
+def judge_library(folder, cells, config, listed, kit):
     """Table lines and the problems of each cell, with failing pins excused by their pins:CELL:PIN rows."""
     lines, notes = [TABLE_HEAD], []
     problems = {cell: [] for cell in cells}
     judged, unread = set(), set()
+    try:
+        ports, config_error = read_ports(config), None
+    except LefError as error:
+        ports, config_error = {}, error
     for cell in cells:
         try:
-            pins = judge_file(Path(folder) / f"{cell}.lef", kit)
+            if cell not in ports:
+                raise config_error or LefError(f"{config}: no [[cell]] named {cell}")
+            macro = read_macro(Path(folder) / f"{cell}.lef", kit)
         except LefError as error:
             problems[cell].append(f"error: {error}")
             lines.append(f"{cell:<22} error: {error}")
             unread.add(cell)
             continue
-        for access in pins:
+
+        for problem in port_problems(macro, ports[cell], config):
+            problems[cell].append(problem)
+            lines.append(f"{cell:<22} ports: {problem}")
+
+        for access in judge_macro(macro, kit):
             key = f"pins:{cell}:{access.pin}"
             judged.add(key)
             if access.passed and key in listed:

@@ -73,7 +73,15 @@ pub struct MirrorPair {
 impl CellFile {
     pub fn read(path: &Path) -> Result<CellFile> {
         let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
-        let cell: CellFile = toml::from_str(&text).with_context(|| format!("{}: not a cell description", path.display()))?;
+        Self::parse(&text, path)
+    }
+
+    pub fn parse(text: &str, path: &Path) -> Result<CellFile> {
+        let table: toml::Table = toml::from_str(text).with_context(|| format!("{}: not a cell description", path.display()))?;
+        if let Err(message) = check_cap_limit(&table) {
+            bail!("{}: {message}", path.display());
+        }
+        let cell: CellFile = toml::from_str(text).with_context(|| format!("{}: not a cell description", path.display()))?;
         if cell.cell.min_sites == 0 || cell.cell.min_sites > cell.cell.max_sites {
             bail!("{}: min_sites must lie between 1 and max_sites", path.display());
         }
@@ -83,12 +91,10 @@ impl CellFile {
         if cell.fold.nmos_max_width <= 0.0 || cell.fold.pmos_max_width <= 0.0 {
             bail!("{}: finger widths must be positive", path.display());
         }
-        match &cell.pairs {
-            None if !cell.mirror.is_empty() => bail!("{}: a cell with mirror pairs needs [pairs] with cap_limit_ff and centre_um", path.display()),
-            Some(p) if !(p.cap_limit_ff > 0.0) || !(p.centre_um >= 0.0) => {
-                bail!("{}: cap_limit_ff must be positive and centre_um at least 0", path.display())
+        if let Some(pairs) = &cell.pairs {
+            if !(pairs.centre_um >= 0.0) {
+                bail!("{}: [pairs] centre_um must be at least 0", path.display());
             }
-            _ => {}
         }
         Ok(cell)
     }
@@ -97,6 +103,82 @@ impl CellFile {
         crate::graph::Fold {
             nmos_max_width: (self.fold.nmos_max_width * 1000.0).round() as i64,
             pmos_max_width: (self.fold.pmos_max_width * 1000.0).round() as i64,
+        }
+    }
+}
+
+/// least cap_limit_ff in fF, because the mirror model bounds the difference in whole aF
+const LEAST_LIMIT_FF: f64 = 0.001;
+
+/// The [pairs] rules that tools/pair_cap.py applies too, with the same messages.
+fn check_cap_limit(table: &toml::Table) -> std::result::Result<(), String> {
+    let mirrored = table.get("mirror").and_then(|m| m.as_array()).is_some_and(|m| !m.is_empty());
+    let pairs = match table.get("pairs") {
+        None if mirrored => return Err("a cell with mirror pairs needs a [pairs] table".into()),
+        None => return Ok(()),
+        Some(toml::Value::Table(pairs)) => pairs,
+        Some(_) => return Err("pairs must be a [pairs] table".into()),
+    };
+    let limit = match pairs.get("cap_limit_ff") {
+        None => return Err("[pairs] gives no cap_limit_ff".into()),
+        Some(toml::Value::Float(value)) => Some(*value),
+        Some(toml::Value::Integer(value)) => Some(*value as f64),
+        Some(_) => None,
+    };
+    if !limit.is_some_and(|limit| limit.is_finite() && limit >= LEAST_LIMIT_FF) {
+        return Err(format!("[pairs] cap_limit_ff must be a number of at least {LEAST_LIMIT_FF} fF"));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+    }
+
+    // the cases and verdicts that tests/test_pair_cap.py holds tools/pair_cap.py to
+    #[test]
+    fn cap_limit_cases_read_as_the_pair_report_reads_them() {
+        let folder = root().join("tests/cases/pair_cap/limits");
+        let verdicts = std::fs::read_to_string(folder.join("verdicts")).unwrap();
+        let mut count = 0;
+        for line in verdicts.lines().filter(|line| !line.trim().is_empty() && !line.starts_with('#')) {
+            let (case, rest) = line.split_once(char::is_whitespace).unwrap();
+            let (verdict, expected) = rest.trim_start().split_once(char::is_whitespace).unwrap();
+            let expected = expected.trim();
+            let path = folder.join(case);
+            let read = CellFile::read(&path);
+            match verdict {
+                "accept" => {
+                    let cell = read.unwrap_or_else(|error| panic!("{case}: {error:#}"));
+                    let limit = cell.pairs.map(|pairs| pairs.cap_limit_ff);
+                    let wanted = if expected == "none" { None } else { Some(expected.parse::<f64>().unwrap()) };
+                    assert_eq!(limit, wanted, "{case}");
+                }
+                "refuse" => {
+                    let error = read.err().unwrap_or_else(|| panic!("{case} was accepted"));
+                    assert_eq!(format!("{error:#}"), format!("{}: {expected}", path.display()));
+                }
+                _ => panic!("{case}: verdict {verdict} is neither accept nor refuse"),
+            }
+            count += 1;
+        }
+        let cases = std::fs::read_dir(&folder)
+            .unwrap()
+            .filter(|entry| entry.as_ref().unwrap().path().extension().is_some_and(|extension| extension == "toml"))
+            .count();
+        assert_eq!(count, cases);
+    }
+
+    #[test]
+    fn committed_cells_give_the_bound_of_0_05_ff() {
+        for cell in ["gec_arbiter_latch_1", "gec_puf_bit_1"] {
+            let file = CellFile::read(&root().join("cells").join(cell).join(format!("{cell}.toml"))).unwrap();
+            assert_eq!(file.pairs.map(|pairs| pairs.cap_limit_ff), Some(0.05), "{cell}");
         }
     }
 }

@@ -430,6 +430,105 @@ mod tests {
         assert_eq!(along, vec![234]);
     }
 
+    fn kit_caps(tech: &Tech) -> Caps {
+        Caps::load(&crate::rules::pdk_root().unwrap(), &tech.template.kit).unwrap()
+    }
+
+    #[test]
+    fn metal2_wire_and_sidewall_capacitance_by_hand() {
+        use crate::count::tests::{grid, line, rows};
+        use crate::place::Column;
+        let tech = rows();
+        let caps = kit_caps(&tech);
+        assert_eq!(caps.m2, LayerCap { area: 18.18, edge: 34.798, side: 40.981, offset: -0.033 });
+        let empty = |x: i64| Column { x, kind: ColumnKind::Empty };
+        let g = grid(&tech, vec![line("A", 400), empty(2400), empty(2840)], 3300, &[]);
+
+        // Metal2 along a row, 2 um between centres, 0.2 um wide: 18.18 * 2 * 0.2 + 34.798 * 2 * 2
+        // = 7.3 + 139.2 = 146.5 aF
+        assert_eq!(g.wire_cap(&tech, &caps, (Layer::M2, 0, 0), (Layer::M2, 1, 0)), 146);
+
+        // beside it on the next row, 0.34 um up, across 0.14 um: 40.981 / (0.14 - 0.033)
+        // = 383.0 aF/um over 2 um is 766 aF; Metal2 up the empty columns 0.44 um apart
+        // faces across 0.24 um: 40.981 / (0.24 - 0.033) = 198.0 aF/um over one 0.34 um row
+        // step is 67.3 aF
+        let couplings = g.couplings(&tech, &caps);
+        let metal2 = |along: bool| -> Vec<(usize, usize, i64)> {
+            couplings
+                .iter()
+                .filter(|&&(i, _, _)| {
+                    let e = &g.edges[i];
+                    e.a.0 == Layer::M2 && (e.a.2 == e.b.2) == along
+                })
+                .map(|&(i, j, c)| {
+                    let (a, b) = (&g.edges[i], &g.edges[j]);
+                    if along {
+                        (a.a.2, b.a.2, c)
+                    } else {
+                        (a.a.1, b.a.1, c)
+                    }
+                })
+                .collect()
+        };
+        assert!(metal2(true).contains(&(0, 1, 766)), "{:?}", metal2(true));
+        assert!(metal2(false).contains(&(1, 2, 67)), "{:?}", metal2(false));
+    }
+
+    // A wired by band poly over 500 nm and B over 400 nm, all columns inside the centre
+    // window and every other free edge unused
+    fn bound_case(tag: &str, limit_af: i64, first: &str, second: &str) -> bool {
+        use crate::count::tests::{grid, line, rows};
+        use crate::search::{Solved, Tools};
+        let tech = rows();
+        let mut g = grid(&tech, vec![line("A", 400), line("A", 900), line("B", 1400), line("B", 1800)], 2200, &[]);
+        let id = |n: &str| g.nets.iter().position(|x| x == n).unwrap() + 1;
+        let (a, b) = (id(first), id(second));
+        let mut net: Vec<usize> = (0..=g.nets.len()).collect();
+        net.swap(a, b);
+        let matching = Matching { caps: kit_caps(&tech), limit_af, centre: 1100 };
+        g.mirror = Some(Mirror { column: vec![None; 4], unmatched: vec![], net, pairs: vec![(a, b)], matching });
+
+        let mut m = g.model(&tech);
+        let wired = [((Layer::Poly, 0, 3), (Layer::Poly, 1, 3)), ((Layer::Poly, 2, 3), (Layer::Poly, 3, 3))];
+        for (i, e) in g.edges.iter().enumerate() {
+            if !e.fixed {
+                m.assert(if wired.contains(&(e.a, e.b)) { format!("u_{i}") } else { format!("(not u_{i})") });
+            }
+        }
+
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let work = std::env::temp_dir().join(format!("stick-mirror-{}-{tag}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&work);
+        std::fs::create_dir_all(&work).unwrap();
+        let model = work.join("route.smt2");
+        m.write(&model, tag).unwrap();
+        let tools = Tools { python: root.join(".venv/bin/python"), root, solver: "z3".into(), route_solver: "z3".into() };
+        let solved = tools.solve_with("z3", &model, "tighten", false, &work.join("route.txt"), &work.join("route.json")).unwrap();
+        std::fs::remove_dir_all(&work).unwrap();
+        matches!(solved, Solved::Found(_))
+    }
+
+    #[test]
+    fn pair_estimates_at_and_past_the_limit() {
+        use crate::count::tests::{grid, line, rows};
+        let tech = rows();
+        let caps = kit_caps(&tech);
+        let g = grid(&tech, vec![line("A", 400), line("A", 900), line("B", 1400), line("B", 1800)], 2200, &[]);
+        // poly 0.13 um wide: 87.433 * 0.5 * 0.13 + 44.537 * 2 * 0.5 = 50.2 aF and
+        // 87.433 * 0.4 * 0.13 + 44.537 * 2 * 0.4 = 40.2 aF, so the estimates of A and B
+        // differ by 10 aF; the lines of A and B face each other alike from either side
+        assert_eq!(g.wire_cap(&tech, &caps, (Layer::Poly, 0, 3), (Layer::Poly, 1, 3)), 50);
+        assert_eq!(g.wire_cap(&tech, &caps, (Layer::Poly, 2, 3), (Layer::Poly, 3, 3)), 40);
+
+        let outcomes = [
+            bound_case("at", 10, "A", "B"),
+            bound_case("past", 9, "A", "B"),
+            bound_case("past-swapped", 9, "B", "A"),
+            bound_case("at-swapped", 10, "B", "A"),
+        ];
+        assert_eq!(outcomes, [true, false, false, true]);
+    }
+
     #[test]
     fn first_values_of_each_layer() {
         let caps = Caps::parse(RULES).unwrap();

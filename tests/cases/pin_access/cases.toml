@@ -32,6 +32,31 @@ faults = ["edge"]
 run = 0.425
 closest = 0.085
 
+# two runs apart, the longer one judged in either order
+[run_short_long]
+faults = []
+run = 0.42
+
+[run_long_short]
+faults = []
+run = 0.42
+
+# the landing nearest the edge lies on the second rect, or on the first
+[edge_later_0085]
+faults = ["edge"]
+run = 0.425
+closest = 0.085
+
+[edge_first_0085]
+faults = ["edge"]
+run = 0.425
+closest = 0.085
+
+[edge_later_right_0085]
+faults = ["edge"]
+run = 0.425
+closest = 0.085
+
 [metal2_clear]
 faults = []
 run = 0.42

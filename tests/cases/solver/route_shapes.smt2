@@ -42,4 +42,13 @@
 (assert (=> (not (= nid_m2_1 0)) (or u_via_1 u_m1_01)))
 (assert (=> u_via_1 (or (> f_1_via 0) (> f_1_01 0))))
 (assert (<= (+ (ite u_m1_01 1 0) (ite u_via_1 1 0)) 1))
+; cost at the optimum
+; route.rs writes each used edge as (* weight (ite u 1 0)), with a Metal1 wire weighed by its
+; length in grid units and a via by 100000. This case has the same form with the small weights
+; 59 and 68, and adds nid_m2_1, which route.rs never puts in the cost.
+;   cost = 59 * u_m1_01 + 59 * u_m1_12 + 68 * u_via_1 + nid_m2_1 = 0 + 0 + 68 + 1 = 69
+; blocked_m1_1 holds m1_1 at net 2, so neither Metal1 edge can join it to the net 1 pins on
+; either side: u_m1_01 and u_m1_12 are false and f_1_01 and f_1_12 stay 0. The flow of net 1
+; then takes the via (f_1_via = 1), which sets u_via_1 and labels m2_1 with net 1. Every
+; variable is forced, so 69 is the only cost that the model allows.
 (assert (= cost (+ (* 59 (ite u_m1_01 1 0)) (* 59 (ite u_m1_12 1 0)) (* 68 (ite u_via_1 1 0)) nid_m2_1)))

@@ -12,7 +12,7 @@ pmos_max_width = 1.12
 [expect]
 source = "Advanced Stick Diagrams, the example E = (A*B)+(C*D)"
 no_break = true
-valid_orders = [["B", "A", "C", "D"]]
+reference_orders = [["B", "A", "C", "D"]]
 routing = false
 
 # each entry: the net has exactly one diffusion node in the row, shared by the

@@ -12,5 +12,5 @@ pmos_max_width = 1.12
 [expect]
 source = "Stick Diagram Design of a Complementary Static CMOS Device, Method, step 2"
 no_break = true
-valid_orders = [["A", "B", "E", "D", "C"]]
+reference_orders = [["A", "B", "E", "D", "C"]]
 routing = false

@@ -13,5 +13,4 @@ pmos_max_width = 1.12
 source = "Layout I (Stick Diagram), Exercise 1"
 no_break = true
 routing = false
-# the exercise gives no answer; this order was found by hand
-valid_orders = [["A", "B", "C", "D"]]
+# the exercise gives no answer, so the order is judged against the derived shared orders alone

@@ -12,7 +12,7 @@ pmos_max_width = 1.12
 [expect]
 source = "Stick Diagram of a Two-Input NAND Gate, the whole page"
 no_break = true
-valid_orders = [["B", "A"]]
+reference_orders = [["B", "A"]]
 routing = false
 
 # the output C has one diffusion node in each row, so the pull-up row reads VDD B C A VDD

@@ -1,4 +1,4 @@
-; placement of nand2, round 1, 4 sites
+; placement of nand2, round 1, 4 sites, written by gec layout --place-only from tests/cases/stick/nand2.cdl
 (set-logic QF_LIA)
 (declare-const col_MNA Int)
 (declare-const flip_MNA Bool)
@@ -192,11 +192,13 @@
 (assert (= share_n_2 (and occ_n_2 occ_n_3 (= rnet_n_2 lnet_n_3))))
 (assert (and (>= breaks_n 0) (<= breaks_n 4)))
 (assert (= breaks_n (- (+ (ite occ_n_0 1 0) (ite (and occ_n_1 (not share_n_0)) 1 0) (ite (and occ_n_2 (not share_n_1)) 1 0) (ite (and occ_n_3 (not share_n_2)) 1 0)) (ite (or occ_n_0 occ_n_1 occ_n_2 occ_n_3) 1 0))))
+(assert (>= breaks_n 0))
 (assert (= share_p_0 (and occ_p_0 occ_p_1 (= rnet_p_0 lnet_p_1))))
 (assert (= share_p_1 (and occ_p_1 occ_p_2 (= rnet_p_1 lnet_p_2))))
 (assert (= share_p_2 (and occ_p_2 occ_p_3 (= rnet_p_2 lnet_p_3))))
 (assert (and (>= breaks_p 0) (<= breaks_p 4)))
 (assert (= breaks_p (- (+ (ite occ_p_0 1 0) (ite (and occ_p_1 (not share_p_0)) 1 0) (ite (and occ_p_2 (not share_p_1)) 1 0) (ite (and occ_p_3 (not share_p_2)) 1 0)) (ite (or occ_p_0 occ_p_1 occ_p_2 occ_p_3) 1 0))))
+(assert (>= breaks_p 0))
 (assert (= gap_n_0_e (and (not false) (not occ_n_0))))
 (assert (= gap_n_0_r (and (not false) occ_n_0)))
 (assert (= gap_p_0_e (and (not false) (not occ_p_0))))
@@ -423,6 +425,17 @@
 (assert (=> (and used_3 gap_n_4_l gap_p_4_l cross_left_4) (>= (- width x_3) 130)))
 (assert (and (>= sites 4) (<= sites 4)))
 (assert (>= (* 96 sites) width))
+; cost at the optimum
+; the generator weighs a site by 4k + 1 = 17 for the k = 4 columns, more than the 2k = 8
+; breaks that both rows can have together, and sites is fixed at 4 in this round.
+;   cost = 17 * sites + breaks_n + breaks_p = 68 + 0 + 0 = 68
+; the n row is one chain (C, MNA, n1, MNB, VSS) and the p row holds MPA and MPB in parallel
+; between C and VDD, so each row is one trail and can run without a break. It does so in two
+; columns with A over A and B over B, where the n row shares n1 without a contact and the p
+; row shares C or VDD. These four orders (two and their mirror images) are 308 or 335 grid
+; units wide, the wider two having C at the same edge in both rows, and 4 sites give 384.
+; orders over three or four columns also need no break but take 422 and 540 grid units, so
+; none of them fits. 68 is also the least cost that the bounds below allow.
 (assert (and (>= cost 68) (<= cost 76)))
 (assert (= cost (+ (* 17 sites) breaks_n breaks_p)))
 (check-sat)

@@ -1,0 +1,8 @@
+[cell]
+name = "pair_demo"
+pins = ["IA", "IB", "OA", "OB", "VDD", "VSS"]
+max_sites = 8
+
+[fold]
+nmos_max_width = 0.74
+pmos_max_width = 1.12

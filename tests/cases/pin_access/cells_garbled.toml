@@ -1,0 +1,3 @@
+[[cell]]
+name = "run_0425"
+ports = "A VDD VSS

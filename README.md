@@ -46,7 +46,7 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   cell edge, and the cell's own Metal2 keeps clear of the whole run. The LEF gives the bar
   and the pin net's other Metal1 that lies as far in; the rest of the net is under OBS.
   `tests/test_pin_access.py` checks every committed LEF at the seven site phases, placed and
-  mirrored.
+  mirrored, and checks that its signal pins are exactly the cell's ports in `signoff/gec.toml`.
 - Cells with mirror pairs are compacted symmetrically: empty routing columns go on the axis or
   in mirrored pairs, and a broken gap right of the axis is laid as the mirror image of a gap on
   the left wherever both layouts take the width that the placement model charges. That holds
@@ -66,7 +66,8 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   between the two nets of a pair (an equaliser) is left out. The placement model holds this
   and `solver/check_order.py` checks it with its own reading of the net pairs. Both nets of a pair have equal Via1
   counts and Metal2 length, and the model bounds the difference of their capacitance estimates (area,
-  edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`.
+  edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`, which must be at
+  least 0.001 fF because the model counts whole aF.
   `make pair-report` reads the same difference from the netlist of `signoff extract`.
 - Metal2 is part of the one routing model, along rows and up contact columns, costed above
   all Metal1 and poly length and below missing strap contacts. With Metal2 in the model z3
@@ -86,5 +87,11 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   no routable order.
 - Solver versions are pinned in `requirements.txt` (z3-solver 5.5.0.0, ortools, networkx,
   pytest). Count limits are in `solver/solver.toml`.
+- A solver case that the generator misses stands on `signoff/pending` as `solver:CASE`, and
+  its reason begins with the kinds of its misses (`undecided`, `solvers disagree`,
+  `diffusion node`, `no order routes up to N sites` and so on) before a colon. The test passes
+  only when the misses are exactly those kinds. A crash, a failed comparison or a missing
+  report fails whether the case is listed or not. The worked examples' orders are judged
+  against every gate order that is a trail of both rows, enumerated from the CDL.
 - `tests/cases/drc/cases.toml` lets `signoff run --only drc,lvs` judge routed solver cases
   (the two-input NAND) that are not library cells.
