@@ -15,7 +15,6 @@ from itertools import permutations
 from pathlib import Path
 from typing import NamedTuple
 
-import networkx as nx
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +23,9 @@ GEC = ROOT / "target" / "release" / "gec"
 COMPARE = ROOT / "solver" / "compare.py"
 sys.path.insert(0, str(ROOT / "solver"))
 import check_order  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+import pair_cap  # noqa: E402
 
 ROW = {"nmos": "n", "pmos": "p"}
 
@@ -48,13 +50,7 @@ class Miss(NamedTuple):
 
 
 def pending_rows(path=ROOT / "signoff" / "pending"):
-    rows = {}
-    for line in Path(path).read_text().splitlines():
-        line = line.strip()
-        if line and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
+    return pair_cap.read_pending(Path(path))
 
 
 def listed_kinds(reason):
@@ -87,10 +83,7 @@ def diffusion_nodes(devices, values, row):
 
 def row_trails(devices, row):
     """The gate sequences of every trail that passes each device of the row once."""
-    graph = nx.MultiGraph()
-    for device in devices:
-        if device.row == row:
-            graph.add_edge(device.drain, device.source, key=device.name, gate=device.gate)
+    graph = check_order.build_graphs(devices)[row]
     size = graph.number_of_edges()
     found = set()
 
@@ -373,7 +366,7 @@ def test_build_starts_at_min_sites(cell):
 
 
 # the judge of listed misses
-ROWS = {"solver:slow": "undecided: z3 finds no routing", "solver:wide": "no order routes up to 13 sites: none routes",
+JUDGED_ROWS = {"solver:slow": "undecided: z3 finds no routing", "solver:wide": "no order routes up to 13 sites: none routes",
         "solver:two": "undecided, solvers disagree: both", "solver:bare": "no kind given"}
 
 
@@ -395,7 +388,7 @@ ROWS = {"solver:slow": "undecided: z3 finds no routing", "solver:wide": "no orde
     ("solver:other", [], ""),
 ])
 def test_listed_misses_match_their_row(key, misses, verdict):
-    problem = listed_problem(key, misses, ROWS)
+    problem = listed_problem(key, misses, JUDGED_ROWS)
     assert (verdict in problem) if verdict else problem == "", problem
 
 

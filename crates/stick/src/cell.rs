@@ -81,7 +81,8 @@ impl CellFile {
         if let Err(message) = check_cap_limit(&table) {
             bail!("{}: {message}", path.display());
         }
-        let cell: CellFile = toml::from_str(text).with_context(|| format!("{}: not a cell description", path.display()))?;
+        let cell: CellFile =
+            toml::Value::Table(table).try_into().with_context(|| format!("{}: not a cell description", path.display()))?;
         if cell.cell.min_sites == 0 || cell.cell.min_sites > cell.cell.max_sites {
             bail!("{}: min_sites must lie between 1 and max_sites", path.display());
         }
