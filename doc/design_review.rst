@@ -51,7 +51,7 @@ First review
      - Raising T and B of the arbiter latch together from T = B = 0 leaves one output high as layout asymmetry decides, which Liberty and Verilog cannot predict.
      - medium
      - The arbiter's vectors raise T and B in separate steps, in both orders, and the simultaneous step is not judged.
-     - Not covered yet. The logic check of gec_arbiter_latch_1 comes with its Liberty (``plan:cell:gec_arbiter_latch_1``).
+     - Covered by the ``vectors`` of gec_arbiter_latch_1 in ``signoff/gec.toml``, where ``? T=1 B=1`` is the one step not judged; the logic check passed at both corners on 2026-12-23 (``signoff run signoff/gec.toml --only logic``). The model gives Q and QN as x in that step (``tests/test_verilog_models.py``).
    * - R8
      - A falling-edge flop sampling the delayed clock stores 0 after a short high phase and 1 again after the next normal one, so GLITCH clears itself.
      - medium

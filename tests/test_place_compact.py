@@ -8,7 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GEC = ROOT / "target" / "release" / "gec"
-CASES = sorted((ROOT / "tests" / "cases" / "stick").glob("*.toml")) + sorted((ROOT / "cells").glob("*/*.toml"))
+CASES = sorted((ROOT / "tests" / "cases" / "stick").glob("*.toml")) + sorted(
+    path for path in (ROOT / "cells").glob("*/*.toml") if path.stem == path.parent.name)
 
 
 @pytest.mark.parametrize("toml", CASES, ids=lambda path: path.stem)

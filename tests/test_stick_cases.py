@@ -353,8 +353,9 @@ def start_misses(report, min_sites):
     return misses
 
 
-STARTED = sorted(p.parent.name for p in LIBRARY.glob("*/*.toml")
-                 if "min_sites" in tomllib.loads(p.read_text())["cell"])
+# each cell's generator input is NAME/NAME.toml; NAME.char.toml beside it is the characteriser's
+STARTED = sorted(p.parent.name for p in LIBRARY.glob("*/*.toml") if p.stem == p.parent.name
+                 and "min_sites" in tomllib.loads(p.read_text())["cell"])
 
 
 @pytest.mark.parametrize("cell", STARTED)

@@ -7,7 +7,9 @@ use stick::tech::Tech;
 use stick::template::Template;
 
 const USAGE: &str = "usage:
-  gec layout --cdl CELL.cdl --toml CELL.toml --out BUILD [--template tech/template.toml] [--python PY] [--solver z3] [--route-solver cpsat] [--place-only]";
+  gec layout --cdl CELL.cdl --toml CELL.toml --out BUILD [--template tech/template.toml] [--python PY] [--solver z3] [--route-solver cpsat] [--place-only]
+  gec char --cells A,B,... [--extracted build/extracted] [--lef build/lef] [--tech tech/char.toml] [--limits signoff/gec.limits.toml] [--work build/char] [--out build/lib] [--jobs N]
+  gec verilog --cell NAME --body cells/NAME/NAME.model.v --lib build/lib/gec_typ_1p20V_25C.lib --out build/verilog/NAME.v";
 
 struct Args {
     cdl: PathBuf,
@@ -142,10 +144,75 @@ fn layout(args: &Args) -> Result<()> {
     Ok(())
 }
 
+fn flags(list: impl Iterator<Item = String>, known: &[&str]) -> Result<std::collections::BTreeMap<String, String>> {
+    let mut found = std::collections::BTreeMap::new();
+    let mut list = list.peekable();
+    while let Some(flag) = list.next() {
+        let key = flag.strip_prefix("--").filter(|key| known.contains(key)).with_context(|| format!("unknown flag {flag}\n{USAGE}"))?;
+        let value = list.next().with_context(|| format!("{flag} needs a value\n{USAGE}"))?;
+        if found.insert(key.to_string(), value).is_some() {
+            bail!("{flag} is given twice");
+        }
+    }
+    Ok(found)
+}
+
+fn characterise(list: impl Iterator<Item = String>) -> Result<()> {
+    let found = flags(list, &["cells", "cells-dir", "extracted", "lef", "tech", "limits", "work", "out", "jobs"])?;
+    let path = |key: &str, default: &str| PathBuf::from(found.get(key).map(String::as_str).unwrap_or(default));
+    let cells: Vec<String> = found.get("cells").with_context(|| format!("--cells is needed\n{USAGE}"))?.split(',').filter(|name| !name.is_empty()).map(String::from).collect();
+    if cells.is_empty() {
+        bail!("--cells names no cell");
+    }
+    let jobs = match found.get("jobs") {
+        Some(text) => text.parse::<usize>().ok().filter(|n| *n > 0).with_context(|| format!("--jobs {text} is not a positive count"))?,
+        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+    };
+    let options = char::Options {
+        cells,
+        cells_dir: path("cells-dir", "cells"),
+        extracted: path("extracted", "build/extracted"),
+        lef: path("lef", "build/lef"),
+        tech: path("tech", "tech/char.toml"),
+        limits: path("limits", "signoff/gec.limits.toml"),
+        work: path("work", "build/char"),
+        out: path("out", "build/lib"),
+        jobs,
+    };
+    let summary = char::characterise(&options)?;
+    let report = format!(
+        "ngspice processes {}\ntrials {}\nworkers {}\nwall seconds {:.1}\n",
+        summary.processes, summary.trials, options.jobs, summary.seconds
+    );
+    std::fs::create_dir_all(&options.work)?;
+    std::fs::write(options.work.join("summary.txt"), &report)?;
+    print!("{report}");
+    for path in summary.written {
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn verilog(list: impl Iterator<Item = String>) -> Result<()> {
+    let found = flags(list, &["cell", "body", "lib", "out"])?;
+    let get = |key: &str| found.get(key).with_context(|| format!("--{key} is needed\n{USAGE}"));
+    let (cell, body, lib, out) = (get("cell")?, get("body")?, get("lib")?, get("out")?);
+    let text = std::fs::read_to_string(body).with_context(|| format!("cannot read {body}"))?;
+    let liberty = std::fs::read_to_string(lib).with_context(|| format!("cannot read {lib}"))?;
+    let model = char::verilog::model(&text, &liberty, cell, &format!("{body} and {lib}"))?;
+    if let Some(folder) = std::path::Path::new(out).parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(out, model).with_context(|| format!("cannot write {out}"))?;
+    Ok(())
+}
+
 fn main() {
     let mut list = std::env::args().skip(1);
     let result = match list.next().as_deref() {
         Some("layout") => parse(list).and_then(|a| layout(&a)),
+        Some("char") => characterise(list),
+        Some("verilog") => verilog(list),
         _ => Err(anyhow::anyhow!("{USAGE}")),
     };
     if let Err(e) = result {

@@ -1,0 +1,11 @@
+inputs = ["A", "EN"]
+outputs = ["Y"]
+
+[function]
+Y = "!(A&EN)"
+
+[[arc]]
+pin = "Y"
+related = "A"
+sense = "negative_unate"
+rise = [["A=1"]]

@@ -1,0 +1,5 @@
+library (case) {
+  cell (and_case) {
+    pin (Y) {
+      direction : output
+      timing () {

@@ -1,0 +1,10 @@
+library (case) {
+  cell (and_case) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+      }
+    }
+  }
+}

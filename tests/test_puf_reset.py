@@ -1,0 +1,45 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import puf_reset  # noqa: E402
+
+CASES = ROOT / "tests/cases/puf_reset"
+
+
+@pytest.mark.parametrize("volts, wanted", [(0.12, 0), (0.1201, None), (1.08, 1), (1.0799, None), (0.6, None)])
+def test_level_at_and_past_ten_percent(volts, wanted):
+    assert puf_reset.level(volts, 1.2) == wanted
+
+
+def test_judge_names_each_wrong_output():
+    assert puf_reset.judge([0.0, 1.2, 1.2, 1.2], 1.2, "q_low") == []
+    assert puf_reset.judge([1.2, 1.2, 0.0, 1.2], 1.2, "qn_low") == []
+    # the states exchanged: every level before the edge is wrong
+    assert len(puf_reset.judge([1.2, 1.2, 0.0, 1.2], 1.2, "q_low")) == 2
+    assert len(puf_reset.judge([0.0, 1.2, 1.2, 1.2], 1.2, "qn_low")) == 2
+    # QN left low after the edge, in either start
+    assert puf_reset.judge([1.2, 1.2, 0.0, 0.0], 1.2, "qn_low") == ["QN after R rises is 0.000 V, not 1"]
+    assert puf_reset.judge([0.0, 1.2, 1.2, 0.5], 1.2, "q_low") == ["QN after R rises is 0.500 V, not 1"]
+
+
+def test_parse_fails_on_garbled_and_missing_lines():
+    with pytest.raises(ValueError, match="unreadable"):
+        puf_reset.parse((CASES / "garbled.log").read_text())
+    with pytest.raises(ValueError, match="no single line"):
+        puf_reset.parse("Doing analysis\n")
+    assert puf_reset.parse("puf_reset 0 1.2 1.2 1.2\n") == [0.0, 1.2, 1.2, 1.2]
+
+
+def test_missing_and_wrong_netlist_fail(tmp_path):
+    assert puf_reset.main(["--netlist", str(tmp_path / "none.spice"), "--work", str(tmp_path)]) == 1
+    assert puf_reset.main(["--netlist", str(CASES / "no_ports.spice"), "--work", str(tmp_path)]) == 1
+
+
+def test_extracted_bit_resets_from_both_states(tmp_path):
+    netlist = ROOT / "build/extracted/gec_puf_bit_1.spice"
+    assert netlist.is_file(), "build/extracted/gec_puf_bit_1.spice is missing: run signoff extract first"
+    assert puf_reset.main(["--netlist", str(netlist), "--work", str(tmp_path)]) == 0

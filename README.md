@@ -30,6 +30,15 @@ python3 with venv, and the `signoff` command, which is the project's sign-off.
 
     make         # builds the generator and the views, then runs signoff run signoff/gec.toml
     make test    # cargo tests, the Python tests with the solver cases, and the pair report
+    make lib     # Liberty of both corners into build/lib, from the netlists of signoff extract
+    make verilog # models into build/verilog, with specify blocks from lib/gec_typ_1p20V_25C.lib
+    make bench-char JOBS=2   # wall time and ngspice run count of the whole characterisation
+
+The committed views are `lef/`, `lib/` (Liberty at typ_1p20V_25C and slow_1p08V_125C) and
+`verilog/`. `signoff run` judges the committed files and holds them to the rebuilt ones with its
+`[[rebuilt]]` rule. The characteriser is described in `doc/characterisation.rst`. The whole
+characterisation is 38 ngspice processes and 922 transients and operating points, which took 28.6 s
+on 8 cores and 91.0 s with `JOBS=2` (`make bench-char`, runs of 2026-12-23 on this machine).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands on `signoff/pending`, each with its reason.
