@@ -17,7 +17,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all views lib verilog bench-char test cargo-test pytest pair-report signoff clean
+.PHONY: all views lib verilog bench-char test cargo-test pytest pair-report ring-check signoff clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -82,7 +82,11 @@ pytest: $(VENV)/stamp $(GEC) views build/extracted/stamp
 pair-report: $(VENV)/stamp build/extracted/stamp
 	$(PY) tools/pair_cap.py --extracted build/extracted $(PAIRED)
 
-test: cargo-test pytest pair-report
+# the ring bench's frequency against ten stage delays of one extracted stage, within 20%
+ring-check: $(VENV)/stamp views build/extracted/stamp
+	$(PY) tools/ring_check.py
+
+test: cargo-test pytest pair-report ring-check
 
 clean:
 	rm -rf build target

@@ -378,3 +378,50 @@ Two placement changes of issue 7 were reviewed once after they were built, from 
      - low
      - The cases place the pair at mirrored columns, and a ``mirror`` that is not a list of tables is a bad-toml failure.
      - ``tests/test_check_order.py``.
+
+Review of the characterised views
+---------------------------------
+
+The characteriser's models of the stateful cells (statetables, side states, start state, energy and capacitance definitions) were reviewed once after they were first built, from the plan, the issue and the change. The review ran the logic, liberty and arcs checks in a copy, a 17-step ngspice run of the extracted arbiter latch against its statetable and model, Icarus runs of the models, Yosys' abc and OpenSTA's report_power on the Liberty, and flip-offset runs of the extracted PUF bit at the typical corner. The slow corner's energies and offsets were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - abc with the kit's Liberty and ``lib/gec_typ_1p20V_25C.lib`` stopped at the statetable node IQ, so a block flow that hands the library to synthesis fails.
+     - high
+     - Every cell carries ``dont_use``. The cells are placed by name and never mapped.
+     - The liberty check of ``signoff run`` (OpenSTA and Yosys read the files). abc was not run again.
+   * - C2
+     - The PUF bit's release drew 28.3 fJ at the typical corner with 10 fF on each output, and the library gave nothing for R falling, so a block's power analysis missed most of the bit's energy.
+     - high
+     - The release energy is the ``fall_power`` of pin R (``[[pin_energy]]`` in the cell's char.toml), and the documentation says that each output toggles at half the rate of R.
+     - ``tools/puf_reset.py`` simulates the release energy at 0.1 ns again and compares it with the committed Liberty within 10% (``tests/test_puf_reset.py``).
+   * - C3
+     - Both statetables held states that the silicon never holds: the PUF bit kept Q and QN high after R fell, and the arbiter kept both outputs low after T and B rose together.
+     - medium
+     - Rows with X for the release of the PUF bit, for T and B rising together in the arbiter, and for the impossible stored states.
+     - The liberty and logic checks of ``signoff run`` read the new tables. The X rows are not simulated, since those steps are not judged.
+   * - C4
+     - An arbiter model that waits #0 took T rising with B rising by a non-blocking assignment in the same step as a win of T.
+     - medium
+     - The model records the time at which a one-hot state was entered and gives x when both inputs are high in that same time step.
+     - ``tests/cases/verilog/gec_arbiter_latch_1_tb.v``, run by ``tests/test_verilog_models.py``, with both delta-apart races.
+   * - C5
+     - The PUF bit's model gave Q low and QN high for an undriven R at power-up, where Q may be high.
+     - low
+     - An unknown R leaves high outputs high and makes the others x.
+     - ``tests/cases/verilog/gec_puf_bit_1_tb.v`` (undriven instance).
+   * - C6
+     - The reset arc to QN and both energies of the PUF bit were checked by nothing, because the arcs check does not reach them.
+     - medium
+     - ``tools/puf_reset.py`` simulates the QN delay at 0.1 ns and 10 fF and the release energy again and compares them with the Liberty.
+     - ``tests/test_puf_reset.py``. The rise energy of the reset arcs is still compared with nothing.
+
+Smaller notes of the same review were left as they are and stand in the characterisation document: an arc with two side states gives the mean of their energies (16.7 fJ against 18.9 fJ and 31.1 fJ against 28.8 fJ at the last grid point of Q falling from T), no ``when`` separates them, so a minimum delay analysis reads up to 8 ps long, and the extracted PUF bit flips at -8.6 mV, outside the locked row ``puf_bit_flip_offset``, which stands on the pending list.

@@ -43,3 +43,26 @@ def test_extracted_bit_resets_from_both_states(tmp_path):
     netlist = ROOT / "build/extracted/gec_puf_bit_1.spice"
     assert netlist.is_file(), "build/extracted/gec_puf_bit_1.spice is missing: run signoff extract first"
     assert puf_reset.main(["--netlist", str(netlist), "--work", str(tmp_path)]) == 0
+
+
+def test_liberty_entry_takes_qn_and_r_at_the_point():
+    text = (CASES / "small.lib").read_text()
+    # second slew, second load of QN, not Q; and R's fall_power at the second slew
+    assert puf_reset.liberty_entry(text, "delay") == 0.22
+    assert puf_reset.liberty_entry(text, "energy") == 0.022
+    with pytest.raises(ValueError, match="no cell_rise table on QN"):
+        puf_reset.liberty_entry((CASES / "no_qn_rise.lib").read_text(), "delay")
+    with pytest.raises(ValueError, match="no cell gec_puf_bit_1"):
+        puf_reset.liberty_entry("library (x) {\n}\n", "energy")
+
+
+@pytest.mark.parametrize("stated, within, wanted", [(1.0299, 0.03, True), (1.0301, 0.03, False), (0.9701, 0.03, True), (0.9699, 0.03, False),
+                                                    (1.0999, 0.10, True), (0.8999, 0.10, False), (2.0, 0.10, False), (0.5, 0.10, False)])
+def test_compare_at_and_past_its_share_on_both_sides(stated, within, wanted):
+    assert puf_reset.compare(1.0, stated, within) is wanted
+
+
+def test_missing_liberty_fails(tmp_path):
+    netlist = ROOT / "build/extracted/gec_puf_bit_1.spice"
+    assert netlist.is_file(), "build/extracted/gec_puf_bit_1.spice is missing: run signoff extract first"
+    assert puf_reset.main(["--netlist", str(netlist), "--work", str(tmp_path), "--liberty", str(tmp_path / "none.lib")]) == 1

@@ -1,59 +1,45 @@
-import pathlib
 import subprocess
+from pathlib import Path
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-# (inputs, steps of (levels set, outputs wanted after it)), x where the model must not decide
-CELLS = {
-    "gec_ring_stage_1": (["A", "EN"], [
-        ("A=0 EN=0", "Y=1 TAP=0"), ("A=1", "Y=1 TAP=0"), ("EN=1", "Y=0 TAP=1"), ("A=0", "Y=1 TAP=0"), ("A=1 EN=0", "Y=1 TAP=0"),
-    ]),
-    "gec_arbiter_latch_1": (["T", "B"], [
-        ("T=0 B=0", "Q=0 QN=0"), ("T=1", "Q=1 QN=0"), ("B=1", "Q=1 QN=0"), ("T=0", "Q=0 QN=1"), ("B=0", "Q=0 QN=0"),
-        ("B=1", "Q=0 QN=1"), ("T=1", "Q=0 QN=1"), ("B=0", "Q=1 QN=0"), ("T=0", "Q=0 QN=0"), ("T=1 B=1", "Q=x QN=x"),
-        ("T=0 B=0", "Q=0 QN=0"),
-    ]),
-    "gec_puf_bit_1": (["R"], [
-        ("R=0", "Q=0 QN=1"), ("R=1", "Q=1 QN=1"), ("R=0", "Q=x QN=x"), ("R=1", "Q=1 QN=1"),
-    ]),
-}
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "verilog"
+GEC = ROOT / "target" / "release" / "gec"
+LIBERTY = "lib/gec_typ_1p20V_25C.lib"
+CELLS = ["gec_ring_stage_1", "gec_arbiter_latch_1", "gec_puf_bit_1"]
 
 
-def bench(cell, inputs, steps):
-    outputs = [word.split("=")[0] for word in steps[0][1].split()]
-    lines = ["`timescale 1ns/1ps", "module bench;"]
-    lines += [f"  reg {pin} = 1'b0;" for pin in inputs] + [f"  wire {pin};" for pin in outputs]
-    lines.append(f"  {cell} dut ({', '.join(f'.{pin}({pin})' for pin in inputs + outputs)});")
-    lines += ["  integer faults = 0;", "  initial begin"]
-    for at, (given, wanted) in enumerate(steps):
-        lines += [f"    {word.split('=')[0]} = 1'b{word.split('=')[1]};" for word in given.split()]
-        lines.append("    #10;")
-        for word in wanted.split():
-            pin, level = word.split("=")
-            lines.append(f"    if ({pin} !== 1'b{level}) begin faults = faults + 1; $display(\"step {at}: {pin} is %b, not {level}\", {pin}); end")
-    lines += ['    $display("faults %0d", faults);', "    $finish;", "  end", "endmodule"]
-    return "\n".join(lines) + "\n"
+def simulate(model, bench, folder, timed):
+    program = folder / "sim"
+    flags = ["-g2012", "-gspecify"] if timed else ["-g2012"]
+    built = subprocess.run(["iverilog", *flags, "-o", str(program), str(model), str(bench)], capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr, built.stderr
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    return ran.stdout.splitlines()
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
-def test_model_follows_the_vectors(cell, tmp_path):
-    model = ROOT / "verilog" / f"{cell}.v"
-    assert model.is_file(), f"{model} is missing"
-    inputs, steps = CELLS[cell]
-    (tmp_path / "bench.v").write_text(bench(cell, inputs, steps))
-    built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"), str(model)],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stderr
-    ran = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
-    assert "faults 0" in ran.stdout, ran.stdout + ran.stderr
+# the committed models are the ones that signoff simulates
+
+@pytest.mark.parametrize("timed", [False, True], ids=["levels", "specify"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_model_passes_its_bench(cell, timed, tmp_path):
+    lines = simulate(ROOT / "verilog" / f"{cell}.v", CASES / f"{cell}_tb.v", tmp_path, timed)
+    assert "PASS" in lines and not any(line.startswith("FAIL") for line in lines), "\n".join(lines)
 
 
-def test_bench_catches_a_wrong_level(tmp_path):
-    inputs, steps = CELLS["gec_ring_stage_1"]
-    wrong = [(given, wanted.replace("TAP=1", "TAP=0")) for given, wanted in steps]
-    (tmp_path / "bench.v").write_text(bench("gec_ring_stage_1", inputs, wrong))
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"), str(ROOT / "verilog/gec_ring_stage_1.v")], check=True)
-    ran = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
-    assert "faults 1" in ran.stdout, ran.stdout
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_model_is_generated_from_the_current_body_and_liberty(cell, tmp_path):
+    fresh = tmp_path / f"{cell}.v"
+    made = subprocess.run([str(GEC), "verilog", "--cell", cell, "--body", f"cells/{cell}/{cell}.model.v", "--lib", LIBERTY, "--out", str(fresh)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert (ROOT / "verilog" / f"{cell}.v").read_text() == fresh.read_text(), f"verilog/{cell}.v is stale: run gec verilog again"
+
+
+def test_bench_fails_a_model_that_keeps_its_state_after_release(tmp_path):
+    model = tmp_path / "model.v"
+    model.write_text("`timescale 1ns/1ps\n" + (CASES / "puf_bit_keeps_state.model.v").read_text())
+    lines = simulate(model, CASES / "gec_puf_bit_1_tb.v", tmp_path, False)
+    assert "FAIL R falls: Q QN are 11, not xx" in lines and "PASS" not in lines, "\n".join(lines)

@@ -8,7 +8,12 @@ module gec_puf_bit_1 (input R, output Q, output QN);
     always begin
         if (R === 1'b1)
             {state_q, state_qn} = 2'b11;
-        else if (state_q === 1'b1 && state_qn === 1'b1)
+        else if (R !== 1'b0) begin
+            if (state_q !== 1'b1)
+                state_q = 1'bx;
+            if (state_qn !== 1'b1)
+                state_qn = 1'bx;
+        end else if (state_q === 1'b1 && state_qn === 1'b1)
             {state_q, state_qn} = 2'bxx;
         @(R);
     end

@@ -52,6 +52,17 @@ pub struct Arc {
     pub start: Option<BTreeMap<String, String>>,
 }
 
+/// Energy of an input edge that no timing arc describes, such as the PUF bit's release.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinEnergy {
+    pub pin: String,
+    #[serde(default)]
+    pub rise: Vec<Vec<String>>,
+    #[serde(default)]
+    pub fall: Vec<Vec<String>>,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Leakage {
@@ -74,6 +85,8 @@ pub struct CellChar {
     pub arc: Vec<Arc>,
     #[serde(default)]
     pub leakage: Vec<Leakage>,
+    #[serde(default)]
+    pub pin_energy: Vec<PinEnergy>,
 }
 
 /// Input levels of one step, in the order of the cell's inputs.
@@ -245,6 +258,20 @@ impl CellChar {
                             arc.related,
                             arc.sense
                         );
+                    }
+                }
+            }
+        }
+        for energy in &self.pin_energy {
+            let pin = self.input(&energy.pin).with_context(|| format!("pin_energy of {}", energy.pin))?;
+            if energy.rise.is_empty() && energy.fall.is_empty() {
+                bail!("pin_energy of {} has no rise and no fall path", energy.pin);
+            }
+            for (rising, paths) in [(true, &energy.rise), (false, &energy.fall)] {
+                for steps in paths {
+                    let path = self.path(steps).with_context(|| format!("pin_energy of {}", energy.pin))?;
+                    if path[path.len() - 1][pin] != if rising { 0 } else { 1 } {
+                        bail!("pin_energy of {} {}: the path ends with the pin already there", energy.pin, if rising { "rise" } else { "fall" });
                     }
                 }
             }

@@ -150,6 +150,22 @@ fn pwl(points: &[(f64, f64)], vdd: f64) -> String {
     text
 }
 
+/// Supply and input charge over the window, each output's level at its ends, and the echo line.
+fn charges(deck: &mut String, cell: &CellChar, input: &str, td: f64, end: f64, echo: &str) -> Result<()> {
+    writeln!(deck, "meas tran qv integ i(vvdd) from={td:.6e} to={end:.6e}")?;
+    writeln!(deck, "meas tran iv find i(vvdd) at={end:.6e}")?;
+    writeln!(deck, "meas tran qi integ i(vin_{input}) from={td:.6e} to={end:.6e}")?;
+    writeln!(deck, "meas tran ii find i(vin_{input}) at={end:.6e}")?;
+    let mut echo = format!("{echo} $&qv $&iv $&qi $&ii");
+    for (k, output) in cell.outputs.iter().enumerate() {
+        writeln!(deck, "meas tran b{k} find v({}) at={td:.6e}", node(output))?;
+        writeln!(deck, "meas tran a{k} find v({}) at={end:.6e}", node(output))?;
+        let _ = write!(echo, " $&b{k} $&a{k}");
+    }
+    writeln!(deck, "{echo}\ndestroy all")?;
+    Ok(())
+}
+
 /// The deck of one arc at one edge, every path at every slew and load.
 #[allow(clippy::too_many_arguments)]
 pub fn arc_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &str, netlist: &Path, ports: &[String], arc: usize, rising: bool) -> Result<(String, Vec<Trial>)> {
@@ -201,17 +217,7 @@ pub fn arc_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &str,
                     fraction(first),
                     fraction(second)
                 )?;
-                writeln!(deck, "meas tran qv integ i(vvdd) from={td:.6e} to={end:.6e}")?;
-                writeln!(deck, "meas tran iv find i(vvdd) at={end:.6e}")?;
-                writeln!(deck, "meas tran qi integ i(vin_{inp}) from={td:.6e} to={end:.6e}")?;
-                writeln!(deck, "meas tran ii find i(vin_{inp}) at={end:.6e}")?;
-                let mut echo = format!("echo gec_point {index} $&d $&s $&qv $&iv $&qi $&ii");
-                for (k, output) in cell.outputs.iter().enumerate() {
-                    writeln!(deck, "meas tran b{k} find v({}) at={td:.6e}", node(output))?;
-                    writeln!(deck, "meas tran a{k} find v({}) at={end:.6e}", node(output))?;
-                    let _ = write!(echo, " $&b{k} $&a{k}");
-                }
-                writeln!(deck, "{echo}\ndestroy all")?;
+                charges(&mut deck, cell, &inp, td, end, &format!("echo gec_point {index} $&d $&s"))?;
             }
         }
     }
@@ -303,4 +309,41 @@ pub fn leakage_op_deck(library: &Library, cell: &CellChar, corner: &Corner, name
     }
     writeln!(deck, "quit\n.endc\n.end")?;
     Ok(deck)
+}
+
+/// The deck of one input edge's energy: every path at every slew, outputs at the first load.
+pub fn pin_energy_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &str, netlist: &Path, ports: &[String], entry: usize, rising: bool) -> Result<(String, Vec<Trial>)> {
+    let spec = &cell.pin_energy[entry];
+    let title = format!("gec char: {name} {} {} energy at {}", spec.pin, if rising { "rise" } else { "fall" }, corner.name);
+    let mut deck = head(library, cell, corner, name, netlist, ports, &cell.start, &title)?;
+    let pin = cell.input(&spec.pin)?;
+    let paths = if rising { &spec.rise } else { &spec.fall };
+    if paths.is_empty() {
+        bail!("{title}: no path");
+    }
+    let load_pf = library.loads_pf[0];
+    let load_f = load_pf * 1e-12;
+    let mut trials = Vec::new();
+    for (p, steps) in paths.iter().enumerate() {
+        let path = cell.path(steps)?;
+        for (i, slew_ns) in library.slews_ns.iter().enumerate() {
+            let hold = library.settle(load_pf);
+            let ramp = library.ramp(slew_ns * 1e-9);
+            let start = path.len() as f64 * hold;
+            let stop = start + ramp + hold;
+            let index = trials.len();
+            trials.push(Trial { path: p, slew: i, load: 0, start, stop, load_f });
+            for (input, points) in sources(library, &path, hold, Some((pin, ramp))).iter().enumerate() {
+                writeln!(deck, "alter @vin_{}[pwl] = [ {} ]", node(&cell.inputs[input]), pwl(points, corner.vdd))?;
+            }
+            for output in &cell.outputs {
+                writeln!(deck, "alter cload_{} = {load_f:.6e}", node(output))?;
+            }
+            let (td, end) = (start - 1e-12, stop - 1e-12);
+            writeln!(deck, "tran {:.6e} {stop:.6e}", stop / 2000.0)?;
+            charges(&mut deck, cell, &node(&spec.pin), td, end, &format!("echo gec_point {index}"))?;
+        }
+    }
+    writeln!(deck, "quit\n.endc\n.end")?;
+    Ok((deck, trials))
 }

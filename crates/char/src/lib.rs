@@ -25,6 +25,7 @@ pub struct Options {
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Kind {
     Arc { arc: usize, rising: bool },
+    PinEnergy { entry: usize, rising: bool },
     Leakage,
 }
 
@@ -114,6 +115,12 @@ fn measure(library: &Library, init: &str, corner: &Corner, cell: &Cell, kind: Ki
             let values = deck::points(&log, trials.len(), 6 + 2 * cell.spec.outputs.len()).with_context(|| format!("{}", folder.join("deck.log").display()))?;
             Ok(Found::Arc(trials, values))
         }
+        Kind::PinEnergy { entry, rising } => {
+            let (text, trials) = deck::pin_energy_deck(library, &cell.spec, corner, &cell.name, &cell.netlist, &cell.ports, entry, rising)?;
+            let log = run(folder, &text, init)?;
+            let values = deck::points(&log, trials.len(), 4 + 2 * cell.spec.outputs.len()).with_context(|| format!("{}", folder.join("deck.log").display()))?;
+            Ok(Found::Arc(trials, values))
+        }
         Kind::Leakage => {
             let (text, owners) = deck::leakage_deck(library, &cell.spec, corner, &cell.name, &cell.netlist, &cell.ports)?;
             let log = run(folder, &text, init)?;
@@ -165,6 +172,37 @@ pub fn figures(values: &[f64], trial: &deck::Trial, vdd: f64) -> Result<(f64, f6
     Ok((delay, transition, energy, capacitance))
 }
 
+/// Per trial of an input edge: the energy of the whole edge and the input's charge over swing.
+pub fn pin_figures(values: &[f64], trial: &deck::Trial, vdd: f64) -> Result<(f64, f64)> {
+    if values.len() < 6 || values.len() % 2 != 0 {
+        bail!("{} values are no trial's measures (four and two for each output)", values.len());
+    }
+    let (charge, current, input_charge, input_current) = (values[0], values[1], values[2], values[3]);
+    let window = (trial.stop - 1e-12) - (trial.start - 1e-12);
+    let drawn = -vdd * (charge - current * window);
+    let rose = values[4..].chunks(2).filter(|pair| pair[0] <= vdd / 2.0 && pair[1] > vdd / 2.0).count();
+    let energy = drawn - rose as f64 * trial.load_f * vdd * vdd;
+    Ok((energy, (input_charge - input_current * window).abs() / vdd))
+}
+
+/// Energy at each slew as the mean over the paths, and the capacitance at the first slew.
+pub fn pin_table(library: &Library, trials: &[deck::Trial], values: &[Vec<f64>], vdd: f64) -> Result<(Vec<f64>, f64)> {
+    let mut sums = vec![(0.0, 0usize); library.slews_ns.len()];
+    let mut capacitance = Vec::new();
+    for (trial, found) in trials.iter().zip(values) {
+        let (energy, charge) = pin_figures(found, trial, vdd)?;
+        sums[trial.slew].0 += energy;
+        sums[trial.slew].1 += 1;
+        if trial.slew == 0 {
+            capacitance.push(charge);
+        }
+    }
+    if sums.iter().any(|(_, n)| *n == 0) || capacitance.is_empty() {
+        bail!("a slew has no trial");
+    }
+    Ok((sums.iter().map(|(sum, n)| sum / *n as f64).collect(), capacitance.iter().sum::<f64>() / capacitance.len() as f64))
+}
+
 /// Slowest path at each point, with its transition; energy as the mean over the paths.
 pub fn tables(library: &Library, trials: &[deck::Trial], values: &[Vec<f64>], vdd: f64) -> Result<(Tables, f64)> {
     let (rows, columns) = (library.slews_ns.len(), library.loads_pf.len());
@@ -214,6 +252,13 @@ pub fn characterise(options: &Options) -> Result<Summary> {
                     }
                 }
             }
+            for (entry, spec) in cell.spec.pin_energy.iter().enumerate() {
+                for (rising, paths) in [(true, &spec.rise), (false, &spec.fall)] {
+                    if !paths.is_empty() {
+                        jobs.push(Job { cell: c, corner, kind: Kind::PinEnergy { entry, rising } });
+                    }
+                }
+            }
             if !cell.spec.leakage.is_empty() {
                 jobs.push(Job { cell: c, corner, kind: Kind::Leakage });
             }
@@ -235,6 +280,7 @@ pub fn characterise(options: &Options) -> Result<Summary> {
                         let spec = &cell.spec.arc[arc];
                         format!("{}_{}_{}", spec.related, spec.pin, if rising { "rise" } else { "fall" })
                     }
+                    Kind::PinEnergy { entry, rising } => format!("{}_energy_{}", cell.spec.pin_energy[entry].pin, if rising { "rise" } else { "fall" }),
                     Kind::Leakage => "leakage".into(),
                 };
                 let folder = options.work.join(&corner.name).join(&cell.name).join(&name);
@@ -266,6 +312,18 @@ pub fn characterise(options: &Options) -> Result<Summary> {
                     result.arcs[arc].rise = Some(tables);
                 } else {
                     result.arcs[arc].fall = Some(tables);
+                }
+            }
+            (Kind::PinEnergy { entry, rising }, Found::Arc(list, values)) => {
+                trials += list.len();
+                let (energy, capacitance) = pin_table(&library, &list, &values, corner.vdd).with_context(|| format!("{} pin energy {entry} at {}", cell.name, corner.name))?;
+                let pin = cell.spec.pin_energy[entry].pin.clone();
+                charges[job.corner][job.cell].entry((pin.clone(), rising)).or_default().push(capacitance);
+                let slot = result.pin_energy.entry(pin).or_default();
+                if rising {
+                    slot.0 = Some(energy);
+                } else {
+                    slot.1 = Some(energy);
                 }
             }
             (Kind::Leakage, Found::Leakage(owners, values)) => {
@@ -306,5 +364,6 @@ pub fn characterise(options: &Options) -> Result<Summary> {
         std::fs::write(&path, text)?;
         written.push(path);
     }
-    Ok(Summary { processes: jobs.len(), trials, seconds: began.elapsed().as_secs_f64(), written })
+    let processes = jobs.iter().map(|job| if job.kind == Kind::Leakage { 2 } else { 1 }).sum();
+    Ok(Summary { processes, trials, seconds: began.elapsed().as_secs_f64(), written })
 }

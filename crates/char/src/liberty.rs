@@ -24,6 +24,8 @@ pub struct CellResult {
     pub capacitance: BTreeMap<String, (Option<f64>, Option<f64>)>,
     /// watts in each leakage state of the cell's list
     pub leakage: Vec<f64>,
+    /// joules of an input's own edges at each slew: (rising, falling)
+    pub pin_energy: BTreeMap<String, (Option<Vec<f64>>, Option<Vec<f64>>)>,
 }
 
 fn number(value: f64) -> String {
@@ -79,6 +81,12 @@ pub fn header(library: &Library, corner: &Corner, name: &str, generator: &str) -
     let _ = writeln!(text, "  operating_conditions ({}) {{\n    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", corner.name, corner.temp, corner.vdd);
     let _ = writeln!(text, "  default_operating_conditions : {};", corner.name);
     let n = (library.slews_ns.len(), library.loads_pf.len());
+    let _ = writeln!(
+        text,
+        "  power_lut_template (passive_energy_{}) {{\n    variable_1 : input_transition_time;\n    index_1 (\"{}\");\n  }}",
+        n.0,
+        list(&library.slews_ns, 1.0)
+    );
     for (kind, name, slew) in [("lu_table_template", "delay", "input_net_transition"), ("power_lut_template", "energy", "input_transition_time")] {
         let _ = writeln!(
             text,
@@ -97,6 +105,8 @@ pub fn cell(library: &Library, name: &str, spec: &CellChar, result: &CellResult)
     let mut text = String::new();
     let _ = writeln!(text, "  cell ({name}) {{");
     let _ = writeln!(text, "    area : {};", number(result.area_um2));
+    // placed by name only; synthesis must not map logic onto them, and abc cannot read a statetable
+    let _ = writeln!(text, "    dont_use : true;");
     let _ = writeln!(text, "    pg_pin (VDD) {{\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }}");
     let _ = writeln!(text, "    pg_pin (VSS) {{\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }}");
     if !result.leakage.is_empty() {
@@ -125,6 +135,21 @@ pub fn cell(library: &Library, name: &str, spec: &CellChar, result: &CellResult)
                 let _ = writeln!(text, "      rise_capacitance : {};", number(rise * 1e12));
                 let _ = writeln!(text, "      fall_capacitance : {};", number(fall * 1e12));
             }
+        }
+        if let Some((rise, fall)) = result.pin_energy.get(input) {
+            let _ = writeln!(text, "      internal_power () {{");
+            for (edge, values) in [("rise", rise), ("fall", fall)] {
+                if let Some(values) = values {
+                    let _ = writeln!(
+                        text,
+                        "        {edge}_power (passive_energy_{}) {{\n          index_1 (\"{}\");\n          values (\"{}\");\n        }}",
+                        library.slews_ns.len(),
+                        list(&library.slews_ns, 1.0),
+                        list(values, 1e12)
+                    );
+                }
+            }
+            let _ = writeln!(text, "      }}");
         }
         let _ = writeln!(text, "      max_transition : {};\n    }}", library.max_transition_ns);
     }

@@ -800,7 +800,8 @@ fn ring_stage_full_run_needs_ngspice_and_pdk() {
         jobs: 2,
     };
     let summary = characterise(&options).unwrap_or_else(|error| panic!("{error:#}"));
-    assert_eq!((summary.processes, summary.trials), (9, 36));
+    // eight arc decks of four trials, and the leakage job's transient and operating point
+    assert_eq!((summary.processes, summary.trials), (10, 36));
     assert_eq!(summary.written, [folder.join("out/gec_typ_1p20V_25C.lib")]);
 
     // liberty tables of Y from A
@@ -890,4 +891,42 @@ fn ring_stage_full_run_needs_ngspice_and_pdk() {
     );
 
     std::fs::remove_dir_all(folder).unwrap();
+}
+
+// energy of an input edge without an arc
+
+#[test]
+fn pin_energy_path_that_leaves_the_pin_low_fails() {
+    let text = refused_file(&case("chars/pin_energy_wrong_level.char.toml"), CellChar::read);
+    assert!(text.contains("pin_energy of R fall: the path ends with the pin already there"), "{text}");
+}
+
+#[test]
+fn pin_energy_by_hand() {
+    let trial = Trial { path: 0, slew: 0, load: 0, start: 2e-9, stop: 5e-9, load_f: 1e-15 };
+    let window = (5e-9 - 1e-12) - (2e-9 - 1e-12);
+    // supply charge -30 fC with 1 nA standing, input -8 fC with 0.5 nA standing; Q falls and QN stays high
+    let values = [-30e-15, -1e-9, -8e-15, 0.5e-9, 1.2, 0.0, 1.2, 1.2];
+    let (energy, capacitance) = char::pin_figures(&values, &trial, 1.2).unwrap();
+    let drawn = 1.2 * (30e-15 - 1e-9 * window);
+    assert!(close(energy, drawn, 1e-3), "{energy} against {drawn}");
+    assert!(close(capacitance, (8e-15 + 0.5e-9 * window) / 1.2, 1e-3), "{capacitance}");
+    // an output that rose is charged to the load, not to the pin
+    let rose = [-30e-15, -1e-9, -8e-15, 0.5e-9, 0.0, 1.2, 1.2, 1.2];
+    let (energy, _) = char::pin_figures(&rose, &trial, 1.2).unwrap();
+    assert!(close(energy, drawn - 1e-15 * 1.44, 1e-3), "{energy}");
+    assert!(char::pin_figures(&values[..7], &trial, 1.2).is_err());
+    assert!(char::pin_figures(&values[..4], &trial, 1.2).is_err());
+}
+
+#[test]
+fn pin_energy_table_is_the_mean_of_its_paths_at_each_slew() {
+    let library = small();
+    let trial = |path, slew| Trial { path, slew, load: 0, start: 2e-9, stop: 5e-9, load_f: 1e-15 };
+    let row = |charge: f64| vec![charge, 0.0, -1e-15, 0.0, 1.2, 0.0, 1.2, 1.2];
+    let trials = [trial(0, 0), trial(0, 1), trial(1, 0), trial(1, 1)];
+    let values = [row(-10e-15), row(-20e-15), row(-30e-15), row(-60e-15)];
+    let (energy, _) = char::pin_table(&library, &trials, &values, 1.0).unwrap();
+    assert!(close(energy[0], 20e-15, 1e-9) && close(energy[1], 40e-15, 1e-9), "{energy:?}");
+    assert!(char::pin_table(&library, &trials[..1], &values[..1], 1.0).is_err(), "a slew without a trial passed");
 }

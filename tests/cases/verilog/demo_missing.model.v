@@ -1,0 +1,3 @@
+module demo_missing (input A, output Y);
+    buf (Y, A);
+endmodule

@@ -1,0 +1,5 @@
+module demo_and2 (A, B, Y);
+    input A, B;
+
+    and (Y, A, B);
+endmodule

@@ -1,0 +1,2 @@
+// the module was left out
+`define DEMO_AND2

@@ -37,8 +37,8 @@ python3 with venv, and the `signoff` command, which is the project's sign-off.
 The committed views are `lef/`, `lib/` (Liberty at typ_1p20V_25C and slow_1p08V_125C) and
 `verilog/`. `signoff run` judges the committed files and holds them to the rebuilt ones with its
 `[[rebuilt]]` rule. The characteriser is described in `doc/characterisation.rst`. The whole
-characterisation is 38 ngspice processes and 922 transients and operating points, which took 28.6 s
-on 8 cores and 91.0 s with `JOBS=2` (`make bench-char`, runs of 2026-12-23 on this machine).
+characterisation is 46 ngspice processes and 932 transients and operating points, which took 33.2 s
+on 8 cores and 101.0 s with `JOBS=2` (`make bench-char`, runs of 2026-12-23 on this machine).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands on `signoff/pending`, each with its reason.
