@@ -397,7 +397,7 @@ The characteriser's models of the stateful cells (statetables, side states, star
      - abc with the kit's Liberty and ``lib/gec_typ_1p20V_25C.lib`` stopped at the statetable node IQ, so a block flow that hands the library to synthesis fails.
      - high
      - Every cell carries ``dont_use``. The cells are placed by name and never mapped.
-     - The liberty check of ``signoff run`` (OpenSTA and Yosys read the files). abc was not run again.
+     - The liberty check of ``signoff run`` (OpenSTA and Yosys read the files), and a Yosys run of 2026-12-23 of a NAND2 and an AND3 with ``abc -liberty`` on the kit's and the library's typical files, which mapped to sg13g2_nand2_1 and sg13g2_and3_1.
    * - C2
      - The PUF bit's release drew 28.3 fJ at the typical corner with 10 fF on each output, and the library gave nothing for R falling, so a block's power analysis missed most of the bit's energy.
      - high

@@ -28,7 +28,7 @@ def test_judge_names_each_wrong_output():
 
 def test_parse_fails_on_garbled_and_missing_lines():
     with pytest.raises(ValueError, match="unreadable"):
-        puf_reset.parse((CASES / "garbled.log").read_text())
+        puf_reset.parse((CASES / "garbled.txt").read_text())
     with pytest.raises(ValueError, match="no single line"):
         puf_reset.parse("Doing analysis\n")
     assert puf_reset.parse("puf_reset 0 1.2 1.2 1.2\n") == [0.0, 1.2, 1.2, 1.2]
