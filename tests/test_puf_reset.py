@@ -66,3 +66,12 @@ def test_missing_liberty_fails(tmp_path):
     netlist = ROOT / "build/extracted/gec_puf_bit_1.spice"
     assert netlist.is_file(), "build/extracted/gec_puf_bit_1.spice is missing: run signoff extract first"
     assert puf_reset.main(["--netlist", str(netlist), "--work", str(tmp_path), "--liberty", str(tmp_path / "none.lib")]) == 1
+
+
+def test_start_state_is_one_in_every_file():
+    """The characteriser, the logic check and this script must start the bit alike."""
+    import tomllib
+    char = tomllib.loads((ROOT / "cells/gec_puf_bit_1/gec_puf_bit_1.char.toml").read_text())["start"]
+    config = next(cell for cell in tomllib.loads((ROOT / "signoff/gec.toml").read_text())["cell"] if cell["name"] == "gec_puf_bit_1")["start"]
+    assert char == config
+    assert {net: 1.0 if level == "vdd" else float(level) for net, level in char.items()} == puf_reset.STARTS["q_low"]

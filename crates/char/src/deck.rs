@@ -225,11 +225,12 @@ pub fn arc_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &str,
     Ok((deck, trials))
 }
 
-/// The transient that reaches each leakage state and writes its node voltages.
-pub fn leakage_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &str, netlist: &Path, ports: &[String]) -> Result<(String, Vec<usize>)> {
+/// The transient that reaches each leakage state and writes its node voltages, with the leakage
+/// entry and the last input vector of each run.
+pub fn leakage_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &str, netlist: &Path, ports: &[String]) -> Result<(String, Vec<usize>, Vec<Vector>)> {
     let title = format!("gec char: {name} leakage at {}", corner.name);
     let mut deck = head(library, cell, corner, name, netlist, ports, &cell.start, &title)?;
-    let mut owners = Vec::new();
+    let (mut owners, mut finals) = (Vec::new(), Vec::new());
     let hold = library.settle(0.0);
     for (state, leakage) in cell.leakage.iter().enumerate() {
         for steps in std::iter::once(&leakage.path).chain(leakage.also.iter()) {
@@ -241,13 +242,14 @@ pub fn leakage_deck(library: &Library, cell: &CellChar, corner: &Corner, name: &
             writeln!(deck, "tran {:.6e} {stop:.6e}", stop / 2000.0)?;
             writeln!(deck, "wrnodev nodes{}.txt\necho gec_point {} 0\ndestroy all", owners.len(), owners.len())?;
             owners.push(state);
+            finals.push(path[path.len() - 1].clone());
         }
     }
     if owners.is_empty() {
         bail!("{name} has no leakage state");
     }
     writeln!(deck, "quit\n.endc\n.end")?;
-    Ok((deck, owners))
+    Ok((deck, owners, finals))
 }
 
 /// The numbers of each `gec_point` line, by trial; every trial must be there exactly once.

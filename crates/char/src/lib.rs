@@ -122,20 +122,18 @@ fn measure(library: &Library, init: &str, corner: &Corner, cell: &Cell, kind: Ki
             Ok(Found::Arc(trials, values))
         }
         Kind::Leakage => {
-            let (text, owners) = deck::leakage_deck(library, &cell.spec, corner, &cell.name, &cell.netlist, &cell.ports)?;
+            let (text, owners, finals) = deck::leakage_deck(library, &cell.spec, corner, &cell.name, &cell.netlist, &cell.ports)?;
             let log = run(folder, &text, init)?;
             deck::points(&log, owners.len(), 1).with_context(|| format!("{}", folder.join("deck.log").display()))?;
-            let mut states = Vec::new();
-            let mut k = 0;
-            for leakage in &cell.spec.leakage {
-                for steps in std::iter::once(&leakage.path).chain(leakage.also.iter()) {
-                    let path = cell.spec.path(steps)?;
+            let states = finals
+                .into_iter()
+                .enumerate()
+                .map(|(k, vector)| {
                     let file = folder.join(format!("nodes{k}.txt"));
                     let nodes = std::fs::read_to_string(&file).with_context(|| format!("ngspice wrote no {}", file.display()))?;
-                    states.push((path[path.len() - 1].clone(), nodes));
-                    k += 1;
-                }
-            }
+                    Ok((vector, nodes))
+                })
+                .collect::<Result<Vec<_>>>()?;
             let text = deck::leakage_op_deck(library, &cell.spec, corner, &cell.name, &cell.netlist, &cell.ports, &states)?;
             let operating = folder.join("op");
             let log = run(&operating, &text, init)?;

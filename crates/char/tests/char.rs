@@ -1,5 +1,6 @@
 use char::config::{self, CellChar, Library};
 use char::deck::{self, Trial};
+use char::verilog::{parse, Group};
 use char::{characterise, figures, lef_area, tables, Options};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -579,8 +580,9 @@ fn leakage_deck_covers_every_stored_state() {
     let cell = CellChar::read(&case("chars/two_states.char.toml")).unwrap();
     let ports: Vec<String> = ["T", "B", "Q", "QN", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
     let netlist = case("netlist/gec_ring_stage_1.spice");
-    let (text, owners) = deck::leakage_deck(&deck_library(), &cell, &typical(), "latch", &netlist, &ports).unwrap();
+    let (text, owners, finals) = deck::leakage_deck(&deck_library(), &cell, &typical(), "latch", &netlist, &ports).unwrap();
     assert_eq!(owners, [0, 1, 1]);
+    assert_eq!(finals, [vec![0, 0], vec![1, 1], vec![1, 1]]);
     assert_eq!(text.lines().filter(|line| line.starts_with("tran ")).count(), 3);
     assert!(text.contains("wrnodev nodes2.txt\necho gec_point 2 0"), "{text}");
 }
@@ -618,146 +620,23 @@ fn size_after_the_macro_is_not_taken() {
     assert!(message.contains("no SIZE"), "{message}");
 }
 
-// liberty reader for the full run
+// liberty tables for the full run
 
-#[derive(Debug, Default)]
-struct Group {
-    kind: String,
-    name: String,
-    attributes: Vec<(String, Vec<String>)>,
-    groups: Vec<Group>,
+fn child<'a>(group: &'a Group, kind: &str, name: &str) -> &'a Group {
+    group
+        .groups
+        .iter()
+        .find(|found| found.kind == kind && found.names.first().map(String::as_str) == Some(name))
+        .unwrap_or_else(|| panic!("no {kind} ({name}) in {} ({})", group.kind, group.names.join(", ")))
 }
 
-impl Group {
-    fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
-        self.groups.iter().filter(move |group| group.kind == kind)
-    }
-
-    fn child(&self, kind: &str, name: &str) -> &Group {
-        self.groups
-            .iter()
-            .find(|group| group.kind == kind && group.name == name)
-            .unwrap_or_else(|| panic!("no {kind} ({name}) in {} ({})", self.kind, self.name))
-    }
-
-    fn attribute(&self, key: &str) -> &[String] {
-        self.attributes
-            .iter()
-            .find(|(name, _)| name == key)
-            .map(|(_, values)| values.as_slice())
-            .unwrap_or_else(|| panic!("no {key} in {} ({})", self.kind, self.name))
-    }
-}
-
-fn tokens(text: &str) -> Vec<String> {
-    let mut clean = String::new();
-    let mut rest = text;
-    while let Some(at) = rest.find("/*") {
-        clean += &rest[..at];
-        let end = rest[at..].find("*/").expect("a comment is not closed");
-        rest = &rest[at + end + 2..];
-    }
-    clean += rest;
-    let clean = clean.replace("\\\n", " ");
-
-    let mut found = Vec::new();
-    let mut chars = clean.chars().peekable();
-    while let Some(c) = chars.next() {
-        match c {
-            c if c.is_whitespace() => {}
-            '(' | ')' | '{' | '}' | ':' | ';' | ',' => found.push(c.to_string()),
-            '"' => {
-                let mut word = String::from('"');
-                loop {
-                    let next = chars.next().expect("a string is not closed");
-                    word.push(next);
-                    if next == '"' {
-                        break;
-                    }
-                }
-                found.push(word);
-            }
-            _ => {
-                let mut word = c.to_string();
-                while let Some(&next) = chars.peek() {
-                    if next.is_whitespace() || "(){}:;,\"".contains(next) {
-                        break;
-                    }
-                    word.push(next);
-                    chars.next();
-                }
-                found.push(word);
-            }
-        }
-    }
-    found
-}
-
-fn take(tokens: &[String], at: &mut usize) -> String {
-    let token = tokens.get(*at).expect("the Liberty ends inside a group").clone();
-    *at += 1;
-    token
-}
-
-fn body(tokens: &[String], at: &mut usize, group: &mut Group) {
-    loop {
-        let word = take(tokens, at);
-        if word == "}" {
-            return;
-        }
-        match take(tokens, at).as_str() {
-            ":" => {
-                let mut value = Vec::new();
-                loop {
-                    let token = take(tokens, at);
-                    if token == ";" {
-                        break;
-                    }
-                    value.push(token);
-                }
-                group.attributes.push((word, vec![value.join(" ")]));
-            }
-            "(" => {
-                let mut args = Vec::new();
-                loop {
-                    let token = take(tokens, at);
-                    match token.as_str() {
-                        ")" => break,
-                        "," => {}
-                        _ => args.push(token),
-                    }
-                }
-                match take(tokens, at).as_str() {
-                    "{" => {
-                        let mut child = Group {
-                            kind: word,
-                            name: args.join(","),
-                            ..Default::default()
-                        };
-                        body(tokens, at, &mut child);
-                        group.groups.push(child);
-                    }
-                    ";" => group.attributes.push((word, args)),
-                    other => panic!("{other:?} after {word} (...)"),
-                }
-            }
-            other => panic!("{other:?} after {word}"),
-        }
-    }
-}
-
-fn liberty(text: &str) -> Group {
-    let mut tokens = tokens(text);
-    assert_eq!(&tokens[..2], ["library", "("], "the Liberty does not open with a library group");
-
-    // close the top level as if it were a group, so that body() reads it
-    tokens.push("}".into());
-    let mut top = Group::default();
-    let mut at = 0;
-    body(&tokens, &mut at, &mut top);
-    assert_eq!(at, tokens.len(), "text after the library group");
-    assert!(top.groups.len() == 1 && top.attributes.is_empty(), "more than the library group at the top level");
-    top.groups.remove(0)
+fn attribute<'a>(group: &'a Group, key: &str) -> &'a [String] {
+    group
+        .attributes
+        .iter()
+        .find(|(name, _)| name == key)
+        .map(|(_, values)| values.as_slice())
+        .unwrap_or_else(|| panic!("no {key} in {} ({})", group.kind, group.names.join(", ")))
 }
 
 fn row(text: &str) -> Vec<f64> {
@@ -806,21 +685,18 @@ fn ring_stage_full_run_needs_ngspice_and_pdk() {
 
     // liberty tables of Y from A
     let text = std::fs::read_to_string(&summary.written[0]).unwrap();
-    let library = liberty(&text);
-    assert_eq!(library.name, "gec_typ_1p20V_25C");
-    let cell = library.child("cell", "gec_ring_stage_1");
-    assert!(close(row(&cell.attribute("area")[0]).remove(0), 12.7008, 1e-6), "area {:?}", cell.attribute("area"));
-    let pin = cell.child("pin", "Y");
-    let timing = pin
-        .children("timing")
-        .find(|group| group.attribute("related_pin")[0] == "\"A\"")
-        .expect("no timing of Y from A");
-    assert_eq!(timing.attribute("timing_sense")[0], "negative_unate");
-    let rise = timing.child("cell_rise", "delay_2x2");
-    let slews = row(&rise.attribute("index_1")[0]);
-    let loads = row(&rise.attribute("index_2")[0]);
+    let library = parse(&text).unwrap_or_else(|error| panic!("{error:#}"));
+    assert_eq!(library.names, ["gec_typ_1p20V_25C"]);
+    let cell = child(&library, "cell", "gec_ring_stage_1");
+    assert!(close(row(&attribute(cell, "area")[0]).remove(0), 12.7008, 1e-6), "area {:?}", attribute(cell, "area"));
+    let pin = child(cell, "pin", "Y");
+    let timing = pin.all("timing").find(|group| group.get("related_pin") == Some("A")).expect("no timing of Y from A");
+    assert_eq!(timing.get("timing_sense"), Some("negative_unate"));
+    let rise = child(timing, "cell_rise", "delay_2x2");
+    let slews = row(&attribute(rise, "index_1")[0]);
+    let loads = row(&attribute(rise, "index_2")[0]);
     assert_eq!((slews.as_slice(), loads.as_slice()), (&[0.0186, 0.33][..], &[0.001, 0.035][..]));
-    let values: Vec<Vec<f64>> = rise.attribute("values").iter().map(|text| row(text)).collect();
+    let values: Vec<Vec<f64>> = attribute(rise, "values").iter().map(|text| row(text)).collect();
     assert_eq!(values.len(), 2);
     for found in values.iter().flatten() {
         assert!(*found > 0.0 && *found < 1.0, "cell_rise of {found} ns");
