@@ -1,4 +1,4 @@
-CELLS := gec_ring_stage_1 gec_arbiter_latch_1 gec_puf_bit_1
+CELLS := gec_ring_stage_1 gec_arbiter_latch_1 gec_puf_bit_1 gec_arbiter_switch_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=build/lib/gec_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)

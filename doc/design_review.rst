@@ -425,3 +425,100 @@ The characteriser's models of the stateful cells (statetables, side states, star
      - ``tests/test_puf_reset.py``. The rise energy of the reset arcs is still compared with nothing.
 
 Smaller notes of the same review were left as they are and stand in the characterisation document: an arc with two side states gives the mean of their energies (16.7 fJ against 18.9 fJ and 31.1 fJ against 28.8 fJ at the last grid point of Q falling from T), no ``when`` separates them, so a minimum delay analysis reads up to 8 ps long, and the extracted PUF bit flips at -8.6 mV, outside the locked row ``puf_bit_flip_offset``, which stands on the pending list.
+
+Review of matched cells by construction
+---------------------------------------
+
+The composition of matched cells from a generated half, its mirror image and an axis part was reviewed by reading before it was built (J1 to J5 and the smaller notes of the design review's part of that name). The table gives the test or run that covers each finding in the build of issue 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - With the switch stage's inverter as two fingers on the axis, the axis column holds CN's drain and its band crossing, so no axis node can carry TI on one layer and BI on the other.
+     - high
+     - The crossing lies inside the axis part, which is drawn with the stitch's own columns. Each AOI22 gate of the switch stage has its own inverter, because with one inverter on the axis no half of 6 to 9 sites routed its four exits (C, CN, TI and BI) in runs of 2026-12-23.
+     - The build of the switch stage, whose report gives the width of each part: 22 sites and 39.917 um2, with a half of 8 sites (3.84 um) on each side and an axis part of 6 sites (2.88 um), in the build of 2026-12-23 on this machine. Both figures of the review, 16 to 18 sites, and the 15-site target are missed and stand on the pending list.
+   * - J2
+     - A half routed without mirror terms may put a pair net on a column that the stitch or the mirror image also uses, and a failed stitch never returned to the search.
+     - high
+     - The nets that leave a half reach an exit column of their own, a quarter site beyond the half's edge, and no other net of the half may enter it. A stitch that fails at every axis width excludes the half's order.
+     - ``only_exits_reach_the_exit_column`` and ``a_refused_routing_excludes_its_order`` in ``crates/stick/tests/search.rs``, ``right_half_is_the_mirror_image_of_the_left`` in ``crates/stick/tests/composed.rs``, and the switch stage's build, in which halves that routed but did not stitch were excluded before the one that was built.
+   * - J3
+     - A bound of 0.05 fF net by net lets the R pair of the PUF bit differ by about 27 mV.
+     - high
+     - The bound weights each coupling difference by the cell's sensitivity, and the bench on the extracted cell judges.
+     - Not covered yet. The row ``puf_bit_flip_offset`` stands on the pending list until the benches of issue 14 run.
+   * - J4
+     - The offset device of the PUF bit's bench was named by a rule that two devices meet.
+     - medium
+     - The bench takes the NMOS with its gate on latch_b, one diffusion on latch_a and the other on VSS.
+     - Not covered yet. The bench and its tests belong to issue 14 (``gec:spec:puf_bit_follows_offset``).
+   * - J5
+     - Building both versions of every matched cell with both solvers adds to a tests step that is already over its budget.
+     - medium
+     - Each cell's TOML records in ``[compose]`` which version is built and the run that chose it, and CI builds only that one. The build routes with CP-SAT.
+     - The TOMLs of the three matched cells, and the CI step times against the budget, with each step over it on the pending list as ``plan:ci:STEP``.
+
+The smaller notes hold as well. The challenge and data swap makes C and BI the crossing pair and TI a net that is its own image, and the faulted schematic builds composed because the split follows the device mirror pairs (the ``faults`` check of ``signoff run``). Pins of nets that are their own image are drawn in the axis part, and ``pins_are_drawn_once`` in ``crates/stick/tests/composed.rs`` checks each port's label and LEF pin.
+
+Review of the composed switch stage
+-----------------------------------
+
+The first composed build of the switch stage was reviewed once, from the plan, the issue and the change, with a KLayout script on the built GDS, a switch-level simulation of the schematic, the extracted netlist and the pin access script on copies. Nothing was routed or signed off in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - MP_TO_C (1.12 um) and MP_CN_L (0.56 um) share a VDD contact column, and the Activ step of the wider device lay 65 nm from MP_CN_L's poly, under Gat.d (0.07 um).
+     - high
+     - The compaction raises the pitch from such a contact column to the narrower device's poly to 285 nm. The placement model does not charge it, so an order without 5 nm of slack fails the build (``plan:width_step``).
+     - ``width_step_tests`` in ``crates/stick/src/place.rs``, and the drc and abutment checks of ``signoff run``.
+   * - W2
+     - The stitch crossed BI over TI on 0.96 um of GatPoly with two gate contacts, which the extraction read as 117 aF more to VSS and about 80 ohm more on BI.
+     - high
+     - Not built. With poly kept out of the axis part the two halves that routed did not stitch with axis parts of 3 to 7 sites (round 3) and 3 to 6 sites (round 8) in runs of 2026-12-23, and the run was stopped, so the built cell still crosses on poly.
+     - Not covered (``plan:review:W2``).
+   * - W3
+     - The guard beside the crossing reaches one grid node, and C ran two rows above TI's crossing segment, 127 aF more to TI than to BI.
+     - medium
+     - Not built. A guard of two nodes either way, tried together with the poly rule of W2, stitched neither half with axis parts of up to 8 and 7 sites. The capacitance estimate also pairs next rows only (``plan:review:L3``).
+     - Not covered (``plan:review:W3``). The pair report of the switch stage reads the difference.
+   * - W4
+     - The pair report stopped on CN_L, because the extraction writes internal nets in lower case.
+     - medium
+     - The inverter nets are named cn_l and cn_r, as every other internal net.
+     - ``make pair-report`` in ``make test``.
+   * - W5
+     - The committed Liberty had no switch stage, so its Verilog model could not be made.
+     - high
+     - The Liberty, the model and the LEF of the switch stage are committed from the build.
+     - The rebuilt check of ``signoff run``.
+   * - W6
+     - The pending list still said that the switch stage had no layout.
+     - medium
+     - The rows were written again with the measured figures.
+     - The pending list.
+   * - W7
+     - The area misses both figures, because the two halves alone take 16 sites and no 7-site half routed.
+     - high
+     - None in this issue. The area rows stand on the pending list.
+     - ``area:gec_arbiter_switch_1`` and ``gec:goals:gec_arbiter_switch_1.area_um2``.
+   * - W8
+     - The half that stitched was the last of the 8 rounds at its width, so a small change would have widened the cell.
+     - medium
+     - The switch stage's TOML gives the search 12 rounds a width.
+     - The switch stage's build report.

@@ -1,7 +1,7 @@
 Planned cells
 =============
 
-Eight cells of the first release and the block that uses them are not built yet. Each stands on ``signoff/pending`` under its ``plan:cell`` key until it is drawn and judged. The rules below are part of each design and must hold when the part is built.
+Five cells of the first release and the block that uses them are not built yet. Each stands on ``signoff/pending`` under its ``plan:cell`` key until it is drawn and judged. The rules below are part of each design and must hold when the part is built. The sections on the switch stage and the PUF bit also hold the rules for the block and the benches that use these built cells.
 
 .. list-table::
    :header-rows: 1
@@ -12,21 +12,6 @@ Eight cells of the first release and the block that uses them are not built yet.
      - Inputs
      - Outputs
      - Pending key
-   * - gec_arbiter_switch_1
-     - arbiter-PUF switch stage, inverting, TO = !(C ? BI : TI), BO = !(C ? TI : BI)
-     - C, TI, BI
-     - TO, BO
-     - ``plan:cell:gec_arbiter_switch_1``
-   * - gec_arbiter_latch_1
-     - NAND arbiter, Q rises if T rose first, QN rises if B rose first
-     - T, B
-     - Q, QN
-     - ``plan:cell:gec_arbiter_latch_1``
-   * - gec_puf_bit_1
-     - cross-coupled NOR latch PUF bit with reset
-     - R
-     - Q, QN
-     - ``plan:cell:gec_puf_bit_1``
    * - gec_butterfly_bit_1
      - butterfly PUF bit of two identical inverting halves
      - EXCITE
@@ -61,7 +46,7 @@ Eight cells of the first release and the block that uses them are not built yet.
 gec_arbiter_switch_1 and the PUF column of the block
 ----------------------------------------------------
 
-The switch stage is two AOI22 gates that are mirror images about the cell's vertical centre line, and one inverter for the complement of C. The straight and the crossed path of each challenge value see the same devices, and the generator bounds the capacitance difference of the mirrored nets that must cross the centre line. Drawn as two equal fingers, one on each side of the axis, the inverter makes the cell its own mirror image, and both rows can then run without a break. TI and BI each have gates in both halves, so their wires must cross each other inside the centre window.
+The switch stage is two AOI22 gates that are mirror images about the cell's vertical centre line, each with its own inverter for the complement of C (cn_l and cn_r), so the cell is its own mirror image with TI and BI, TO and BO and the two CN nets exchanged. The straight and the crossed path of each challenge value see the same devices. The cell is composed of the TO gate with its inverter as one half, its mirror image, and an axis part that holds the pin of C and the one place where the layout is not symmetric: TI and BI each have gates in both halves, so their wires cross each other there.
 
 In the block, the 16 stages of the arbiter PUF are stacked in one column, one stage per row, with every stage's centre line on the same vertical axis. Row flips about the horizontal axis keep the pins' x positions, so the column can use the block's alternating rows. The wires from TO to the next stage's TI and from BO to the next stage's BI are drawn by the floorplan script as fixed shapes that are mirror images about the axis. Signal nets other than C are kept off the column by a routing blockage, so that no other net couples to one path only. The arbiter latch sits at the foot of the column with its centre line on the same axis, and the last stage reaches T and B through a mirrored pair of wires as well.
 

@@ -212,8 +212,17 @@ def test_net_pairs_of_the_arbiter_latch():
     assert [pair.nets for pair in pairs] == ["T/B", "latch_t/latch_b", "stack_t/stack_b", "Q/QN"]
 
 
-def test_cells_with_pairs_are_the_two_mirrored_cells():
-    assert pair_cap.cells_with_pairs(ROOT / "cells") == ["gec_arbiter_latch_1", "gec_puf_bit_1"]
+def test_net_pairs_of_the_switch_stage():
+    # MP_CN_L cn_l C VDD and MP_CN_R cn_r C VDD give cn_l/cn_r; MP_TO_BI to_pullup BI VDD and
+    # MP_BO_TI bo_pullup TI VDD give BI/TI and to_pullup/bo_pullup; MP_TO_CN TO cn_l to_pullup and
+    # MP_BO_CN BO cn_r bo_pullup give TO/BO; the NMOS stacks give the crossed and straight nodes
+    pairs = pairs_of("gec_arbiter_switch_1")
+    assert [pair.nets for pair in pairs] == ["BI/TI", "cn_l/cn_r", "to_pullup/bo_pullup", "TO/BO", "to_crossed/bo_crossed",
+                                             "to_straight/bo_straight"]
+
+
+def test_cells_with_pairs_are_the_mirrored_cells():
+    assert pair_cap.cells_with_pairs(ROOT / "cells") == ["gec_arbiter_latch_1", "gec_arbiter_switch_1", "gec_puf_bit_1"]
 
 
 def write_cell(folder, devices, mirrors):

@@ -266,12 +266,43 @@ LIBRARY = ROOT / "cells"
 BUILD = ROOT / "build" / "cells"
 
 
-@pytest.mark.parametrize("cell", sorted(p.name for p in LIBRARY.iterdir() if (p / f"{p.name}.toml").exists()))
+def built_cells(makefile=ROOT / "Makefile"):
+    """The cells that make views builds: the CELLS line of the Makefile."""
+    for line in makefile.read_text().splitlines():
+        if line.startswith("CELLS :="):
+            return line.split(":=", 1)[1].split()
+    raise AssertionError(f"{makefile} has no CELLS line")
+
+
+def test_every_cell_folder_is_built_or_pending():
+    rows = pending_rows()
+    folders = sorted(p.name for p in LIBRARY.iterdir() if (p / f"{p.name}.toml").exists())
+    left = [cell for cell in folders if cell not in built_cells() and f"plan:cell:{cell}" not in rows]
+    assert not left, f"cells neither built nor on signoff/pending: {left}"
+    assert all(cell in folders for cell in built_cells())
+
+
+def test_built_cells_reads_the_cells_line(tmp_path):
+    makefile = tmp_path / "Makefile"
+    makefile.write_text("GEC := gec\nCELLS := a b\n")
+    assert built_cells(makefile) == ["a", "b"]
+    makefile.write_text("CELL := a b\n")
+    with pytest.raises(AssertionError):
+        built_cells(makefile)
+
+
+@pytest.mark.parametrize("cell", built_cells())
 def test_library_cell(cell):
     # the build of make views is judged as it stands, so no library cell is solved twice
     folder = BUILD / cell
     cdl = LIBRARY / cell / f"{cell}.cdl"
     toml_path = LIBRARY / cell / f"{cell}.toml"
+    # a composed cell's placement and routing models are those of its half, which the build
+    # writes beside them as a schematic and TOML of its own
+    compose = tomllib.loads(toml_path.read_text()).get("compose", {})
+    if compose.get("build") == "composed":
+        cdl = folder / f"{cell}_half.cdl"
+        toml_path = folder / f"{cell}_half.toml"
     misses = []
     if not (folder / "route.smt2").exists():
         misses.append(Miss("missing report", f"no routing in {folder}; make views builds it"))

@@ -88,6 +88,20 @@ fn load(options: &Options, name: &str) -> Result<Cell> {
     Ok(Cell { name: name.to_string(), spec, netlist, ports, area })
 }
 
+/// The work folder of one job inside its cell's folder.
+fn job_name(cell: &Cell, kind: Kind) -> String {
+    let edge = |rising: bool| if rising { "rise" } else { "fall" };
+    match kind {
+        // a non-unate pin has one arc for each sense, so the sense keeps their folders apart
+        Kind::Arc { arc, rising } => {
+            let spec = &cell.spec.arc[arc];
+            format!("{}_{}_{}_{}", spec.related, spec.pin, spec.sense, edge(rising))
+        }
+        Kind::PinEnergy { entry, rising } => format!("{}_energy_{}", cell.spec.pin_energy[entry].pin, edge(rising)),
+        Kind::Leakage => "leakage".into(),
+    }
+}
+
 fn run(folder: &Path, deck: &str, init: &str) -> Result<String> {
     std::fs::create_dir_all(folder)?;
     std::fs::write(folder.join("deck.sp"), deck)?;
@@ -265,6 +279,13 @@ pub fn characterise(options: &Options) -> Result<Summary> {
 
     // longest decks first, spread over the workers
     jobs.sort_by_key(|job| std::cmp::Reverse(matches!(job.kind, Kind::Arc { .. }) as usize));
+    let names: Vec<String> = jobs.iter().map(|job| job_name(&cells[job.cell], job.kind)).collect();
+    let mut folders = std::collections::BTreeSet::new();
+    for (job, name) in jobs.iter().zip(&names) {
+        if !folders.insert((job.corner, job.cell, name)) {
+            bail!("two jobs of {} share the folder {name}", cells[job.cell].name);
+        }
+    }
     let next = AtomicUsize::new(0);
     let results: Mutex<Vec<Option<Result<Found>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
     std::thread::scope(|scope| {
@@ -273,15 +294,8 @@ pub fn characterise(options: &Options) -> Result<Summary> {
                 let at = next.fetch_add(1, Ordering::SeqCst);
                 let Some(job) = jobs.get(at) else { break };
                 let (cell, corner) = (&cells[job.cell], &corners[job.corner]);
-                let name = match job.kind {
-                    Kind::Arc { arc, rising } => {
-                        let spec = &cell.spec.arc[arc];
-                        format!("{}_{}_{}", spec.related, spec.pin, if rising { "rise" } else { "fall" })
-                    }
-                    Kind::PinEnergy { entry, rising } => format!("{}_energy_{}", cell.spec.pin_energy[entry].pin, if rising { "rise" } else { "fall" }),
-                    Kind::Leakage => "leakage".into(),
-                };
-                let folder = options.work.join(&corner.name).join(&cell.name).join(&name);
+                let name = &names[at];
+                let folder = options.work.join(&corner.name).join(&cell.name).join(name);
                 let found = measure(&library, &init, corner, cell, job.kind, &folder).with_context(|| format!("{} {name} at {}", cell.name, corner.name));
                 results.lock().unwrap()[at] = Some(found);
             });

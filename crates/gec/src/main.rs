@@ -85,8 +85,22 @@ fn layout(args: &Args) -> Result<()> {
     let tools = Tools { python: args.python.clone(), root: root.clone(), solver: args.solver.clone(), route_solver: args.route_solver.clone() };
     let (power, ground) = ("VDD", "VSS");
     if args.place_only {
-        let Some(placement) = stick::ladder::place(&problem, &tech, &tools, &work, &args.cdl, &args.toml, &[], 1, 1)? else {
-            bail!("{name}: no placement within {} sites", cell.cell.max_sites);
+        // a composed cell is placed as its half, which is the placement that its build solves
+        let composed = cell.compose.as_ref().filter(|c| c.composed());
+        let half = match (composed, &problem.matching) {
+            (Some(_), Some(matching)) => {
+                let inputs = stick::compose::Inputs { cell: &cell, netlist: &netlist, whole: &problem, tech: &tech, tools: &tools, matching, work: &work, power, ground, margin: cell.cell.window };
+                Some(stick::compose::half(&inputs)?)
+            }
+            (Some(_), None) => bail!("a composed cell needs a [pairs] table"),
+            _ => None,
+        };
+        let (placing, cdl, toml) = match &half {
+            Some(half) => (&half.problem, half.cdl.as_path(), half.toml.as_path()),
+            None => (&problem, args.cdl.as_path(), args.toml.as_path()),
+        };
+        let Some(placement) = stick::ladder::place(placing, &tech, &tools, &work, cdl, toml, &[], 1, 1)? else {
+            bail!("{name}: no placement within {} sites", placing.max_sites);
         };
         let sites = placement.order.sites;
         std::fs::copy(&placement.place_file, work.join("place.smt2"))?;
@@ -97,6 +111,48 @@ fn layout(args: &Args) -> Result<()> {
             report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
         }
         std::fs::write(work.join("report.txt"), &report)?;
+        print!("{report}");
+        return Ok(());
+    }
+
+    if let Some(compose) = cell.compose.as_ref().filter(|c| c.composed()) {
+        let matching = problem.matching.clone().context("a composed cell needs a [pairs] table")?;
+        let mut inputs = stick::compose::Inputs { cell: &cell, netlist: &netlist, whole: &problem, tech: &tech, tools: &tools, matching: &matching, work: &work, power, ground, margin: cell.cell.window };
+        let mut composed = stick::compose::build(&inputs)?;
+        if composed.is_none() {
+            eprintln!("gec: {name}: no half routes and stitches within the column windows, searching again without them");
+            let wide = work.join("wide");
+            inputs.work = &wide;
+            inputs.margin = usize::MAX / 2;
+            composed = stick::compose::build(&inputs)?;
+            if composed.is_some() {
+                for entry in std::fs::read_dir(&wide)? {
+                    let entry = entry?;
+                    if entry.file_type()?.is_file() {
+                        std::fs::copy(entry.path(), work.join(entry.file_name()))?;
+                    }
+                }
+            }
+        }
+        let Some(composed) = composed else {
+            bail!("{name}: no routable placement up to {} sites", compose.half_max_sites * 2 + compose.axis_max_sites);
+        };
+        let drawn = stick::layout::draw(&problem, &netlist, &tech, &composed.placed, &composed.grid, &composed.routed, &cell.cell.pins, power, ground)?;
+        let mut report = write_views(&drawn, &rules, &args.out, name, composed.placed.order.sites, composed.half.first_sites, composed.routed.cost)?;
+        let um = |nm: i64| nm as f64 / 1000.0;
+        report.push_str(&format!(
+            "composed half_sites {} half_width_um {:.3} axis_sites {} axis_width_um {:.3}\nstitch {}\n",
+            composed.half_sites,
+            um(composed.half_width),
+            composed.axis_sites,
+            um(composed.axis_width),
+            composed.stitch_stats
+        ));
+        for a in &composed.half.attempts {
+            report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
+        }
+        std::fs::write(work.join("report.txt"), &report)?;
+        composed.write_json(&work.join("composed.json"))?;
         print!("{report}");
         return Ok(());
     }
@@ -119,29 +175,30 @@ fn layout(args: &Args) -> Result<()> {
         bail!("{name}: no routable placement up to {} sites", cell.cell.max_sites);
     };
     let drawn = stick::layout::draw(&problem, &netlist, &tech, &outcome.placed, &outcome.grid, &outcome.routed, &cell.cell.pins, power, ground)?;
-    let gds_dir = args.out.join("gds");
-    let lef_dir = args.out.join("lef");
-    std::fs::create_dir_all(&gds_dir)?;
-    std::fs::create_dir_all(&lef_dir)?;
-    stick::gds::write_gds(&drawn, &|layer: &str| rules.layer(layer), &gds_dir.join(format!("{name}.gds")))?;
-    stick::lef::write_lef(&drawn, &lef_dir.join(format!("{name}.lef")))?;
-
-    let area = drawn.width as f64 * drawn.height as f64 * 1e-6;
-    let mut report = format!(
-        "cell {name}\nsites {}\nwidth_um {:.3}\nheight_um {:.3}\narea_um2 {:.4}\nfirst_placement_sites {}\nrouting_cost {}\n",
-        outcome.placed.order.sites,
-        drawn.width as f64 / 1000.0,
-        drawn.height as f64 / 1000.0,
-        area,
-        outcome.first_sites,
-        outcome.routed.cost
-    );
+    let mut report = write_views(&drawn, &rules, &args.out, name, outcome.placed.order.sites, outcome.first_sites, outcome.routed.cost)?;
     for a in &outcome.attempts {
         report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
     }
     std::fs::write(work.join("report.txt"), &report)?;
     print!("{report}");
     Ok(())
+}
+
+/// Writes the GDS and LEF of a drawn cell and returns the head of its build report.
+fn write_views(drawn: &stick::drawn::Drawn, rules: &stick::rules::Rules, out: &std::path::Path, name: &str, sites: u32, first_sites: u32, cost: i64) -> Result<String> {
+    let gds_dir = out.join("gds");
+    let lef_dir = out.join("lef");
+    std::fs::create_dir_all(&gds_dir)?;
+    std::fs::create_dir_all(&lef_dir)?;
+    stick::gds::write_gds(drawn, &|layer: &str| rules.layer(layer), &gds_dir.join(format!("{name}.gds")))?;
+    stick::lef::write_lef(drawn, &lef_dir.join(format!("{name}.lef")))?;
+    let area = drawn.width as f64 * drawn.height as f64 * 1e-6;
+    Ok(format!(
+        "cell {name}\nsites {sites}\nwidth_um {:.3}\nheight_um {:.3}\narea_um2 {:.4}\nfirst_placement_sites {first_sites}\nrouting_cost {cost}\n",
+        drawn.width as f64 / 1000.0,
+        drawn.height as f64 / 1000.0,
+        area,
+    ))
 }
 
 fn flags(list: impl Iterator<Item = String>, known: &[&str]) -> Result<std::collections::BTreeMap<String, String>> {

@@ -15,6 +15,35 @@ pub struct CellFile {
     pub pairs: Option<PairsSection>,
     #[serde(default)]
     pub expect: Option<toml::Value>,
+    #[serde(default)]
+    pub compose: Option<ComposeSection>,
+}
+
+/// A matched cell drawn as one half, its mirror image and an axis part.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ComposeSection {
+    /// "composed" or "flat": the version that the build draws
+    pub build: String,
+    /// the run that chose the version
+    pub chosen_by: String,
+    /// schematic devices of the left half; their mirror partners make the right half
+    pub half: Vec<String>,
+    /// schematic devices on the axis, each with its mirror partner on the axis too
+    #[serde(default)]
+    pub axis: Vec<String>,
+    #[serde(default = "default_min_sites")]
+    pub half_min_sites: u32,
+    pub half_max_sites: u32,
+    #[serde(default = "default_min_sites")]
+    pub axis_min_sites: u32,
+    pub axis_max_sites: u32,
+}
+
+impl ComposeSection {
+    pub fn composed(&self) -> bool {
+        self.build == "composed"
+    }
 }
 
 /// Matching of the mirrored net pairs in routing.
@@ -91,6 +120,23 @@ impl CellFile {
         }
         if cell.fold.nmos_max_width <= 0.0 || cell.fold.pmos_max_width <= 0.0 {
             bail!("{}: finger widths must be positive", path.display());
+        }
+        if let Some(compose) = &cell.compose {
+            if !matches!(compose.build.as_str(), "composed" | "flat") {
+                bail!("{}: [compose] build must be \"composed\" or \"flat\"", path.display());
+            }
+            if compose.chosen_by.trim().is_empty() {
+                bail!("{}: [compose] chosen_by must name the run that chose the version", path.display());
+            }
+            if compose.half_min_sites == 0 || compose.half_min_sites > compose.half_max_sites {
+                bail!("{}: [compose] half_min_sites must lie between 1 and half_max_sites", path.display());
+            }
+            if compose.axis_min_sites == 0 || compose.axis_min_sites > compose.axis_max_sites {
+                bail!("{}: [compose] axis_min_sites must lie between 1 and axis_max_sites", path.display());
+            }
+            if cell.pairs.is_none() {
+                bail!("{}: a composed cell needs a [pairs] table", path.display());
+            }
         }
         if let Some(pairs) = &cell.pairs {
             if !(pairs.centre_um >= 0.0) {

@@ -332,6 +332,7 @@ pub(crate) mod tests {
             max_sites: 1,
             min_sites: 1,
             matching: None,
+            exits: vec![],
         };
         let placed = Placed { order: Order { sites: 1, ncol: 0, col: vec![], flip: vec![] }, width, columns, devices: vec![] };
         Grid::new(&problem, tech, &placed, "VDD", "VSS", 3).unwrap()

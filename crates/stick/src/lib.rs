@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod compose;
 pub mod count;
 pub mod drawn;
 pub mod gds;

@@ -364,7 +364,7 @@ mod tests {
     }
 
     fn problem(devices: Vec<Dev>, mirrors: Vec<(usize, usize)>) -> Problem {
-        Problem { name: "case".into(), devices, nets: vec![], ports: Default::default(), internal: BTreeMap::new(), mirrors, max_sites: 1, min_sites: 1, matching: None }
+        Problem { name: "case".into(), devices, nets: vec![], ports: Default::default(), internal: BTreeMap::new(), mirrors, max_sites: 1, min_sites: 1, matching: None, exits: vec![] }
     }
 
     #[test]

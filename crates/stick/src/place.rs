@@ -49,6 +49,8 @@ pub struct Problem {
     pub min_sites: u32,
     /// routing of the mirrored nets, from the cell's TOML
     pub matching: Option<crate::mirror::Matching>,
+    /// nets that leave a half of a composed cell, each routed to the half's right edge column
+    pub exits: Vec<String>,
 }
 
 /// A placement found by the solver, as an order signature.
@@ -114,7 +116,7 @@ impl Problem {
             }
             pairs.push((ia, ib));
         }
-        Ok(Problem { name: netlist.name.clone(), devices, nets, ports, internal, mirrors: pairs, max_sites, min_sites: 1, matching: None })
+        Ok(Problem { name: netlist.name.clone(), devices, nets, ports, internal, mirrors: pairs, max_sites, min_sites: 1, matching: None, exits: vec![] })
     }
 
     pub fn columns(&self) -> usize {
@@ -665,6 +667,12 @@ impl Problem {
             bail!("internal: {} pitches for {} columns", pitch.len(), cols.len());
         }
 
+        // devices of different widths on one contact column leave an Activ step that faces the
+        // narrower device's poly, which must keep Gat.d from it; the model does not charge
+        // this, so it comes out of the slack
+        let step_clear = crate::tech::snap_up(cae + tech.poly_activ_space + tech.gate_length / 2, tech.grid);
+        widen_steps(&self.devices, &left_of, &right_of, &poly_of, step_clear, &mut pitch);
+
         // x from the pitches, then the slack of the site count
         let site = tech.template.site_width;
         let least: i64 = pitch.iter().sum();
@@ -743,6 +751,25 @@ impl Problem {
             devices.push(DeviceAt { poly, x0, x1 });
         }
         Ok(Placed { order: order.clone(), width, columns: cols, devices })
+    }
+}
+
+/// Raises the pitches between a contact column and the poly of the narrower of two devices
+/// that share it to `clear`.
+fn widen_steps(devices: &[Dev], left_of: &[Option<usize>], right_of: &[Option<usize>], poly_of: &[usize], clear: i64, pitch: &mut [i64]) {
+    for (a, left) in devices.iter().enumerate() {
+        let Some(col) = right_of[a] else { continue };
+        for (b, right) in devices.iter().enumerate() {
+            if b == a || right.row != left.row || left_of[b] != Some(col) || left.w == right.w {
+                continue;
+            }
+            let poly = if left.w > right.w { poly_of[b] } else { poly_of[a] };
+            let (lo, hi) = (col.min(poly), col.max(poly));
+            let span: i64 = pitch[lo + 1..=hi].iter().sum();
+            if span < clear {
+                pitch[hi] += clear - span;
+            }
+        }
     }
 }
 
@@ -865,7 +892,7 @@ mod mirror_tests {
         ];
         let internal = BTreeMap::from([(Row::N, BTreeSet::new()), (Row::P, BTreeSet::new())]);
         let mirrors = if mirrored { vec![(0, 3), (1, 2), (4, 7), (5, 6)] } else { vec![] };
-        let problem = Problem { name: "case".into(), devices, nets: vec![], ports: Default::default(), internal, mirrors, max_sites: 20, min_sites: 1, matching: None };
+        let problem = Problem { name: "case".into(), devices, nets: vec![], ports: Default::default(), internal, mirrors, max_sites: 20, min_sites: 1, matching: None, exits: vec![] };
         let order = Order { sites: 0, ncol: 4, col: vec![0, 1, 2, 3, 0, 1, 2, 3], flip: vec![false, false, true, true, false, true, false, true] };
         (problem, order)
     }
@@ -927,10 +954,49 @@ mod mirror_tests {
         let nets = ["latch_a", "latch_b", "EQ", "C", "VSS"].iter().map(|n| n.to_string()).collect();
         let internal = BTreeMap::from([(Row::N, BTreeSet::new()), (Row::P, BTreeSet::new())]);
         let matching = crate::mirror::Matching { caps: Default::default(), limit_af: 50, centre: 600 };
-        let problem = Problem { name: "case".into(), devices, nets, ports: Default::default(), internal, mirrors: vec![(0, 1), (2, 3)], max_sites: 8, min_sites: 1, matching: Some(matching) };
+        let problem = Problem { name: "case".into(), devices, nets, ports: Default::default(), internal, mirrors: vec![(0, 1), (2, 3)], max_sites: 8, min_sites: 1, matching: Some(matching), exits: vec![] };
         let text = problem.model(&kit(), &[], 8).unwrap().render("case");
         let side = |a: &str, b: &str| text.contains(&format!("(not (and (< (- (* 2 col_{a}) (- ncol 1)) 0) (> (- (* 2 col_{b}) (- ncol 1)) 0)))"));
         assert!(side("MN_A", "MN_C"));
         assert!(!side("MN_A", "MN_EQ_A") && !side("MN_A", "MN_EQ_B") && !side("MN_EQ_A", "MN_C"));
+    }
+}
+
+#[cfg(test)]
+mod width_step_tests {
+    use super::*;
+
+    fn dev(name: &str, w: i64) -> Dev {
+        Dev { name: name.into(), parent: name.into(), row: Row::P, gate: name.into(), drain: "Y".into(), source: "VDD".into(), w, l: 130 }
+    }
+
+    // columns: poly of A, the shared contact, poly of B; pitches to each and to the edge
+    fn widened(left: i64, right: i64, between: [i64; 2], clear: i64) -> Vec<i64> {
+        let devices = [dev("A", left), dev("B", right)];
+        let mut pitch = vec![300, between[0], between[1], 300];
+        widen_steps(&devices, &[None, Some(1)], &[Some(1), None], &[0, 2], clear, &mut pitch);
+        pitch
+    }
+
+    #[test]
+    fn the_pitch_to_the_narrower_gate_is_raised() {
+        assert_eq!(widened(1120, 560, [255, 255], 285), vec![300, 255, 285, 300]);
+        assert_eq!(widened(560, 1120, [255, 255], 285), vec![300, 285, 255, 300]);
+    }
+
+    #[test]
+    fn a_pitch_just_short_is_raised_and_one_at_the_clearance_is_kept() {
+        assert_eq!(widened(1120, 560, [255, 280], 285), vec![300, 255, 285, 300]);
+        assert_eq!(widened(1120, 560, [255, 285], 285), vec![300, 255, 285, 300]);
+        assert_eq!(widened(1120, 560, [255, 310], 285), vec![300, 255, 310, 300]);
+    }
+
+    #[test]
+    fn equal_widths_and_other_rows_are_left_alone() {
+        assert_eq!(widened(740, 740, [255, 255], 285), vec![300, 255, 255, 300]);
+        let devices = [dev("A", 1120), Dev { row: Row::N, ..dev("B", 560) }];
+        let mut pitch = vec![300, 255, 255, 300];
+        widen_steps(&devices, &[None, Some(1)], &[Some(1), None], &[0, 2], 285, &mut pitch);
+        assert_eq!(pitch, vec![300, 255, 255, 300]);
     }
 }

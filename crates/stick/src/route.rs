@@ -148,6 +148,8 @@ pub struct Grid {
     pub pin_places: Vec<(usize, usize, usize, usize)>,
     /// mirror of a cell with mirrored nets
     pub mirror: Option<crate::mirror::Mirror>,
+    /// net and column of each exit of a half: the net reaches a Metal1 or Metal2 node there
+    pub exits: Vec<(usize, usize)>,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -169,6 +171,11 @@ const GATE_CONTACT_COST: i64 = 20;
 /// The x run of Via1 centres that every pin holds: the flow's Metal2 track pitch, so that a
 /// vertical track meets the pin wherever a row puts the cell.
 pub const PIN_RUN: i64 = 420;
+
+/// Distance of a half's exit column from the half's edge: half the stitch's column pitch.
+pub fn exit_offset(tech: &Tech) -> i64 {
+    tech.template.site_width / 4
+}
 
 pub(crate) fn nid(n: &Node) -> String {
     format!("nid_{}_{}_{}", n.0.tag(), n.1, n.2)
@@ -230,7 +237,12 @@ pub fn metal_area(rects: &[Rect]) -> i64 {
 
 impl Grid {
     pub fn new(problem: &Problem, tech: &Tech, placed: &Placed, power: &str, ground: &str, margin: usize) -> Result<Grid> {
-        let xs: Vec<i64> = placed.columns.iter().map(|c| c.x).collect();
+        let mut xs: Vec<i64> = placed.columns.iter().map(|c| c.x).collect();
+        // a half's exits take a column of their own, the first of the stitch's columns, so
+        // that its diffusion contacts at the edge do not crowd them
+        if !problem.exits.is_empty() {
+            xs.push(placed.width + exit_offset(tech));
+        }
         let ys = tech.rows.clone();
         let nets = problem.nets.clone();
         let id = |net: &str| nets.iter().position(|n| n == net).map(|i| i + 1).unwrap();
@@ -331,11 +343,28 @@ impl Grid {
             w.0 = w.0.saturating_sub(margin);
             w.1 = (w.1 + margin).min(ncols - 1);
         }
+        let mut exits = vec![];
+        for net in &problem.exits {
+            let Some(index) = nets.iter().position(|n| n == net) else { bail!("exit net {net} is no net of {}", problem.name) };
+            let w = window.entry(index + 1).or_insert((ncols - 1, ncols - 1));
+            w.1 = ncols - 1;
+            exits.push((index + 1, ncols - 1));
+        }
         for &net in &pin_nets {
             window.entry(net).or_insert((0, ncols - 1));
         }
+        // the exit column is the stitch's, so only the exits may reach it
+        if !exits.is_empty() {
+            for (net, w) in window.iter_mut() {
+                if !exits.iter().any(|&(e, _)| e == *net) {
+                    w.1 = w.1.min(ncols - 2);
+                }
+            }
+        }
 
-        let mut grid = Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width: placed.width, snap: tech.grid, window, pin_places: vec![], mirror: None };
+        // the exit column lies inside the axis part, which the half's edge rule must not clear
+        let width = if problem.exits.is_empty() { placed.width } else { placed.width + tech.template.site_width };
+        let mut grid = Grid { xs, ys, band, nets, poly_columns, fixed, edges, straps, lines, rail_net, pin_nets, width, snap: tech.grid, window, pin_places: vec![], mirror: None, exits };
         grid.pin_places = grid.find_pin_places(tech);
         Ok(grid)
     }
@@ -973,6 +1002,10 @@ impl Grid {
         }
         for &(c, net, _) in &self.lines {
             out.entry(net).or_default().push(self.band.iter().map(|&r| ((Layer::Poly, c, r), None)).collect());
+        }
+        for &(net, c) in &self.exits {
+            let members = (0..self.ys.len()).flat_map(|r| [((Layer::M1, c, r), None), ((Layer::M2, c, r), None)]).collect();
+            out.entry(net).or_default().push(members);
         }
         for &net in &self.pin_nets {
             let members = pins.get(&net).map(|at| at.iter().map(|(n, vars)| (*n, Some(or(vars)))).collect()).unwrap_or_default();

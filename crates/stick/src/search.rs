@@ -135,6 +135,28 @@ fn stats_line(path: &Path) -> String {
 
 #[allow(clippy::too_many_arguments)]
 pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path, cell_toml: &Path, rounds: u32, margin: usize, power: &str, ground: &str) -> Result<Option<Outcome>> {
+    let mut accept = |_: &Placed, _: &Grid, _: &Routed, _: usize, _: &mut Vec<Attempt>| -> Result<Option<()>> { Ok(Some(())) };
+    Ok(run_with(problem, tech, tools, dir, cdl, cell_toml, rounds, margin, power, ground, &mut accept)?.map(|(outcome, _)| outcome))
+}
+
+/// What a routed order is judged by before it is taken: the stitch of a composed cell takes
+/// it or refuses it, and a refused order is excluded as one that does not route.
+pub type Accept<'a, T> = dyn FnMut(&Placed, &Grid, &Routed, usize, &mut Vec<Attempt>) -> Result<Option<T>> + 'a;
+
+#[allow(clippy::too_many_arguments)]
+pub fn run_with<T>(
+    problem: &Problem,
+    tech: &Tech,
+    tools: &Tools,
+    dir: &Path,
+    cdl: &Path,
+    cell_toml: &Path,
+    rounds: u32,
+    margin: usize,
+    power: &str,
+    ground: &str,
+    accept: &mut Accept<T>,
+) -> Result<Option<(Outcome, T)>> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     let tag = &tools.solver;
     let mut excluded: Vec<Order> = vec![];
@@ -189,13 +211,19 @@ pub fn run(problem: &Problem, tech: &Tech, tools: &Tools, dir: &Path, cdl: &Path
             Solved::Found(s) => {
                 note(&mut attempts, Attempt { round, sites: order.sites, stage: "route".into(), status: "routed".into(), stats: stats_line(&route_stats) });
                 let routed = grid.read(&s)?;
+                let Some(taken) = accept(&placed, &grid, &routed, round, &mut attempts)? else {
+                    if exclude(&mut excluded, &order, &mut min_sites, &mut last_sites, &mut at_width, rounds) > problem.max_sites {
+                        return Ok(None);
+                    }
+                    continue;
+                };
                 std::fs::copy(&place_file, dir.join("place.smt2"))?;
                 std::fs::copy(&route_file, dir.join("route.smt2"))?;
                 std::fs::copy(&place_out, dir.join(format!("place.{tag}.txt")))?;
                 std::fs::copy(&order_report, dir.join("order.json"))?;
                 std::fs::copy(&route_out, dir.join(format!("route.{route_tag}.txt")))?;
                 std::fs::copy(&route_stats, dir.join(format!("route.{route_tag}.json")))?;
-                return Ok(Some(Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() }));
+                return Ok(Some((Outcome { placed, grid, routed, attempts, first_sites: first_sites.unwrap() }, taken)));
             }
             Solved::Infeasible => {
                 note(&mut attempts, Attempt { round, sites: order.sites, stage: "route".into(), status: "infeasible".into(), stats: stats_line(&route_stats) });
@@ -227,7 +255,7 @@ fn exclude(excluded: &mut Vec<Order>, order: &Order, min_sites: &mut u32, last_s
 }
 
 /// Records an attempt and prints it, so that a long search shows where it is.
-fn note(attempts: &mut Vec<Attempt>, attempt: Attempt) {
+pub fn note(attempts: &mut Vec<Attempt>, attempt: Attempt) {
     eprintln!("gec: round {} sites {} {} {} {}", attempt.round, attempt.sites, attempt.stage, attempt.status, attempt.stats);
     attempts.push(attempt);
 }

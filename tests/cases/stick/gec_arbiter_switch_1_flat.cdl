@@ -1,4 +1,4 @@
-.SUBCKT gec_arbiter_switch_1 C TI BI TO BO VDD VSS
+.SUBCKT gec_arbiter_switch_1_flat C TI BI TO BO VDD VSS
 *.PININFO C:I TI:I BI:I TO:O BO:O VDD:B VSS:B
 * challenge inverter
 MP_CN CN C VDD VDD sg13_lv_pmos w=1.12u l=0.13u

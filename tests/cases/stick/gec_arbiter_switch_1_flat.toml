@@ -1,5 +1,5 @@
 [cell]
-name = "gec_arbiter_switch_1"
+name = "gec_arbiter_switch_1_flat"
 pins = ["C", "TI", "BI", "TO", "BO", "VDD", "VSS"]
 nets = ["CN", "to_pullup", "to_crossed", "to_straight", "bo_pullup", "bo_crossed", "bo_straight"]
 # one round at 13 sites keeps the case within CI's time; with the inverter on the axis no order
@@ -14,7 +14,7 @@ nmos_max_width = 0.74
 pmos_max_width = 1.12
 
 [expect]
-source = "library cell gec_arbiter_switch_1"
+source = "library cell gec_arbiter_switch_1 as first drawn, with one challenge inverter on the axis, flat"
 # unbroken orders exist only with the two gates unmirrored
 no_break = false
 routing = true

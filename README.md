@@ -18,9 +18,11 @@ placement against the CDL. The generator writes GDS (gds21) and LEF.
 | gec_ring_stage_1 | Y = !(A & EN), TAP = A & EN | 7 | 12.701 um2 |
 | gec_arbiter_latch_1 | NAND arbiter, Q rises if T rose first | 12 | 21.773 um2 |
 | gec_puf_bit_1 | cross-coupled NOR latch PUF bit with reset R | 12 | 21.773 um2 |
+| gec_arbiter_switch_1 | arbiter PUF switch stage, TO = !(C ? BI : TI), BO = !(C ? TI : BI) | 22 | 39.917 um2 |
 
 Sites and areas are from the builds of 2026-12-23 on this machine, with pin bars and, for the
-latch and the PUF bit, mirror-matched routing. The cells still to be
+latch and the PUF bit, mirror-matched routing. The switch stage is composed of two mirrored
+halves of 8 sites and an axis part of 6 sites, and is over its area goal (`signoff/pending`). The cells still to be
 built are listed in `doc/planned_cells.rst` and on `signoff/pending`.
 
 ## Set-up
@@ -69,7 +71,7 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   its two contact columns holds the shared node.
   Such cells are routed as mirror images outside a centre window (`[pairs] centre_um` in the
   cell's TOML), each net of a pair onto the other and every other net onto itself.
-  Devices without a mirror partner (the switch stage's inverter) are placed on the axis.
+  Devices without a mirror partner are placed on the axis.
   Each diffusion net of a pair keeps all its devices on one side of the axis, so that no pair
   has to cross itself inside the window. A device on the axis may touch it, and a device
   between the two nets of a pair (an equaliser) is left out. The placement model holds this
@@ -78,6 +80,20 @@ that everything that failed stands on `signoff/pending`, each with its reason.
   edge and sidewall values of the kit's extraction rules) by `cap_limit_ff`, which must be at
   least 0.001 fF because the model counts whole aF.
   `make pair-report` reads the same difference from the netlist of `signoff extract`.
+- A matched cell can instead be composed (`[compose]` in its TOML). The devices named in
+  `half` are placed and routed as a cell of their own, the other half is its exact mirror
+  image with each net renamed by the device mirror pairs, and an axis part between them holds
+  the devices named in `axis`, the pins of the nets that are their own image (C of the switch
+  stage) and the stitch. The nets that leave the half reach a column of their own a quarter
+  site beyond its edge, which no other net of the half may use. The stitch is a routing model
+  in the same dialect over the axis part with both halves frozen. It routes each
+  self-mirrored net as its own image, gives both nets of a crossing pair equal Via1 counts
+  and Metal2 length, and keeps every other net off the grid nodes beside the crossing. It is tried
+  at each width from `axis_min_sites` to `axis_max_sites`, and a half whose stitch fails at
+  every width is excluded like an order that does not route. `build` names the version that
+  the build draws and `chosen_by` the run that chose it. The switch stage is built composed;
+  the latch and the PUF bit are built flat, because their composed versions took 16 and 17
+  sites against 12 (runs of 2026-12-23 on this machine).
 - Metal2 is part of the one routing model, along rows and up contact columns, costed above
   all Metal1 and poly length and below missing strap contacts. With Metal2 in the model z3
   found no first routing of the ring stage within 30 million counts, while CP-SAT proved the
