@@ -107,9 +107,7 @@ fn layout(args: &Args) -> Result<()> {
         std::fs::copy(&placement.solution, work.join(format!("place.{}.txt", args.solver)))?;
         std::fs::copy(work.join(format!("order.1.{sites}.json")), work.join("order.json"))?;
         let mut report = format!("cell {name}\nsites {sites}\nwidth_um {:.3}\n", placement.placed.width as f64 / 1000.0);
-        for a in &placement.attempts {
-            report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
-        }
+        push_rounds(&mut report, &placement.attempts);
         std::fs::write(work.join("report.txt"), &report)?;
         print!("{report}");
         return Ok(());
@@ -126,12 +124,7 @@ fn layout(args: &Args) -> Result<()> {
             inputs.margin = usize::MAX / 2;
             composed = stick::compose::build(&inputs)?;
             if composed.is_some() {
-                for entry in std::fs::read_dir(&wide)? {
-                    let entry = entry?;
-                    if entry.file_type()?.is_file() {
-                        std::fs::copy(entry.path(), work.join(entry.file_name()))?;
-                    }
-                }
+                keep_wide(&wide, &work)?;
             }
         }
         let Some(composed) = composed else {
@@ -148,9 +141,7 @@ fn layout(args: &Args) -> Result<()> {
             um(composed.axis_width),
             composed.stitch_stats
         ));
-        for a in &composed.half.attempts {
-            report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
-        }
+        push_rounds(&mut report, &composed.half.attempts);
         std::fs::write(work.join("report.txt"), &report)?;
         composed.write_json(&work.join("composed.json"))?;
         print!("{report}");
@@ -165,10 +156,7 @@ fn layout(args: &Args) -> Result<()> {
         let wide = work.join("wide");
         outcome = search::run(&problem, &tech, &tools, &wide, &args.cdl, &args.toml, cell.cell.rounds, usize::MAX / 2, power, ground)?;
         if outcome.is_some() {
-            for entry in std::fs::read_dir(&wide)? {
-                let entry = entry?;
-                std::fs::copy(entry.path(), work.join(entry.file_name()))?;
-            }
+            keep_wide(&wide, &work)?;
         }
     }
     let Some(outcome) = outcome else {
@@ -176,12 +164,27 @@ fn layout(args: &Args) -> Result<()> {
     };
     let drawn = stick::layout::draw(&problem, &netlist, &tech, &outcome.placed, &outcome.grid, &outcome.routed, &cell.cell.pins, power, ground)?;
     let mut report = write_views(&drawn, &rules, &args.out, name, outcome.placed.order.sites, outcome.first_sites, outcome.routed.cost)?;
-    for a in &outcome.attempts {
-        report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
-    }
+    push_rounds(&mut report, &outcome.attempts);
     std::fs::write(work.join("report.txt"), &report)?;
     print!("{report}");
     Ok(())
+}
+
+/// Copies the files of a search without column windows over those of the first search.
+fn keep_wide(wide: &std::path::Path, work: &std::path::Path) -> Result<()> {
+    for entry in std::fs::read_dir(wide)? {
+        let entry = entry?;
+        if entry.file_type()?.is_file() {
+            std::fs::copy(entry.path(), work.join(entry.file_name()))?;
+        }
+    }
+    Ok(())
+}
+
+fn push_rounds(report: &mut String, attempts: &[stick::search::Attempt]) {
+    for a in attempts {
+        report.push_str(&format!("round {} sites {} {} {} {}\n", a.round, a.sites, a.stage, a.status, a.stats));
+    }
 }
 
 /// Writes the GDS and LEF of a drawn cell and returns the head of its build report.
