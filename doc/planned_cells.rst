@@ -158,10 +158,8 @@ The PUF bit is a cross-coupled NOR latch with reset. R high forces both latch no
    * - puf_bit_flip_offset
      - pufbit.flip_mv
      - from -2 to 2 mV
-     - ``signoff/gec.toml``
+     - locked limits
 
 The locked rows apply only +20 and -20 mV, so they pass a built-in offset of nearly the mismatch sigma. A built-in offset of +15 mV passes both and gives 77% ones at every bit position (S5). The figure pufbit.flip_mv is the applied offset at which the extracted bit flips, found by bisection in the deck with the offset applied as in the locked rows, to better than 0.5 mV. It must lie within 2 mV of zero at both corners, which leaves at most about 54% ones.
-
-``signoff/gec.limits.toml`` is a copy of a locked file, and the project cannot change it. The flip offset therefore becomes a row of the project's own configuration, ``signoff/gec.toml``, when the PUF bit is built.
 
 The fault ``cross_coupling_cut`` comes with this cell. The layout writer drops one Metal1 segment of one cross-coupling net with the schematic unchanged, and LVS must fail.
