@@ -137,29 +137,25 @@ The line must not empty too fast. The delayed clock must fall later than the hol
 gec_puf_bit_1 and its benches
 -----------------------------
 
-The PUF bit is a cross-coupled NOR latch with reset. R high forces both latch nodes low, and when R falls both rise together until mismatch decides. The two NOR gates are a mirror pair, and two equal output inverters load both nodes alike. The cross-coupling nets cross the centre line, so the generator bounds their capacitance difference and the project's own check reports it from the extracted netlist. The bench drives R and loads the outputs as the block's read mux does.
+The PUF bit is a cross-coupled NOR latch with reset. R high forces both latch nodes low, and when R falls both rise together until mismatch decides. The two NOR gates are a mirror pair, and two equal output inverters load both nodes alike. The cross-coupling nets cross the centre line, so the generator bounds their capacitance difference and the project's own check reports it from the extracted netlist. The bench drives R and loads the outputs as the block's read mux does. The locked limits give the cell three rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 30 20 25
+   :widths: 30 35 35
 
    * - Row
      - Figure
      - Limit
-     - Configuration
    * - puf_bit_resolves
      - pufbit.settle_ns
      - at most 2 ns
-     - locked limits
    * - puf_bit_follows_offset
      - pufbit.follows
      - at least 1
-     - locked limits
    * - puf_bit_flip_offset
      - pufbit.flip_mv
      - from -2 to 2 mV
-     - locked limits
 
-The locked rows apply only +20 and -20 mV, so they pass a built-in offset of nearly the mismatch sigma. A built-in offset of +15 mV passes both and gives 77% ones at every bit position (S5). The figure pufbit.flip_mv is the applied offset at which the extracted bit flips, found by bisection in the deck with the offset applied as in the locked rows, to better than 0.5 mV. It must lie within 2 mV of zero at both corners, which leaves at most about 54% ones.
+The first two rows apply only +20 and -20 mV, so they pass a built-in offset of nearly the mismatch sigma. A built-in offset of +15 mV passes both and gives 77% ones at every bit position (S5). The figure pufbit.flip_mv is the applied offset at which the extracted bit flips, found by bisection in the deck with the offset applied as in the first two rows, to better than 0.5 mV. It must lie within 2 mV of zero at both corners, which leaves at most about 54% ones.
 
 The fault ``cross_coupling_cut`` comes with this cell. The layout writer drops one Metal1 segment of one cross-coupling net with the schematic unchanged, and LVS must fail.
